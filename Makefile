@@ -1,0 +1,60 @@
+# ERDON: a 256-bit (16 x 16) 6T SRAM macro in SKY130 with a self-calibrating
+# negative-bitline write assist.  Run every target from this folder.
+#
+#   make macro        the main job: calibration, then the checkerboard and its inverse through
+#                     all 256 bits at tt on the schematic; prints errors and the access time
+#   make test         set-up, the unit tests, the FSM bench, the netlist checks and the whole
+#                     sign-off (signoff run); prints the pending list
+#   make blm          BLM Monte Carlo (200 dies at sf_cold) and its statistics
+#   make cal          start-up calibration on transistors at tt: code and cycle count
+#   make pex          (not built yet)        make model-check   (not built yet)
+
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CFG := signoff/erdon.toml
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+include mk/blm.mk
+include mk/logic.mk
+
+.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending
+
+# Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
+# signoff); idempotent.
+deps:
+	@bash scripts/deps.sh
+
+macro: deps
+	$(SIGNOFF) sim $(CFG) macro --corner tt
+	@$(PYTHON) scripts/figures.py build/signoff/erdon.sim.macro/spec/macro/tt/run.log \
+	    errors access_ns power_uw cal_cycles cal_code cal_flag
+
+cal: deps
+	$(SIGNOFF) sim $(CFG) cal --corner $(CORNER)
+	@$(PYTHON) scripts/figures.py build/signoff/erdon.sim.cal/spec/cal/$(CORNER)/run.log \
+	    cycles code flag tap_err_mv
+
+blm: deps
+	$(SIGNOFF) sim $(CFG) blm --corner sf_cold
+	$(BLM_STATS)
+
+# Unit tests: the BLM extractor, the FSM's RTL bench, the generated files against their
+# generators, the replica cell against the bitcell.
+unit: deps blm-test fsm netlists
+
+netlists:
+	$(PYTHON) scripts/gen_bench.py --out build/gen && diff -q build/gen/macro.sp benches/macro.sp
+	$(PYTHON) scripts/check_rep_cell.py
+
+signoff:
+	$(SIGNOFF) run $(CFG) -j 8
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
+
+test: unit signoff pending
+
+pex model-check:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

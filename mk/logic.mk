@@ -1,0 +1,52 @@
+# Calibration FSM erdon_cal (included by the top Makefile; run from the repository's root).
+#   make fsm          verilate rtl/erdon_cal.sv with its bench tb/ and run it; ends with
+#                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure
+#   make fsm-gates    the same bench on the synthesised gates (Icarus, the kit's Verilog models)
+#   make cal-netlist  Yosys to sky130_fd_sc_hd (build/logic/erdon_cal.v), then regenerate the
+#                     committed cells/erdon_cal.spice from it
+#   make cal-smoke    erdon_cal on the kit cells' transistors (ngspice, tt, 1.2 V): locks code 3
+# Build products go under build/logic/. Tools come from PATH.
+
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
+LOGIC_DIR := build/logic
+FSM_RTL   := rtl/erdon_cal.sv
+FSM_TB    := tb/erdon_cal_tb.sv tb/erdon_cal_exit.cpp
+FSM_BIN   := $(LOGIC_DIR)/obj_fsm/Verdon_cal_tb
+HD_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# Lint stays strict on the RTL (make fsm lints it alone); the bench's own style is let through.
+FSM_VFLAGS := --binary --timing --timescale 1ns/1ps -j 2 -Wall -Wno-DECLFILENAME \
+              -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-SYNCASYNCNET -Wno-ZERODLY
+
+.PHONY: fsm fsm-gates cal-netlist cal-smoke
+
+$(FSM_BIN): $(FSM_RTL) $(FSM_TB)
+	@mkdir -p $(LOGIC_DIR)
+	verilator --lint-only -Wall $(FSM_RTL)
+	verilator $(FSM_VFLAGS) --top-module erdon_cal_tb -Mdir $(LOGIC_DIR)/obj_fsm \
+	    $(FSM_RTL) $(FSM_TB) > $(LOGIC_DIR)/verilator.log 2>&1 || { cat $(LOGIC_DIR)/verilator.log; exit 1; }
+
+fsm: $(FSM_BIN)
+	$(FSM_BIN)
+
+$(LOGIC_DIR)/erdon_cal.v: $(FSM_RTL) scripts/synth_cal.tcl
+	@mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_DIR)/yosys.log -c scripts/synth_cal.tcl
+
+cal-netlist: $(LOGIC_DIR)/erdon_cal.v
+	$(PYTHON) scripts/gen_cal_spice.py --netlist $(LOGIC_DIR)/erdon_cal.v --out cells/erdon_cal.spice
+	@grep -A1 "Chip area" $(LOGIC_DIR)/erdon_cal.stat | head -1
+
+fsm-gates: $(LOGIC_DIR)/erdon_cal.v tb/erdon_cal_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s erdon_cal_tb -o $(LOGIC_DIR)/gates.vvp \
+	    $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(LOGIC_DIR)/erdon_cal.v tb/erdon_cal_tb.sv
+	vvp -n $(LOGIC_DIR)/gates.vvp
+
+# The deck includes the committed cells/erdon_cal.spice (relative to itself) and the kit by $PDK_ROOT.
+cal-smoke:
+	@mkdir -p $(LOGIC_DIR)
+	ngspice -b tests/cases/cal_smoke.sp > $(LOGIC_DIR)/cal_smoke.log 2>&1 || { tail -20 $(LOGIC_DIR)/cal_smoke.log; exit 1; }
+	@grep -E "^(error:|(code|done|flag|cycles|t_done_ns|done_clk_to_q_ps|errors) = )" $(LOGIC_DIR)/cal_smoke.log
+	@grep "^cal_smoke:" $(LOGIC_DIR)/cal_smoke.log
+	@grep -q "^cal_smoke: .*passed$$" $(LOGIC_DIR)/cal_smoke.log

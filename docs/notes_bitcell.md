@@ -1,0 +1,197 @@
+# Bitcell, read-SNM and flip-point benches: design notes
+
+Block: `cells/bitcell.spice` (6T cell), `benches/snm.sp`, `benches/flip.sp`,
+`scripts/sample_stats.py`. Schematic only; the cell is not drawn yet. For the lead to merge into
+`docs/notes.md`.
+
+## Two facts about the kit that change the plan
+
+1. **In this kit, process `sf` has a fast nfet and a slow pfet, and `fs` has a slow nfet and a fast pfet.**
+   `parameters_fet_sf.spice` gives nfet_01v8 delvto -27 mV, u0 +5 %, vsat +15 %, and pfet_01v8
+   a threshold 37 mV higher, u0 -10 %, vsat -40 %. Measured drain current, |Vgs| = |Vds| = 1.2 V, W/L = 1/0.15,
+   27 C (the corner's header with `.temp 27`): nfet tt 156 uA, sf 187 uA, fs 126 uA; pfet tt 50 uA, sf 37 uA, fs 64 uA (plain ngspice on the
+   header of signoff's run.sp). So the locked corner `sf_cold` is the **easiest-to-write** and the
+   **read-worst** die. The write-worst die is `fs`. Its worst condition in the operating range is
+   1.14 V, 70 C (nominal V_flip with PD 1.0/0.3, PU 0.84/0.15, PG 0.6/0.3: fs 1.14 V 0 C +192 mV, fs 1.14 V
+   70 C +162 mV, fs 1.32 V 70 C +229 mV, ss 1.14 V 0 C +290 mV, sf 1.14 V 0 C +400 mV). The limits
+   file's corner comments ("sf_cold: weak access NMOS against a strong load PMOS ... the write-worst
+   die", "fs_hot: ... the read-stability-worst die") describe the opposite of what the models do.
+   The corners are locked, so I left them alone; the write figures below are also given at fs_hot and at
+   fs, 1.14 V, 70 C (`--corner fs_hot --at vdd=1.14`).
+2. **The pfet mismatch is about 22 mV at 0.42/0.15, not 107 mV.** In `models_fet.spice`, the nfet_01v8
+   mismatch term sits inside the geometry factors (0.064/L + 0.992)(0.245/W + 0.965)(0.056/WL + 0.999). The
+   pfet_01v8 term does not: it is 5.856 mV·um / sqrt(WL) alone. Review finding F9 applied the nfet's
+   factors to the pfet. Measured sigma(Vth), 300 instances, tt, MC_MM_SWITCH=1: nfet 0.42/0.15 52.6 mV,
+   0.60/0.45 11.5 mV, 1.00/0.30 10.0 mV; pfet 0.42/0.15 22.1 mV, 0.84/0.15 15.6 mV.
+
+Because of fact 1, goal 2 of the brief (mean V_flip +60 to +150 mV **at sf_cold**) can't be met as
+stated without breaking the write on fs dies (see "Sizing attempts", attempt 4). I kept the goal's
+intent instead: on the write-worst die (fs, 1.14 V, 70 C) the cell writes unassisted at a grounded
+bitline with a little room, at mean V_flip +92 mV. The lead decides whether to keep this; the knob
+is PG's length (table below).
+
+## Final sizes
+
+| device | W/L (um) | W·L (um²) | reason |
+|---|---|---|---|
+| PD (x2) | 1.00 / 0.30 | 0.300 | L at 2x minimum for matching (sigma Vth 53 → 10 mV); W for a PD/PG strength ratio of about 2.5 (read SNM ≥ 238 mV in every sample at the read-worst die) and a small series drop in the read current |
+| PU (x2) | 0.84 / 0.15 | 0.126 | sets V_flip against PG. A long, weak PU leaves V_flip at the other inverter's trip point (400-550 mV, attempt 1); a strong PU brings it near +100 mV on the write-worst die. sigma Vth 16 mV |
+| PG (x2) | 0.60 / 0.45 | 0.270 | the V_flip knob: longer L weakens it against PU. Its threshold is the main term in sigma(V_flip): sigma Vth 11.5 mV gives sigma(V_flip) 14-16 mV. W 0.60 keeps the read current ≥ 19 uA at ss_cold in every sample |
+
+Sum of W·L over the six devices: 2 × (0.300 + 0.126 + 0.270) = **1.392 um²**. The cell is symmetric.
+Junctions: ad = as = W × 0.29 um, pd = ps = 2(W + 0.29) um (one contacted end each side). The drawn cell
+shares diffusions, and its extraction replaces these values.
+
+## Figures
+
+All 200-seed runs are signoff's own sample runs (schematic). Each table's statistics come from
+`python3 scripts/sample_stats.py 'build/signoff/erdon.sim.BENCH/spec/BENCH/RUNS_sample_*' NAMES`
+run immediately after the signoff command (every signoff run empties the folder). CPU time is
+`/usr/bin/time` around the signoff command: user + sys of signoff and all its ngspice runs.
+Signoff ran about 4 samples at a time on its own; I passed nothing beyond `--samples`.
+
+### Write-trip point V_flip (bench flip, 200 seeds at every corner)
+
+Command: `signoff sim signoff/erdon.toml flip --corner C --samples 200 [--at vdd=1.14]`.
+Direction 0: q = 1 written by BL falling. Direction 1: q = 0 written by BLB falling (same cell).
+
+| corner | V_flip0 mean / sigma (mV) | V_flip0 min | V_flip1 mean / sigma (mV) | V_flip1 min | no flip | CPU (user+sys), wall |
+|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 234.0 / 14.1 | 191.6 | 234.1 / 15.5 | 189.6 | 0 | 146.0+9.0 s, 38 s |
+| ss_cold | 245.0 / 14.2 | 202.6 | 245.1 / 15.7 | 199.6 | 0 | 156.2+9.6 s, 42 s |
+| sf_cold | **350.6 / 14.6** | 308.6 | **350.9 / 16.2** | 302.6 | 0 | 156.9+8.9 s, 41 s |
+| fs_hot (1.32 V, 70 C) | 126.7 / 14.3 | 83.6 | 126.6 / 15.5 | 81.6 | 0 | 271.2+13.6 s, 70 s |
+| ff_hot | 217.6 / 13.9 | 175.6 | 217.5 / 15.2 | 174.6 | 0 | 191.7+10.3 s, 43 s |
+| fs, 1.14 V, 70 C (`--corner fs_hot --at vdd=1.14`) | **92.0 / 13.9** | 50.6 | **91.8 / 15.1** | 47.6 | 0 | 165.9+9.4 s, 43 s |
+
+- Goal 1, sigma(V_flip) ≤ 22 mV, one direction, 200 seeds: met at every corner (13.9 to 16.2 mV; ss_cold 14.2/15.7,
+  sf_cold 14.6/16.2). The two directions' sigmas differ by about 1.5 mV at every corner. Both directions
+  use the same 200 draws, so the difference is one draw's, repeated; the standard error of each sigma is about 0.75 mV.
+- Goal 2: see above. sf_cold mean is +351 mV, outside the brief's +60..150 window, on purpose. The
+  write-worst condition (fs, 1.14 V, 70 C) sits at +92 mV, and its lowest of 200 samples is +48 mV, so every
+  die writes unassisted at a grounded bitline. With TAP = +100 mV, the calibration will lock code 1 on
+  tt, ss and sf dies and about code 2-3 on fs dies. It lands at a middle code nowhere.
+- One nominal run: `signoff sim signoff/erdon.toml flip --corner sf_cold --samples 0`: 1.72+0.20 s CPU,
+  1.4 s wall (plain `ngspice -b run.sp` in its folder: 0.46 s).
+
+### Read SNM (bench snm, 200 seeds, both supply ends, as the locked rows run it)
+
+Command: `signoff sim signoff/erdon.toml snm --corner C` (the rows rsnm_mu_sigma and rsnm_mean set 200
+samples at vdd 1.14 and 1.32). rsnm_mv is the smaller lobe.
+
+| corner | VDD | rsnm mean (mV) | sigma | mu/sigma | min | CPU (user+sys), wall |
+|---|---|---|---|---|---|---|
+| tt | 1.14 | 291.0 | 6.25 | 46.6 | 275.4 | 263.8+16.8 s, 68 s (both VDD) |
+| tt | 1.32 | 346.8 | 6.09 | 56.9 | 331.6 | |
+| ss_cold | 1.14 | 280.1 | 6.31 | 44.4 | 264.4 | 285.2+17.5 s, 69 s |
+| ss_cold | 1.32 | 337.6 | 6.22 | 54.3 | 322.1 | |
+| sf_cold | 1.14 | **253.1** | 6.11 | **41.4** | 237.8 | 267.6+17.0 s, 72 s |
+| sf_cold | 1.32 | 303.4 | 6.18 | 49.1 | 284.9 | |
+| fs_hot | 1.14 | 326.6 | 5.96 | 54.8 | 311.0 | 237.4+15.6 s, 59 s |
+| fs_hot | 1.32 | 376.3 | 5.72 | 65.8 | 359.5 | |
+| ff_hot | 1.14 | 304.6 | 5.96 | 51.1 | 288.8 | 239.1+15.3 s, 44 s |
+| ff_hot | 1.32 | 353.1 | 5.68 | 62.2 | 336.8 | |
+
+- Goal 3 (mu/sigma ≥ 7, limit 6): met everywhere. The worst case is sf_cold at 1.14 V, mu/sigma 41. Signoff printed
+  "row rsnm_mu_sigma, met on the schematic" and "row rsnm_mean, met on the schematic" at every corner.
+- Every sample crossed 3 times (a plain bistable butterfly).
+- One nominal run: `signoff sim signoff/erdon.toml snm --corner sf_cold --samples 0`: 1.60+0.19 s CPU,
+  1.3 s wall (plain ngspice: 0.27 s).
+
+### Read current (bench snm, figure iread_ua; same runs as the SNM table)
+
+Cell holding q = 0, WL = BL = BLB = VDD, current from BL through PG and PD in series.
+
+| corner | VDD | mean (uA) | sigma | min |
+|---|---|---|---|---|
+| ss_cold | 1.14 | **21.1** | 0.86 | **19.0** |
+| fs_hot | 1.14 | 19.5 | 0.75 | 17.7 |
+| tt | 1.14 | 24.8 | 0.91 | 22.5 |
+| sf_cold | 1.14 | 30.9 | 1.06 | 28.3 |
+| ff_hot | 1.14 | 28.1 | 0.92 | 25.8 |
+
+Goal 4 (≥ ~15 uA at ss_cold): met. A 16-cell bitline of ~25 fF splits 100 mV in 25 fF × 0.1 V / 19 uA
+= 0.13 ns in the weakest sample. The lowest read current in the operating range is on the fs die at 1.14 V and 70 C, not at
+ss_cold: the read_access row is judged only at ss_cold.
+
+### Sizing knob: PG length (nominal, no mismatch)
+
+V_flip0 nominal in mV. These came from a scratch runner (in /tmp, not committed): the header of signoff's own
+run.sp for the corner, a bitcell with the sizes in the row, then the bench deck unchanged. Its nominal
+results equal signoff's: 535.1 mV for attempt 1 at sf_cold both ways. Read SNM at sf_cold 1.14 V, read current at ss_cold 1.14 V.
+
+| PD / PU / PG (W/L, um) | tt | ss_cold | sf_cold | fs_hot | ff_hot | fs 1.14 V 70 C | rsnm | iread |
+|---|---|---|---|---|---|---|---|---|
+| 1.0/0.3, 0.42/0.6, 0.6/0.3 (attempt 1) | 471.5 | 426.5 | 535.1 | 471.6 | 560.6 | 363.6 | 178 | 27.1 |
+| 1.0/0.3, 0.84/0.15, 0.6/0.40 | 257.6 | 260.6 | 367.5 | 162.6 | 256.6 | 117.6 | 251 | 23.0 |
+| **1.0/0.3, 0.84/0.15, 0.6/0.45 (final)** | 235.6 | 245.6 | 351.6 | 127.6 | 220.6 | 93.6 | 259 | 21.2 |
+| 1.0/0.3, 0.84/0.15, 0.6/0.50 | 213.6 | 231.6 | 337.5 | 93.6 | 184.6 | 68.6 | 266 | 19.7 |
+
+Each +0.05 um of PG length lowers V_flip by 14-35 mV (least at sf, most at fs) and the read current by about 1.6 uA.
+
+## Sizing attempts that failed
+
+1. **PU long and weak (PD 1.0/0.3, PU 0.42/0.6, PG 0.6/0.3).** Symptom: V_flip 535 mV at sf_cold, 364 mV
+   at fs 1.14 V 70 C, far above the target. Cause: a weak PU lets PG pull q down to the other inverter's trip
+   point, so V_flip sits near that trip point (400-550 mV) and hardly depends on PG. Fix: a strong PU (0.84/0.15),
+   so V_flip is set by PG's saturation current against PU's linear current; PG lengthened to 0.45 to place it.
+2. **A wider PU instead of a longer PG (PU 1.26/0.15, PG 0.6/0.3).** It places V_flip as well (fs 1.14 V 70 C:
+   +112 mV), but sigma(V_flip) is 17 mV against 13-14 mV (60-seed scratch runs), because a 0.6/0.3 PG has sigma Vth
+   17 mV (the kit's formula).
+   Fix: keep PU at 0.84 and lengthen PG.
+3. **A smaller PD (0.84/0.15 or 0.70/0.30).** 60-seed scratch runs. PD 0.84/0.15: sigma(V_flip) 17-18 mV at fs and
+   read-SNM sigma 10 mV, because a minimum-L nfet has large mismatch. PD 0.70/0.30: sigma(V_flip) unchanged
+   (14 mV), SNM mu/sigma 33, read current 19.9 uA nominal. Not a failure. PD 0.70/0.30 is open as an area saving of 0.18 um².
+   I kept 1.0/0.3 for read-current margin in this first cut.
+4. **Goal 2 taken literally (sf_cold mean +60..150 mV).** PU 3.0/0.15, PG 0.42/0.6: sf_cold +129 mV, but
+   ss_cold -31 mV, and at fs 1.14 V 70 C no flip down to -570 mV. Read current 14.2 uA at ss_cold. With
+   PU 2.0/0.15: sf_cold +192, ss_cold +47, fs -360 mV. Cause: between sf and fs, the PU/PG strength ratio
+   swings by about 1.9x (fact 1). In the ratio-set regime that a low V_flip needs, this moves V_flip by
+   250-500 mV. No size fixes it; the target has to be set at the write-worst die (see above).
+
+## Bench design and the bench failures met on the way
+
+**snm.sp** uses one bitcell instance, so both half-cells carry the same mismatch draw. Its loop is opened from
+outside: a B-source drives q (or qb) through a 1 mΩ resistor while the other node is read, and the
+resistors toggle to 1 TΩ by `alter` between two sweeps in the same run. It uses rotated axes (Seevinck, List and Lohstroh, "Static-noise
+margin analysis of MOS SRAM cells", IEEE JSSC 1987). Each sweep is over u = (q - qb)/√2, and the forced node is a
+function of u and the read node (q = qb + √2·u), so the circuit itself solves for the point of the
+curve on each slope +1 line. The gap d(u) = v_R - v_L needs no interpolation. Each lobe's side =
+max(d, u ≤ 0)/√2 and max(-d, u ≥ 0)/√2. Cross-checked against an independent computation (plain VTC
+sweeps, rotation and interpolation in numpy) on 14 cells (the final cell and read-unstable test cells with
+mismatch), including near-zero lobes: agreement within 0.03 mV.
+- Failure: at tt, the first-cut cell's butterfly crossed **5 times**, not 3. The read-loaded inverters'
+  gain near the middle was below one: a stable middle point with two small lobes. The first version of the
+  bench accepted only 3 crossings and failed. Fix: any count.
+- Failure: a middle-crossing split gave a **wrong positive**. On a deliberately read-unstable test cell (PD 0.42/0.6,
+  PG 1.6/0.15, sf_cold, seed 1), the q = 1 state was gone, yet a third, middle equilibrium at q - qb = -0.13 V gave
+  a 33 mV "lobe" on the q = 1 side. Fix: split at u = 0. A positive side there needs a stable
+  state with q > qb (d goes from negative to positive beyond it). That cell now reads -2.6 mV, and seed 2 reads -13.9 mV.
+- An incomplete sweep, or a read-current point not holding q = 0, prints no figure and exits 1 (checked
+  by truncating a sweep).
+
+**flip.sp** has one cell and two DC sweeps of 1711 points (VDD to -VDD/2 in 1 mV steps). The start state comes from `.nodeset`
+set by a parameter st. Direction 1 runs `alterparam st=0` and `reset`. Checked via signoff (3 samples):
+direction 0 repeated after a reset gives the same flip point to the µV, so both directions are the same
+cell. Each sweep checks its first point (nh - nl > VDD/2) and its length, and otherwise exits 1 without
+figures (checked with st = 0 for direction 0: "sweep 0 did not start from q = 1", exit 1). A
+complete sweep without a flip prints the bound and noflipN = 1 (checked with an unwritable test cell:
+vflip0_mv = -570, noflip0 = 1). flip0.dat / flip1.dat: `wr_singlescale`, no header, four columns:
+sweep value, bitline, node that starts high, node that starts low.
+- Failure: figures held in `let` vectors vanished after the second sweep ("&vflip0: no such variable").
+  A vector belongs to the plot that was current when it was made. Fix: keep figures in `set` variables.
+
+## Noticed and left alone
+
+- Rerunning a run folder's `run.sp` with plain `ngspice -b` gives a **different mismatch draw** from
+  signoff's own run of that file (sf_cold sample 1: signoff 308.55 mV, plain ngspice 352.55 mV). Signoff's
+  runs are repeatable among themselves. To reproduce a sample, use signoff, not the folder's deck.
+- The flip bench's `meas` also prints `vf0`/`vf1` (in volts), which signoff lists as figures. They are
+  harmless, but `vflip0_mv`/`vflip1_mv` are the figures.
+- Signoff ran about 4 samples in parallel (CPU/wall ≈ 3.8) while the brief asks for at most 3 cores; I passed no options
+  to it.
+- The locked corners' comments misname sf/fs (fact 1). BLM rows at ss_cold and sf_cold will pass easily with
+  this cell, but that is the easy end. Consider a project row for the write at fs (fs_hot with `at = {vdd = 1.14}`).
+- Project rows worth adding to `signoff/erdon.toml` (the lead's file): flip.vflip0_mv and flip.vflip1_mv with
+  samples = 200, statistic = "sigma", max = 22, at ss_cold and sf_cold (the F9 budget); and statistic =
+  "mean", min = 60, at fs_hot with `at = {vdd = 1.14}`.
