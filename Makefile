@@ -47,6 +47,7 @@ unit: deps blm-test fsm netlists
 netlists:
 	$(PYTHON) scripts/gen_bench.py --out build/gen && diff -q build/gen/macro.sp benches/macro.sp
 	$(PYTHON) scripts/check_rep_cell.py
+	$(PYTHON) scripts/check_nets.py
 
 signoff:
 	$(SIGNOFF) run $(CFG) -j 8

@@ -25,7 +25,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # control half-unit (ns) at each corner: a quarter of the replica wordline window that the cal
 # bench measures (rep_wl_ns), rounded up
-HALF_UNIT_NS = {"tt": 0.56, "ss_cold": 1.2, "sf_cold": 1.3, "fs_hot": 0.5, "ff_hot": 0.35}
+HALF_UNIT_NS = {"tt": 0.69, "ss_cold": 1.40, "sf_cold": 1.03, "fs_hot": 0.44, "ff_hot": 0.58}
 T = 50.0  # ns, 20 MHz
 
 
@@ -45,6 +45,15 @@ def timing(u, starts, prefix=""):
             f"V{prefix}FOOT {prefix}FOOT 0 " + windows(u, starts, 4, 13, active_low=True),
             f"V{prefix}BOOST {prefix}BOOST 0 " + windows(u, starts, 5, 12),
             f"V{prefix}WL {prefix}WL 0 " + windows(u, starts, 7, 11)]
+
+
+def access_device():
+    """The bitcell's access device (model and sizes), read from cells/bitcell.spice."""
+    text = open(os.path.join(ROOT, "cells", "bitcell.spice")).read()
+    m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text, re.M)
+    if not m:
+        sys.exit("error: blm: no XPGL access device in cells/bitcell.spice")
+    return m.group(1).strip()
 
 
 def run(name, lines, workdir):
@@ -70,22 +79,32 @@ def figure(text, name, log):
 
 
 def replica(c, u, work):
-    starts = [20.0, 70.0, 120.0]          # preset, trial 0, trial 1
+    # preset, then TAPSEL rises and the rail settles on TAP for half a cycle (as the FSM's
+    # request gives it), then trial 0 and trial 1 back to back
+    p0 = 5.0
+    ts = p0 + 16 * u + 2.0
+    t0 = ts + T / 2
+    t1 = t0 + 16 * u + 3.0
+    t_end = t1 + 16 * u + 3.0
+    starts = [p0, t0, t1]
     bits = [1 if (c >> i) & 1 else 0 for i in range(3)]
-    code = [f"VC{i} C{i} 0 PWL(0 {{vdd}} 60n {{vdd}} 60.05n {{{bits[i]}*vdd}})" for i in range(3)]
+    code = [f"VC{i} C{i} 0 PWL(0 {{vdd}} {ts:.3f}n {{vdd}} {ts + 0.05:.3f}n {{{bits[i]}*vdd}})"
+            for i in range(3)]
     L = [f".include {ROOT}/cells/replica_column.spice", "VDD VDD 0 {vdd}"]
     L += timing(u, starts, "R")
-    L += ["VRD RD 0 PWL(0 {vdd} 60n {vdd} 60.05n 0 110n 0 110.05n {vdd})",
+    L += [f"VRD RD 0 PWL(0 {{vdd}} {ts:.3f}n {{vdd}} {ts + 0.05:.3f}n 0 "
+          f"{t1 - 1:.3f}n 0 {t1 - 0.95:.3f}n {{vdd}})",
           "* TAPSEL rises a half cycle before trial 0, as the FSM's request does",
-          "VTS TAPSEL 0 PWL(0 0 45n 0 45.05n {vdd})",
+          f"VTS TAPSEL 0 PWL(0 0 {ts:.3f}n 0 {ts + 0.05:.3f}n {{vdd}})",
           "VDV DIVEN 0 {vdd}"] + code
     L.append("X1 RWL RWEN RD TAPSEL RFOOT RBOOST C0 C1 C2 ALL0 ALL1 RPCHB DIVEN VDD 0 replica_column")
     L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
-    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1",
-          "save v(all0) v(all1)", "tran 0.05n 165n",
+    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
+          "save v(all0) v(all1)", f"tran 0.1n {t_end:.3f}n",
           "let vh = vddc / 2",
-          "meas tran p1 find v(all1) at=65n", "meas tran p0 find v(all0) at=115n",
-          "meas tran p2 find v(all1) at=164n",
+          f"meas tran p1 find v(all1) at={ts - 0.5:.3f}n",
+          f"meas tran p0 find v(all0) at={t1 - 0.5:.3f}n",
+          f"meas tran p2 find v(all1) at={t_end - 0.5:.3f}n",
           "let preset = p1 gt vh", "let trial0 = p0 gt vh", "let trial1 = p2 gt vh",
           "echo \"preset = $&preset\"", "echo \"trial0 = $&trial0\"", "echo \"trial1 = $&trial1\"",
           ".endc", ".end"]
@@ -104,21 +123,29 @@ def row_write(code, u, work):
     L = [f".include {ROOT}/cells/column.spice", f".include {ROOT}/cells/column_core.spice",
          "VDD VDD 0 {vdd}", "VWLOFF WLOFF 0 0", "VSAE SAE 0 0",
          f"VD D 0 PWL(0 0 {tmid:.3f}n 0 {tmid + 0.05:.3f}n {{vdd}})",
-         "* the 15 other columns as write paths: the column without its sense amplifier (idle in",
-         "* a write; its isolation devices' junctions are ~2 fF against ~40 fF of bitline)",
-         ".subckt wcol " + " ".join(f"WL{i}" for i in range(16)) + " BL BLB D WEN PCHB NBL VDD VSS"]
-    L += [f"XC{r} BL BLB WL{r} VDD VSS bitcell" for r in range(16)]
-    L += ["XPC BL BLB PCHB VDD precharge", "XWD D WEN BL BLB NBL VDD VSS write_driver", ".ends wcol"]
+         "* the 15 other columns as live write paths: precharge, write driver and the row-15 cell;",
+         "* their 15 unselected cells as the two access devices of each (the bitcell's own PG sizes)",
+         "* with the storage node held, which keeps the bitline's junctions and leakage; the",
+         "* unselected cells' own disturb is the nbl bench's.  No sense amplifier: idle in a write,",
+         "* its isolation junctions are ~2 fF against ~40 fF of bitline.",
+         ".subckt wcol WL BL BLB D WEN PCHB NBL VDD VSS"]
+    pg = access_device()
+    for r in range(15):
+        hi, lo = ("VDD", "VSS") if r % 2 else ("VSS", "VDD")
+        L.append(f"XU{r}L BL VSS {hi} VSS {pg}")
+        L.append(f"XU{r}R BLB VSS {lo} VSS {pg}")
+    L += ["XC15 BL BLB WL VDD VSS bitcell",
+          "XPC BL BLB PCHB VDD precharge", "XWD D WEN BL BLB NBL VDD VSS write_driver", ".ends wcol"]
     L += timing(u, starts)
     L += [f"VC{i} C{i} 0 {{{bits[i]}*vdd}}" for i in range(3)]
     for k in range(15):
-        L.append(f"XCOL{k} {wl} BL{k} BLB{k} D WEN PCHB NBL VDD 0 wcol")
+        L.append(f"XCOL{k} WL BL{k} BLB{k} D WEN PCHB NBL VDD 0 wcol")
     L.append(f"XCOL15 {wl} BL15 BLB15 D WEN PCHB SAE NBL Q15 VDD 0 FOOT BOOST C0 C1 C2 column_core")
     for k in range(16):
         L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} 0 wireload")
-    ic = []
-    for k in range(16):
-        pre = f"xcol{k}.xcol" if k == 15 else f"xcol{k}"
+    ic = [f"v(xcol{k}.xc15.q)={{vdd}} v(xcol{k}.xc15.qb)=0" for k in range(15)]
+    for k in (15,):
+        pre = "xcol15.xcol"
         for r in range(16):
             v = 1 if r == 15 else (r + k) % 2
             ic.append(f"v({pre}.xc{r}.q)={{{v}*vdd}} v({pre}.xc{r}.qb)={{{1 - v}*vdd}}")

@@ -36,9 +36,11 @@ CWL15 WL15 0 40f
 .csparam vddc = {vdd}
 .control
 set num_threads=1
+option method=gear
+option klu
 save v(clk) v(rst_n) v(done) v(flag) v(code0) v(code1) v(code2) v(footr) v(tapsel) v(xrep.tap)
 + v(rwl) v(wl15) v(boostr) v(boost)
-tran 0.1n 1700n
+tran 1n 1700n
 let vh = vddc / 2
 let tdone = -1
 meas tran tdone when v(done)=$&vh rise=1 from=105n

@@ -6,8 +6,8 @@
 * A, D and the FSM's request; CLK delayed by two half-units (longer than any
 * clock-to-Q) starts the chain only if there is an operation.  The chain taps nK
 * (K half-units, odd taps inverted) are decoded into windows P(i,j), high from
-* tap i to tap j.  One half-unit is ~0.4 ns at tt and ~0.9 ns at ss_cold/sf_cold.
-*   read : PCHB off P(0,15); WL P(1,4); SAE P(3,8)
+* tap i to tap j.  One half-unit is ~0.55 ns at tt, ~1.1 ns at ss_cold, ~0.35 ns at fs_hot.
+*   read : PCHB off P(0,15); WL P(1,3); SAE P(2,6)
 *   write: PCHB off P(0,15); WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
 * (WL two half-units after BOOST: the plates have fallen before any cell opens)
 * so precharge never overlaps WL or WEN, FOOT is off before BOOST and on only after
@@ -18,10 +18,17 @@
 * rail settles on TAP for half a cycle before the trial starts (review F3).
 * FCLK = !(CLK | DONE): the FSM runs on CLK falling and stops once locked.
 .subckt ctl_hinv A Y VDD VSS
-* one half-unit of delay: l = 0.5 um makes each stage ~0.4 ns at tt; its current
-* tracks the cell read current over the process corners better than a gate chain
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one half-unit of delay: an inverter charging a poly resistor into a MIM capacitor.  The RC
+* (res_high_po 0.5 x 9.5 um, ~7 kohm with its heads; MIM 3.6 x 3.6 um, ~28 fF) sets the delay,
+* so it moves with the resistor's and capacitor's corners (about 3x between ss_cold and
+* fs_hot) and not with the transistors' (an inverter chain with l = 0.3-0.5 um moved 6x, and
+* its short fs_hot wordline window failed the replica's writes; design notes).
+* ~0.55 ns at tt, ~1.1 ns at ss_cold, ~0.35 ns at fs_hot, each with its tap's gate load.
+XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+* inverter: 0.84/1.68 um, a few ps against the RC; it also drives the tap's gate
+XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=9.5
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 .ends ctl_hinv
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN MC0 MC1 MC2 FCLK VDD VSS
 * input registers (posedge CLK)
@@ -82,14 +89,15 @@ XH12 n11 n12 VDD VSS ctl_hinv
 XH13 n12 n13 VDD VSS ctl_hinv
 XH14 n13 n14 VDD VSS ctl_hinv
 XH15 n14 n15 VDD VSS ctl_hinv
-* windows: even i, odd j -> AND(n_i, n_j); odd i, even j -> NOR(n_i, n_j); odd, odd -> AND(!n_i, n_j)
+* windows: even i, odd j -> AND(n_i, n_j); odd i, even j -> NOR(n_i, n_j); odd, odd -> AND(!n_i, n_j);
+* even, even -> AND(n_i, !n_j)
 XWPC n0 n15 VSS VSS VDD VDD w_pch sky130_fd_sc_hd__and2_1
 XWWE n1 n14 VSS VSS VDD VDD w_wen sky130_fd_sc_hd__nor2_1
 XWFT n4 n13 VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and2_1
 XWBS n5 n12 VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor2_1
 XWWW n7 n11 VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and2b_1
-XWWR n1 n4 VSS VSS VDD VDD w_wlr sky130_fd_sc_hd__nor2_1
-XWSA n3 n8 VSS VSS VDD VDD w_sae sky130_fd_sc_hd__nor2_1
+XWWR n1 n3 VSS VSS VDD VDD w_wlr sky130_fd_sc_hd__and2b_1
+XWSA n6 n2 VSS VSS VDD VDD w_sae sky130_fd_sc_hd__and2b_1
 * array outputs; buffers sized for 16 columns of load
 XOPC w_pch en_r VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__nand2_1
 XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4
@@ -120,5 +128,8 @@ XQRC1 rp_r FC1 VSS VSS VDD VDD RC1 sky130_fd_sc_hd__or2_1
 XQRC2 rp_r FC2 VSS VSS VDD VDD RC2 sky130_fd_sc_hd__or2_1
 XQTS REQT0 REQT1 VSS VSS VDD VDD TAPSEL sky130_fd_sc_hd__or2_1
 XQDV DONE VSS VSS VDD VDD DIVEN sky130_fd_sc_hd__inv_1
-XQFC CLK DONE VSS VSS VDD VDD FCLK sky130_fd_sc_hd__nor2_1
+XQFC CLK DONE VSS VSS VDD VDD fclk_n sky130_fd_sc_hd__nor2_2
+* FCLK drives the FSM's ten flops: a clock buffer keeps its edges sharp (with the bare NOR
+* the sf_cold edge was slow enough that the FSM raised a preset at lock, design notes)
+XQFB fclk_n VSS VSS VDD VDD FCLK sky130_fd_sc_hd__clkbuf_4
 .ends control

@@ -18,12 +18,17 @@ starts at a fixed cycle, and the deck checks that CAL_DONE was high by then.
 """
 import argparse
 import os
+import re
 
 T = 50e-9          # 20 MHz
 T0 = 20e-9         # first CLK rising edge
 TR = 0.1e-9        # input edge time
 SETUP = 20e-9      # inputs change this long before the edge
 K_START = 32       # pattern starts here; the calibration needs at most 28 cycles
+# Transient settings of the macro-sized decks: gear integration with KLU and a 1 ns ceiling on
+# the step (the step control refines every edge).  Checked against trapezoidal integration with
+# a 0.1 ns ceiling on the calibration (same code, cycle count and CAL_DONE time to 0.1 ns).
+SIM_OPTIONS = ["option method=gear", "option klu"]
 
 
 def pattern():
@@ -105,8 +110,9 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L.append("set num_threads=1")
     L.append("save " + " ".join(["v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_flag)",
                                   "v(code0)", "v(code1)", "v(code2)", "vdd#branch"]
-                                 + [f"v({q})" for q in q_nodes] + probe_lines))
-    L.append(f"tran 0.1n {ns(t_end)}")
+                                 + [f"v(q{b})" for b in range(16)] + probe_lines))
+    L += SIM_OPTIONS
+    L.append(f"tran 1n {ns(t_end)}")
     L.append("let vh = vddc / 2")
     # calibration
     t_start = edge(K_START)
@@ -137,7 +143,8 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
             continue
         nread += 1
         te = edge(k)
-        for b, q in enumerate(q_nodes):
+        for b in range(16):
+            q = q_nodes(op[2], b) if callable(q_nodes) else q_nodes[b]
             if q is None:
                 continue
             e = op[4][b]
@@ -181,6 +188,45 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")
     return nread
+
+
+def column_dut():
+    """The column bench's device: erdon with columns 0-14 cut down to row 15's write path."""
+    text = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells",
+                             "bitcell.spice")).read()
+    m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text, re.M)
+    pg = m.group(1).strip()
+    wl = " ".join(f"WL{i}" for i in range(16))
+    L = [".subckt colpath WL BL BLB D WEN PCHB SAE Q VDD VSS NBL"]
+    for r in range(15):
+        hi, lo = ("VDD", "VSS") if r % 2 else ("VSS", "VDD")
+        L.append(f"XU{r}L BL VSS {hi} VSS {pg}")
+        L.append(f"XU{r}R BLB VSS {lo} VSS {pg}")
+    L += ["XC15 BL BLB WL VDD VSS bitcell", "XPC BL BLB PCHB VDD precharge",
+          "XWD D WEN BL BLB NBL VDD VSS write_driver", "XSA BL BLB SAE Q VDD VSS sense_amp",
+          ".ends colpath"]
+    ports = ("CLK EN WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) + " "
+             + " ".join(f"Q{i}" for i in range(16)) + " RST_N CAL_DONE CAL_FLAG CODE0 CODE1 CODE2 VDD VSS")
+    L.append(".subckt erdon_col " + ports)
+    L.append("XCTL CLK EN WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) +
+             " REQP REQT0 REQT1 CODE0 CODE1 CODE2 CAL_DONE AR0 AR1 AR2 AR3 " +
+             " ".join(f"DR{i}" for i in range(16)) +
+             " PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN"
+             " MC0 MC1 MC2 FCLK VDD VSS control")
+    L.append("XCAL FCLK RST_N ALL0 ALL1 CODE0 CODE1 CODE2 CAL_DONE CAL_FLAG REQP REQT0 REQT1 VDD VSS erdon_cal")
+    L.append("XDEC AR0 AR1 AR2 AR3 WLEN " + wl + " VDD VSS row_decoder")
+    for k in range(15):
+        L.append(f"XCOL{k} WL15 BL{k} BLB{k} DR{k} WEN PCHB SAE Q{k} VDD VSS NBL colpath")
+    L.append(f"XCOL15 {wl} BL15 BLB15 DR15 WEN PCHB SAE NBL Q15 VDD VSS FOOT BOOST MC0 MC1 MC2 column_core")
+    for k in range(16):
+        L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} VSS wireload")
+    L.append("XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD VSS replica_column")
+    L.append(".ends erdon_col")
+    pins = ports.replace(" VSS", " 0")
+    L.append("XDUT " + pins + " erdon_col")
+    # checked outputs: column 15 on every row, every column on row 15
+    q = lambda row, b: f"q{b}" if (b == 15 or row == 15) else None
+    return L, q
 
 
 def nbl_deck(path):
@@ -292,14 +338,15 @@ def reset_deck(path):
     C = [1 - x for x in A[1]]          # new data for row 1 (reset before WL)
     D = [1 - x for x in A[3]]          # new data for row 3 (reset after WL)
     G = [1] * 16                       # garbage written to row 0 while calibrating: ignored
-    sched = {32: (1, 1, 0, A[0]), 33: (1, 1, 1, A[1]), 34: (1, 1, 2, A[2]), 35: (1, 1, 3, A[3]),
-             36: (1, 1, 2, B), 40: (1, 1, 0, G),
-             60: (1, 1, 1, C), 88: (1, 1, 3, D)}
+    # at tt the calibration locks in 6 cycles; each reset is given 10 before the next access
+    sched = {16: (1, 1, 0, A[0]), 17: (1, 1, 1, A[1]), 18: (1, 1, 2, A[2]), 19: (1, 1, 3, A[3]),
+             20: (1, 1, 2, B), 24: (1, 1, 0, G),
+             32: (1, 1, 1, C), 44: (1, 1, 3, D)}
     # (cycle, ns after its edge) of each RST_N fall; release one cycle later, mid low phase
-    falls = [(36, 3.5e-9), (60, 0.5e-9), (88, 9e-9), (93, 20e-9)]
-    reads = {130: 0, 131: 1, 132: 2, 133: 3}
+    falls = [(20, 3.5e-9), (32, 0.5e-9), (44, 9e-9), (49, 20e-9)]
+    reads = {62: 0, 63: 1, 64: 2, 65: 3}
     allowed = {0: (A[0], A[0]), 1: (A[1], C), 2: (A[2], B), 3: (A[3], D)}
-    ncyc = 135
+    ncyc = 67
     for k, r in reads.items():
         sched[k] = (1, 0, r, [0] * 16)
     t_end = edge(ncyc) + 5e-9
@@ -346,7 +393,8 @@ def reset_deck(path):
     L.append(".control")
     L.append("set num_threads=1")
     L.append("save v(cal_done) " + " ".join(f"v(q{b})" for b in range(16)))
-    L.append(f"tran 0.1n {t_end:.5g}")
+    L += SIM_OPTIONS
+    L.append(f"tran 1n {t_end:.5g}")
     L.append("let vh = vddc / 2")
     L.append("let reset_errors = 0")
     L.append("let torn_bits = 0")
@@ -401,8 +449,11 @@ def main():
     # column: the same pattern with the figures of the critical column and the rail
     col_header = [
         "* column: the pattern through the critical (far) column 15, which is column_core with the",
-        "* NBL bank, and through the critical row, with every other column a live write path",
-        "* (review F2); today the whole macro's schematic, at every corner.",
+        "* NBL bank, and through the critical row 15, with every other column a live write path",
+        "* of that row (review F2): precharge, write driver, sense amplifier and the row-15 cell,",
+        "* its 15 other cells as their two access devices (the bitcell's sizes) with the storage",
+        "* node held, which keeps the bitlines' junctions and leakage.  Control, FSM, decoder and",
+        "* replica column as in the macro.  Only column 15 and row 15 are checked.",
         "* Prints errors, access_ns, far_bl_drop_mv (VDD less the lowest level of column 15's",
         "* high bitline during the alternating part, review F1: at most 100 mV), rail_rise_mv and",
         "* rail_rise_pct (the largest rise of NBL while the wordline is high, in writes that flip",
@@ -433,8 +484,10 @@ def main():
                "else",
                "  echo \"error: $&wlmiss writes showed no wordline; no rail rise\"",
                "end"]
+    col_dut, col_q = column_dut()
     write_deck(os.path.join(a.out, "column.sp"), "column: ERDON pattern, critical column and row",
-               col_header, dut, q, ["v(xdut.nbl)", "v(xdut.wlen)", "v(hbl15)"], col_end, k_start=30,
+               col_header, col_dut, col_q, ["v(xdut.nbl)", "v(xdut.wlen)", "v(hbl15)"], col_end,
+               k_start=30,
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
                write_meas=rail)
