@@ -44,13 +44,19 @@ blm: deps
 # generators, the replica cell against the bitcell.
 unit: deps blm-test fsm netlists
 
-netlists:
-	$(PYTHON) scripts/gen_bench.py --out build/gen && diff -q build/gen/macro.sp benches/macro.sp
+GENERATED_DECKS := macro column nbl leak reset
+
+netlists: $(LOGIC_DIR)/erdon_cal.v
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_bench.py --out build/gen
+	@for d in $(GENERATED_DECKS); do diff -q build/gen/$$d.sp benches/$$d.sp || exit 1; done
+	$(PYTHON) scripts/gen_cal_spice.py --netlist $(LOGIC_DIR)/erdon_cal.v --out build/gen/erdon_cal.spice
+	diff -q build/gen/erdon_cal.spice cells/erdon_cal.spice
 	$(PYTHON) scripts/check_rep_cell.py
 	$(PYTHON) scripts/check_nets.py
 
 signoff:
-	$(SIGNOFF) run $(CFG) -j 8
+	$(SIGNOFF) run $(CFG) -j 6
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending

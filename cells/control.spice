@@ -1,13 +1,15 @@
 * control: input registers, the self-timed access sequence for the array and the
 * replica column, and the CODE_MAIN register.  Logic is kit standard cells
-* (sky130_fd_sc_hd); the timing chain is a hand-written long-channel inverter line.
+* (sky130_fd_sc_hd); the timing chain is a hand-written line of RC half-units.
 *
 * CLK rising: the registers capture EN (only once calibration has locked), WE,
-* A, D and the FSM's request; CLK delayed by two half-units (longer than any
+* A, D and the FSM's request; CLK delayed by four buffers (longer than the registers'
 * clock-to-Q) starts the chain only if there is an operation.  The chain taps nK
 * (K half-units, odd taps inverted) are decoded into windows P(i,j), high from
-* tap i to tap j.  One half-unit is ~0.55 ns at tt, ~1.1 ns at ss_cold, ~0.35 ns at fs_hot.
-*   read : PCHB off P(0,15); WL P(1,3); SAE P(2,6)
+* tap i to tap j.  One half-unit is ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot
+* (a quarter of the replica wordline window the cal bench measures).
+*   read : PCHB off P(0,15); WL P(1,4); SAE P(3,7)  (SAE two half-units after WL: the taps
+*          are RC ramps and the wordline path is seven gates, so one half-unit left none)
 *   write: PCHB off P(0,15); WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
 * (WL two half-units after BOOST: the plates have fallen before any cell opens)
 * so precharge never overlaps WL or WEN, FOOT is off before BOOST and on only after
@@ -23,7 +25,7 @@
 * so it moves with the resistor's and capacitor's corners (about 3x between ss_cold and
 * fs_hot) and not with the transistors' (an inverter chain with l = 0.3-0.5 um moved 6x, and
 * its short fs_hot wordline window failed the replica's writes; design notes).
-* ~0.55 ns at tt, ~1.1 ns at ss_cold, ~0.35 ns at fs_hot, each with its tap's gate load.
+* ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot, each with its tap's gate load.
 XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 * inverter: 0.84/1.68 um, a few ps against the RC; it also drives the tap's gate
@@ -70,10 +72,15 @@ XGRD we_r en_r VSS VSS VDD VDD ard sky130_fd_sc_hd__and2b_1
 XGWR we_r en_r VSS VSS VDD VDD awr sky130_fd_sc_hd__and2_1
 XGRP rp_r r0_r r1_r VSS VSS VDD VDD rep sky130_fd_sc_hd__or3_1
 XGOP en_r rep VSS VSS VDD VDD op sky130_fd_sc_hd__or2_1
-* chain start: CLK delayed two half-units, gated by op
-XCD1 CLK ckd1 VDD VSS ctl_hinv
-XCD2 ckd1 ckd2 VDD VSS ctl_hinv
-XGT0 ckd2 op VSS VSS VDD VDD n0 sky130_fd_sc_hd__and2_1
+* chain start: CLK delayed, gated by op
+* CLK delayed by four buffers (~1 ns at tt, ten buffers measured 2.5 ns): longer than the
+* registers' clock-to-Q plus the op gates (~0.55 ns), so op has settled before the chain
+* starts; gates, not RC stages, so the delay tracks the registers' own
+XCD1 CLK VSS VSS VDD VDD ckd1 sky130_fd_sc_hd__buf_1
+XCD2 ckd1 VSS VSS VDD VDD ckd2 sky130_fd_sc_hd__buf_1
+XCD3 ckd2 VSS VSS VDD VDD ckd3 sky130_fd_sc_hd__buf_1
+XCD4 ckd3 VSS VSS VDD VDD ckd4 sky130_fd_sc_hd__buf_1
+XGT0 ckd4 op VSS VSS VDD VDD n0 sky130_fd_sc_hd__and2_1
 XH1 n0 n1 VDD VSS ctl_hinv
 XH2 n1 n2 VDD VSS ctl_hinv
 XH3 n2 n3 VDD VSS ctl_hinv
@@ -96,8 +103,8 @@ XWWE n1 n14 VSS VSS VDD VDD w_wen sky130_fd_sc_hd__nor2_1
 XWFT n4 n13 VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and2_1
 XWBS n5 n12 VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor2_1
 XWWW n7 n11 VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and2b_1
-XWWR n1 n3 VSS VSS VDD VDD w_wlr sky130_fd_sc_hd__and2b_1
-XWSA n6 n2 VSS VSS VDD VDD w_sae sky130_fd_sc_hd__and2b_1
+XWWR n1 n4 VSS VSS VDD VDD w_wlr sky130_fd_sc_hd__nor2_1
+XWSA n3 n7 VSS VSS VDD VDD w_sae sky130_fd_sc_hd__and2b_1
 * array outputs; buffers sized for 16 columns of load
 XOPC w_pch en_r VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__nand2_1
 XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4

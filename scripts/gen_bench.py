@@ -25,10 +25,24 @@ T0 = 20e-9         # first CLK rising edge
 TR = 0.1e-9        # input edge time
 SETUP = 20e-9      # inputs change this long before the edge
 K_START = 32       # pattern starts here; the calibration needs at most 28 cycles
-# Transient settings of the macro-sized decks: gear integration with KLU and a 1 ns ceiling on
-# the step (the step control refines every edge).  Checked against trapezoidal integration with
-# a 0.1 ns ceiling on the calibration (same code, cycle count and CAL_DONE time to 0.1 ns).
-SIM_OPTIONS = ["option method=gear", "option klu"]
+# Transient settings of the macro-sized decks: gear integration with KLU, reltol 3e-3 and a
+# 2 ns ceiling on the step (the step control refines every edge).  Checked on the calibration
+# at tt against trapezoidal integration with a 0.1 ns ceiling: same code and cycle count,
+# CAL_DONE 396.9 ns against 397.4 ns (design notes); 1.4x faster than reltol 1e-3, 1 ns.
+SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3"]
+TMAX = "2n"
+
+
+def column_pattern():
+    """The column bench's pattern: checkerboard into every row, read every row, the inverse
+    into every row, read every row (each read checks column 15, and row 15 in every column)."""
+    P = [[(r + b) % 2 for b in range(16)] for r in range(16)]
+    inv = lambda v: [1 - x for x in v]
+    ops = [(1, 1, r, P[r], None) for r in range(16)]
+    ops += [(1, 0, r, [0] * 16, P[r]) for r in range(16)]
+    ops += [(1, 1, r, inv(P[r]), None) for r in range(16)]
+    ops += [(1, 0, r, [0] * 16, inv(P[r])) for r in range(16)]
+    return ops
 
 
 def pattern():
@@ -73,9 +87,9 @@ def edge(k):
 
 
 def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas, k_start=K_START,
-               extra_lines=(), write_meas=None):
+               extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_span=(16, 80)):
     K_START = k_start
-    ops = pattern()
+    ops = ops or pattern()
     ncyc = K_START + len(ops)
     t_end = edge(ncyc) + 5e-9
     t_rel = edge(1) + 35e-9
@@ -112,7 +126,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
                                   "v(code0)", "v(code1)", "v(code2)", "vdd#branch"]
                                  + [f"v(q{b})" for b in range(16)] + probe_lines))
     L += SIM_OPTIONS
-    L.append(f"tran 1n {ns(t_end)}")
+    L.append(f"tran {TMAX} {ns(t_end)}")
     L.append("let vh = vddc / 2")
     # calibration
     t_start = edge(K_START)
@@ -168,7 +182,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     if write_meas:
         for k in range(ncyc):
             op = sched.get(k)
-            if op and op[1] == 1 and k >= K_START + 16 and k < K_START + 80:
+            if op and op[1] == 1 and K_START + rail_span[0] <= k < K_START + rail_span[1]:
                 L += write_meas(k, edge(k))
     L += extra_meas
     L.append("echo \"errors = $&errors\"")
@@ -394,7 +408,7 @@ def reset_deck(path):
     L.append("set num_threads=1")
     L.append("save v(cal_done) " + " ".join(f"v(q{b})" for b in range(16)))
     L += SIM_OPTIONS
-    L.append(f"tran 1n {t_end:.5g}")
+    L.append(f"tran {TMAX} {t_end:.5g}")
     L.append("let vh = vddc / 2")
     L.append("let reset_errors = 0")
     L.append("let torn_bits = 0")
@@ -453,9 +467,11 @@ def main():
         "* of that row (review F2): precharge, write driver, sense amplifier and the row-15 cell,",
         "* its 15 other cells as their two access devices (the bitcell's sizes) with the storage",
         "* node held, which keeps the bitlines' junctions and leakage.  Control, FSM, decoder and",
-        "* replica column as in the macro.  Only column 15 and row 15 are checked.",
+        "* replica column as in the macro.  Only column 15 and row 15 are checked.  Pattern: the",
+        "* checkerboard into every row, every row read, its inverse into every row, every row read",
+        "* (the macro bench proves the addresses distinct).",
         "* Prints errors, access_ns, far_bl_drop_mv (VDD less the lowest level of column 15's",
-        "* high bitline during the alternating part, review F1: at most 100 mV), rail_rise_mv and",
+        "* high bitline during the inverse writes, review F1: at most 100 mV), rail_rise_mv and",
         "* rail_rise_pct (the largest rise of NBL while the wordline is high, in writes that flip",
         "* all 16 bits, and that rise over the assist depth |NBL| before the wordline, review F2).",
     ] + header[6:]
@@ -471,7 +487,7 @@ def main():
                 "else",
                 "  let wlmiss = wlmiss + 1",
                 "end"]
-    ta, tb = edge(30 + 16), edge(30 + 80)
+    ta, tb = edge(24 + 32), edge(24 + 48)
     col_extra = ["let risemax = 0", "let ratmax = 0", "let wlmiss = 0"]
     col_end = [f"meas tran hbmin min v(hbl15) from={ta:.6g} to={tb:.6g}",
                "let far_bl_drop_mv = (vddc - hbmin) * 1000",
@@ -487,7 +503,7 @@ def main():
     col_dut, col_q = column_dut()
     write_deck(os.path.join(a.out, "column.sp"), "column: ERDON pattern, critical column and row",
                col_header, col_dut, col_q, ["v(xdut.nbl)", "v(xdut.wlen)", "v(hbl15)"], col_end,
-               k_start=30,
+               k_start=24, ops=column_pattern(), rail_span=(32, 48),
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
                write_meas=rail)
