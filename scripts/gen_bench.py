@@ -151,6 +151,9 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L.append("let ratmax = 0")
     L.append("let wlmiss = 0")
     nread = 0
+    # read access is timed only where Q must toggle: the bit's previous read was checked too
+    # and expected the other value (the first read, and a read after an unchecked one, are not)
+    last = [None] * 16
     for k in range(ncyc):
         op = sched.get(k)
         if not op or op[1] == 1:
@@ -160,10 +163,15 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
         for b in range(16):
             q = q_nodes(op[2], b) if callable(q_nodes) else q_nodes[b]
             if q is None:
+                last[b] = None
                 continue
             e = op[4][b]
             L.append(f"meas tran s{k}_{b} find v({q}) at={ns(te + 45e-9)}")
             L.append(f"let errors = errors + ((s{k}_{b} gt vh) ne {e})")
+            toggles = last[b] is not None and last[b] != e
+            last[b] = e
+            if not toggles:
+                continue
             L.append(f"let a{k}_{b} = -1")
             L.append(f"meas tran a{k}_{b} when v({q})=$&vh cross=1 from={ns(te)} to={ns(te + 45e-9)}")
             L.append(f"if a{k}_{b} lt 0")

@@ -42,6 +42,38 @@ the time of the run.
    decks (13 % of 24 GB each). Cause: not investigated (subcircuit expansion of the kit's binned
    models is the suspect). Consequence: CI runs sign-off with `-j 6`.
 
+10. **The FSM raised a preset at the moment it locked (sf_cold), and kept the replica running.**
+    Symptom: after CAL_DONE the replica was preset every cycle and the array's write at cycle 32
+    never reached a wordline (cal bench, sf_cold, first control).  Cause: FCLK came from a bare
+    nor2_1 driving the FSM's ten flops; on the slow-pfet sf die its edge was slow enough for a
+    race between the state flops.  Fix: nor2_2 then clkbuf_4 (cells/control.spice).
+11. **TAP was 84 mV at sf_cold (budget: at least 100 mV at 1.14 V).**  Cause: the divider's
+    enable switch, a 4 um PMOS, was ~1.8 kohm, not the ~150 ohm assumed, and dropped up to
+    0.3 V; the bottom resistor was also shorter than the top ones, so head resistance and
+    temperature coefficient did not cancel.  Fix: ten equal 1 x 5.6 um segments (TAP = VDD/10)
+    and a 40 um switch: TAP 119 mV tt, 112 mV sf_cold and ss_cold, 131 mV ff_hot and fs_hot
+    (cal bench).
+12. **The write sequence outran CLK's high phase at sf_cold, and the replica's writes failed at
+    fs_hot.**  With inverter half-units (l = 0.5, then 0.3 um) the half-unit was 2.2 ns at sf_cold
+    (15 of them exceed 25 ns, so the clock's fall cut the precharge window) and 0.16 ns at fs_hot
+    (a 0.65 ns wordline: the replica passed no code, flag raised).  Cause: an inverter chain's
+    delay follows the transistors, 6x between those corners.  Fix: each half-unit an inverter
+    into a poly resistor and a MIM capacitor (`ctl_hinv`): 0.7 ns tt, 1.4 ns ss_cold, 1.0 ns
+    sf_cold, 0.44 ns fs_hot, 0.58 ns ff_hot (a quarter of the cal bench's replica wordline
+    window).  Calibration then locks code 1 (tt, sf_cold), 2 (ss_cold, ff_hot), 7 (fs_hot).
+13. **WLEN stuck at 0.98 V: every read and write of the addressed row left its wordline high.**
+    Cause: row_decoder's inner WLEN buffer node was named `wlen`, which is the port WLEN, so the
+    two-inverter buffer latched the port against the control's driver.  Fix: renamed `wlbuf`, and
+    `scripts/check_nets.py` (in `make test`) now fails on any net that is a port in another case.
+14. **Reads did not update Q (336 of 768 read bits wrong in the first whole-macro run, tt).**
+    Cause: with the wordline at P(1,3) and SAE at P(2,6), SAE rose together with the wordline:
+    the taps are RC ramps and the wordline path (window gate, a22o, decoder buffer, NAND3, three
+    inverters into 16 cells) is about one half-unit slower than SAE's, so the sense amplifier was
+    isolated before any split.  Fix: wordline P(1,4), SAE P(3,7): SAE 1.1 ns after the wordline
+    at tt (development deck with one column and 16 cells' wordline load).  The price is read
+    access: 12.9 ns at ss_cold in the same deck (CLK to PCHB 6.2 ns through the clock delay and
+    the window gates, to the wordline 1.7 ns more, to SAE 2.9 ns, to Q 2.0 ns).
+
 ## Open design questions (measured, not yet solved)
 
 - **TAP error at FOOTR falling** (review F3, budget 5 mV): 8.3 mV at tt (cal bench, gear). The
@@ -51,6 +83,16 @@ the time of the run.
 - **Rail rise while the cells flip** (review F2): the flipping cells' charge and their pull-up
   current lift the floating rail by tens of mV, about the assist step itself, so at a low locked
   code the rise exceeds 25 % of the assist depth. C_F would have to grow several times; not done.
+  The blm bench's V_low is above ground at the locked code 1 (+48 mV tt, +39 mV sf_cold): the
+  rise outweighs one code step.  The strong pull-up that places V_flip (bitcell notes) is what
+  feeds the rail while the cell flips.
+- **Read access at ss_cold** (limit 10 ns): 12.9 ns in a one-column development deck; the control's
+  gate path from CLK to PCHB (6.2 ns at ss_cold) is the largest part.
+- **fs_hot locks the top code** (code 7, no flag: it passed at 6).  In this kit fs is the
+  slow-nfet, fast-pfet die, the hardest to write; with the rail rise above, the replica needs
+  most of the bank there.
+- **Simulation cost**: one whole-macro transient of 5.6 us takes about 44 min of one core and
+  3.3 GB; a macro-sized run holds the kit's binned models once per device.
 
 ## The bitcell and its benches
 
