@@ -61,7 +61,11 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
 
-test: unit signoff pending
+# The sign-off's verdict decides; the pending list is printed whatever it is.
+test: unit
+	@status=0; $(SIGNOFF) run $(CFG) -j 6 || status=$$?; \
+	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
+	exit $$status
 
 pex model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
