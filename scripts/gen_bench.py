@@ -191,7 +191,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L.append("  let errors = errors + 1000")
     L.append("end")
     # power over the alternating read/write part (steps 2 and 3)
-    ta, tb = edge(K_START + 16), edge(K_START + 80)
+    ta, tb = edge(K_START + power_span[0]), edge(K_START + power_span[1])
     L.append(f"meas tran iavg avg vdd#branch from={ns(ta)} to={ns(tb)}")
     L.append("let power_uw = -iavg * vddc * 1e6")
     if write_meas:
@@ -502,7 +502,7 @@ def main():
     col_dut, col_q = column_dut()
     write_deck(os.path.join(a.out, "column.sp"), "column: ERDON pattern, critical column and row",
                col_header, col_dut, col_q, ["v(xdut.nbl)", "v(xdut.wlen)", "v(hbl15)"], col_end,
-               k_start=24, ops=column_pattern(), rail_span=(32, 48),
+               k_start=24, ops=column_pattern(), rail_span=(32, 48), power_span=(0, 64),
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
                write_meas=rail)

@@ -74,6 +74,12 @@ the time of the run.
     access: 12.9 ns at ss_cold in the same deck (CLK to PCHB 6.2 ns through the clock delay and
     the window gates, to the wordline 1.7 ns more, to SAE 2.9 ns, to Q 2.0 ns).
 
+15. **The column bench's runs were void after the access fix: "the window of the measure iavg
+    ends outside the run".**  Cause: the power window of the macro's pattern (cycles 16-80 after
+    its start) was also applied to the column's shorter pattern (64 cycles); ngspice's failed
+    measure voided every run (CI-1 had hidden it behind the access error).  Fix: each deck passes
+    its own power window (scripts/gen_bench.py, `power_span`).
+
 ## Open design questions (measured, not yet solved)
 
 - **TAP error at FOOTR falling** (review F3, budget 5 mV): 8.3 mV at tt (cal bench, gear). The
