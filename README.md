@@ -54,7 +54,7 @@ toggle (the next commit), which is what CI now runs.
 | pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors**; calibration 6 cycles, code 1 | tt | sim-2 (CI-1: 0 errors) |
 | power, alternating write and read | at most 60 uW | **52.6 uW** | tt | sim-2, CI-1 |
 | read access (whole macro, schematic) | - | 5.56 ns | tt | sim-2 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | CI-1 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | sim-2, CI-1 |
 | read_access | at most 10 ns | 13.5 ns: **missed** (0 errors) | ss_cold | sim-2 |
 | blm_mu_sigma, blm_mean (write 0, 200 dies) | mu/sigma at least 6 | **15.1** (mean 215.4 mV, sigma 14.3 mV); **21.3** (311.8, 14.6) | ss_cold; sf_cold | CI-1 |
 | blm1 (write 1, project rows) | mu/sigma at least 6 | 13.7 (215.4, 15.7); 19.2 (312.0, 16.3) | ss_cold; sf_cold | CI-1 |
