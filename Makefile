@@ -63,7 +63,7 @@ pending:
 
 # The sign-off's verdict decides; the pending list is printed whatever it is.
 test: unit
-	@status=0; $(SIGNOFF) run $(CFG) -j 6 || status=$$?; \
+	@status=0; $(MAKE) -s signoff || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$status
 

@@ -23,6 +23,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from gen_bench import held_cells  # noqa: E402  (the column bench's stand-in for unselected cells)
 # control half-unit (ns) at each corner: a quarter of the replica wordline window that the cal
 # bench measured (rep_wl_ns 2.81, 5.62, 4.09, 1.77, 2.31 ns; cal bench at each corner, 2026-12-24)
 HALF_UNIT_NS = {"tt": 0.69, "ss_cold": 1.40, "sf_cold": 1.03, "fs_hot": 0.44, "ff_hot": 0.58}
@@ -45,15 +47,6 @@ def timing(u, starts, prefix=""):
             f"V{prefix}FOOT {prefix}FOOT 0 " + windows(u, starts, 4, 13, active_low=True),
             f"V{prefix}BOOST {prefix}BOOST 0 " + windows(u, starts, 5, 12),
             f"V{prefix}WL {prefix}WL 0 " + windows(u, starts, 7, 11)]
-
-
-def access_device():
-    """The bitcell's access device (model and sizes), read from cells/bitcell.spice."""
-    text = open(os.path.join(ROOT, "cells", "bitcell.spice")).read()
-    m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text, re.M)
-    if not m:
-        sys.exit("error: blm: no XPGL access device in cells/bitcell.spice")
-    return m.group(1).strip()
 
 
 def run(name, lines, workdir):
@@ -128,12 +121,7 @@ def row_write(code, u, work):
          "* with the storage node held, which keeps the bitline's junctions and leakage; the",
          "* unselected cells' own disturb is the nbl bench's.  No sense amplifier: idle in a write,",
          "* its isolation junctions are ~2 fF against ~40 fF of bitline.",
-         ".subckt wcol WL BL BLB D WEN PCHB NBL VDD VSS"]
-    pg = access_device()
-    for r in range(15):
-        hi, lo = ("VDD", "VSS") if r % 2 else ("VSS", "VDD")
-        L.append(f"XU{r}L BL VSS {hi} VSS {pg}")
-        L.append(f"XU{r}R BLB VSS {lo} VSS {pg}")
+         ".subckt wcol WL BL BLB D WEN PCHB NBL VDD VSS"] + held_cells()
     L += ["XC15 BL BLB WL VDD VSS bitcell",
           "XPC BL BLB PCHB VDD precharge", "XWD D WEN BL BLB NBL VDD VSS write_driver", ".ends wcol"]
     L += timing(u, starts)
@@ -144,11 +132,9 @@ def row_write(code, u, work):
     for k in range(16):
         L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} 0 wireload")
     ic = [f"v(xcol{k}.xc15.q)={{vdd}} v(xcol{k}.xc15.qb)=0" for k in range(15)]
-    for k in (15,):
-        pre = "xcol15.xcol"
-        for r in range(16):
-            v = 1 if r == 15 else (r + k) % 2
-            ic.append(f"v({pre}.xc{r}.q)={{{v}*vdd}} v({pre}.xc{r}.qb)={{{1 - v}*vdd}}")
+    for r in range(16):               # column 15: row 15 holds 1, the rest a checkerboard
+        v = 1 if r == 15 else (r + 15) % 2
+        ic.append(f"v(xcol15.xcol.xc{r}.q)={{{v}*vdd}} v(xcol15.xcol.xc{r}.qb)={{{1 - v}*vdd}}")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     qs = [f"v(xcol{k}.xc15.q)" for k in range(15)] + ["v(xcol15.xcol.xc15.q)"]

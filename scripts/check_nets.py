@@ -4,7 +4,6 @@ a subcircuit whose port is `WLEN` is that port.  Twice such a slip shorted an in
 port (nbl_bank's c2 to C2, row_decoder's wlen to WLEN; design notes).  This check fails on any
 net inside a subcircuit that equals one of its ports except in case."""
 import glob
-import re
 import sys
 
 
@@ -19,7 +18,7 @@ def main():
                 merged[-1] += " " + ln[1:]
             else:
                 merged.append(ln)
-        for n, ln in enumerate(merged, 1):
+        for ln in merged:
             f = ln.split()
             if not f or f[0].startswith("*"):
                 continue

@@ -19,6 +19,7 @@ starts at a fixed cycle, and the deck checks that CAL_DONE was high by then.
 import argparse
 import os
 import re
+import sys
 
 T = 50e-9          # 20 MHz
 T0 = 20e-9         # first CLK rising edge
@@ -219,18 +220,28 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     return nread
 
 
-def column_dut():
-    """The column bench's device: erdon with columns 0-14 cut down to row 15's write path."""
-    text = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells",
-                             "bitcell.spice")).read()
-    m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", text, re.M)
+def held_cells():
+    """The 15 unselected cells of a cut-down column as the two access devices of each (the
+    bitcell's own model and sizes, read from cells/bitcell.spice), gate at VSS, storage node held
+    in a checkerboard: the bitlines keep their junctions and leakage.  Used by the column bench
+    and by the blm bench's row write."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bitcell.spice")
+    m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", open(path).read(), re.M)
+    if not m:
+        sys.exit(f"error: no XPGL access device in {path}")
     pg = m.group(1).strip()
-    wl = " ".join(f"WL{i}" for i in range(16))
-    L = [".subckt colpath WL BL BLB D WEN PCHB SAE Q VDD VSS NBL"]
+    L = []
     for r in range(15):
         hi, lo = ("VDD", "VSS") if r % 2 else ("VSS", "VDD")
         L.append(f"XU{r}L BL VSS {hi} VSS {pg}")
         L.append(f"XU{r}R BLB VSS {lo} VSS {pg}")
+    return L
+
+
+def column_dut():
+    """The column bench's device: erdon with columns 0-14 cut down to row 15's write path."""
+    wl = " ".join(f"WL{i}" for i in range(16))
+    L = [".subckt colpath WL BL BLB D WEN PCHB SAE Q VDD VSS NBL"] + held_cells()
     L += ["XC15 BL BLB WL VDD VSS bitcell", "XPC BL BLB PCHB VDD precharge",
           "XWD D WEN BL BLB NBL VDD VSS write_driver", "XSA BL BLB SAE Q VDD VSS sense_amp",
           ".ends colpath"]
