@@ -56,7 +56,7 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 	$(PYTHON) scripts/check_nets.py
 
 signoff:
-	$(SIGNOFF) run $(CFG) -j 6
+	$(SIGNOFF) run $(CFG) -j 8
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending

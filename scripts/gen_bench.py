@@ -30,7 +30,11 @@ K_START = 32       # pattern starts here; the calibration needs at most 28 cycle
 # 2 ns ceiling on the step (the step control refines every edge).  Checked on the calibration
 # at tt against trapezoidal integration with a 0.1 ns ceiling: same code and cycle count,
 # CAL_DONE 396.9 ns against 397.4 ns (design notes); 1.4x faster than reltol 1e-3, 1 ns.
-SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3"]
+# gear (trapezoidal with a 1 ns step ceiling gave a wrong calibration: notes), KLU, and device
+# bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+# evaluation.  Bypass halves the transient's CPU (macro at tt 31 -> 15 min, column at ss_cold
+# 16 -> 9 min) and moved no figure by more than two repeated runs without it differ (notes).
+SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3", "option bypass=1"]
 TMAX = "2n"
 
 
@@ -223,19 +227,22 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
 def held_cells():
     """The 15 unselected cells of a cut-down column as the two access devices of each (the
     bitcell's own model and sizes, read from cells/bitcell.spice), gate at VSS, storage node held
-    in a checkerboard: the bitlines keep their junctions and leakage.  Used by the column bench
-    and by the blm bench's row write."""
+    in a checkerboard (rows 1, 3, .. 13 hold 1: seven cells; rows 0, 2, .. 14 hold 0: eight):
+    the bitlines keep their junctions and leakage.  Cells that hold the same level are one
+    device with m: 4 instances instead of 30, since each kit device instance costs ngspice its
+    own copy of the model bins (about 1 MB and, past a few hundred instances, more than linear
+    set-up time; notes).  The m copies share one mismatch draw; the kit's mult scales it to that
+    of their mean.  These cells are a load on the bitlines, not a judged cell.
+    Used by the column bench and by the blm bench's row write."""
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bitcell.spice")
     m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", open(path).read(), re.M)
     if not m:
         sys.exit(f"error: no XPGL access device in {path}")
     pg = m.group(1).strip()
-    L = []
-    for r in range(15):
-        hi, lo = ("VDD", "VSS") if r % 2 else ("VSS", "VDD")
-        L.append(f"XU{r}L BL VSS {hi} VSS {pg}")
-        L.append(f"XU{r}R BLB VSS {lo} VSS {pg}")
-    return L
+    return [f"XUL1 BL VSS VDD VSS {pg} mult=7 m=7",    # left node high in the 7 odd rows
+            f"XUL0 BL VSS VSS VSS {pg} mult=8 m=8",    # left node low in the 8 even rows
+            f"XUR0 BLB VSS VSS VSS {pg} mult=7 m=7",   # right node low in the odd rows
+            f"XUR1 BLB VSS VDD VSS {pg} mult=8 m=8"]   # right node high in the even rows
 
 
 def column_dut():

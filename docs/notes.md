@@ -39,8 +39,13 @@ the time of the run.
    live write paths (their unselected cells as held access devices: junctions and leakage kept), no
    sense amplifiers, gear, the two writes back to back: 13 s, and V_low equal to 1 uV at tt.
 9. **One macro-sized ngspice run holds about 3 GB.** Seen in `ps` for the macro, column and reset
-   decks (13 % of 24 GB each). Cause: not investigated (subcircuit expansion of the kit's binned
-   models is the suspect). Consequence: CI runs sign-off with `-j 6`.
+   decks (13 % of 24 GB each). Cause (measured 2026-12-24, second session): in the kit's combined
+   models every MOSFET is a subcircuit whose binned `.model` cards depend on the instance's own
+   w, l and nf, so ngspice copies all the bins for each instance: about 1 MB an instance, and a
+   set-up time that grows faster than the count (an `op` of 100, 400 and 1600 lone nfets took
+   0.57, 1.98 and 33 s of "subckt and param expansion"; the macro deck spends 339 s there before
+   its first time step, the old row write 13 s of its 16 s). Fix where it is free: identical
+   devices in parallel become one instance with `m` (note 16).
 
 10. **The FSM raised a preset at the moment it locked (sf_cold), and kept the replica running.**
     Symptom: after CAL_DONE the replica was preset every cycle and the array's write at cycle 32
@@ -79,6 +84,21 @@ the time of the run.
     its start) was also applied to the column's shorter pattern (64 cycles); ngspice's failed
     measure voided every run (CI-1 had hidden it behind the access error).  Fix: each deck passes
     its own power window (scripts/gen_bench.py, `power_span`).
+16. **CI-2's verdict was SIGNOFF FAIL with every unmet row listed** (the post-session CI of the
+    first session's last commit, 69 min).  Cause: `signoff/pending` still had a row for the stretch
+    row standby_leakage; a stretch row gates nothing, so nothing failed under it, and a pending
+    row under which nothing fails is itself a failure ("remove the row").  Fix: the row is gone;
+    the missed stretch figure stays in the README's table and in the sign-off's own note.  The
+    same CI took 66 min in its spec stage (plan: 60 min for all of CI).  Cause: 360 CPU-min of
+    runs on 6 jobs, and the 1.0 V macro run (31 min) queued behind them.  Fix: the held
+    unselected cells of the column bench and the blm row write are 4 instances with `m` instead
+    of 30 (note 9; the column at ss_cold gave the same figures both ways, 283.5 % and 13.46 ns),
+    the generated decks run with device bypass, and sign-off runs on 8 jobs.  Bypass, measured
+    with `signoff sim` against the runs without it: macro at tt 15 min instead of 31 (0 errors,
+    5.561 ns, 52.58 uW; without: 5.56 ns, 52.6 uW), at 1.0 V 17 min (14.055 ns, 45.25 uW;
+    without: 14.1 ns, 45.2 uW); column at ss_cold 9 min instead of 16 (13.44 ns, far bitline
+    63.5 mV; two runs without: 13.46 and 13.52 ns, 62.2 and 63.2 mV).  In the blm bench's row
+    write it moved V_low by 1 mV (39.5 to 38.7 mV) for 2.4 s a die, so the blm decks keep it off.
 
 ## Open design questions (measured, not yet solved)
 
@@ -97,8 +117,18 @@ the time of the run.
 - **fs_hot locks the top code** (code 7, no flag: it passed at 6).  In this kit fs is the
   slow-nfet, fast-pfet die, the hardest to write; with the rail rise above, the replica needs
   most of the bank there.
-- **Simulation cost**: one whole-macro transient of 5.6 us takes about 44 min of one core and
-  3.3 GB; a macro-sized run holds the kit's binned models once per device.
+- **The calibration's decision at ss_cold sits within the simulator's noise** (review F11).  The
+  cal deck at ss_cold, written once by `signoff sim` and run twice by ngspice with nothing
+  changed, locked code 1 in 6 cycles (tap_err 8.1 mV) and then code 2 in 7 cycles (8.2 mV); the
+  column deck at ss_cold likewise locked code 2 once and code 1 once, and its rail_rise figure
+  moved from 284 % to 134 % with the deeper code (2026-12-24, second session).  Two things
+  follow: ngspice runs of these decks are not bit-for-bit repeatable on this machine (the same
+  input, the same seed), and at ss_cold one replica trial at code 0 or 1 is decided by less than
+  the solver's tolerance.  Locking one code deeper is the safe side (more assist); the decision
+  margin itself is the pending cal_decision_margin bench.
+- **Simulation cost**: one whole-macro transient of 5.6 us takes about 31 min of one core and
+  3.3-4.2 GB, of which about 8 min is ngspice's set-up of about 2,800 kit device instances
+  (note 9).
 
 ## The bitcell and its benches
 

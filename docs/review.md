@@ -18,7 +18,7 @@ Runs: CI-1 and sim-2, as the README's results table names them (2026-12-24, sche
 | F8 | no path for a cell that never flips | the flip sweep runs to -VDD/2 and a complete sweep with no flip gives its bound; the extractor fails a truncated log | extractor tests "complete log, no flip" and "truncated log" pass (`make blm-test`) |
 | F9 | BLM mu/sigma bounded by sigma(V_flip) | 200-seed flip-point Monte Carlo of one cell at every corner (bench flip); rows `flip_sigma0`, `flip_sigma1` (at most 22 mV at ss_cold, sf_cold) | met: 14.6/16.2 mV at sf_cold, 14.2/15.7 mV at ss_cold, 13.9 mV at fs 1.14 V (flip bench, CI-1). The kit's pfet mismatch is 22 mV at 0.42/0.15, not 107 mV (measured, design notes) |
 | F10 | dV window across corners | nbl bench at ff_hot (row `nbl_rail`) and at sf_cold (row `nbl_depth_sf`, at most -160 mV) | ff_hot -194.9 mV, 0 flips (met); sf_cold -154.1 mV: **pending** against the -160 mV budget (nbl bench, CI-1) |
-| F11 | model_code against the replica's tolerance | model bench at every corner; decision margin | **not built yet** (pending `model`, `cal:decision_margin`) |
+| F11 | model_code against the replica's tolerance | model bench at every corner; decision margin | **not built yet** (pending `model`, `cal_decision_margin`); seen meanwhile: the same cal deck at ss_cold locked code 1 in one ngspice run and code 2 in the next (design notes, open questions) |
 | F12 | CI budget | CPU time of each bench's run; CI's whole time | bench CPU times in the README; CI-1 took 83 min on 8 cores (353 CPU-min; the specification's rows 79 min of it) (budget 60 min, limit 120): **over the 60 min budget**; the macro-sized transients (about 30 min each, 3.3 GB each) are the long pole |
 
 ## Second review (cases found by reading, 2026-12-24)
