@@ -39,51 +39,56 @@ Every figure names its run.  "sim" means `signoff sim signoff/erdon.toml BENCH -
 schematic on 2026-12-24; "CI" means the sign-off run of `.ci/run`, whose report
 (build/signoff/erdon/report.json) holds every figure.  Unmet rows are listed in `signoff/pending`.
 
-Runs: **CI-1** is the whole of `.ci/run` on a clean clone with `../shared` beside it, 05:36-07:00
-UTC on 2026-12-24, 83 min on 8 cores (commit "Read windows two half-units apart ...").  Its
-verdict was SIGNOFF FAIL: its macro and column decks also timed the read access of bits whose
-previous read was unchecked (the first read, and row 15 after an unchecked row in the cut-down
-columns), found those not toggling, and so voided their runs (pattern_macro, pattern_column,
-read_access, power, far_bitline and rail_rise unmeasured; their other figures were printed and
-are given below), and nbl_depth_sf was not yet listed.  **sim-2** is `signoff sim` of the macro
-(tt, 1.2 and 1.0 V) and the column (every corner) with the access timed only where Q must
-toggle (the next commit), which is what CI now runs.
+Runs: **CI-3** is the whole of `.ci/run` on a clean clone with `../shared` beside it and an empty
+HOME, 10:55-11:43 UTC on 2026-12-24, on commit "CI time: held unselected cells as 4 instances with
+m, ..." (the sources of this commit; only this README, the design notes and the pending list's
+reason texts changed after it): 47 min on 8 cores (238 CPU-min), verdict **SIGNOFF OPEN** (every
+failed item is on the pending list; exit 0).  Earlier: CI-1 (83 min, SIGNOFF FAIL: its decks timed
+bits that need not toggle) and CI-2, the post-session CI of the first session's last commit (69
+min, SIGNOFF FAIL: a pending row for the stretch row standby_leakage, under which nothing can
+fail; design notes, failure 16).
 
 | row (specification or project) | limit | result | corner(s) | run |
 |---|---|---|---|---|
-| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors**; calibration 6 cycles, code 1 | tt | sim-2 (CI-1: 0 errors) |
-| power, alternating write and read | at most 60 uW | **52.6 uW** | tt | sim-2, CI-1 |
-| read access (whole macro, schematic) | - | 5.56 ns | tt | sim-2 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | sim-2, CI-1 |
-| read_access | at most 10 ns | 13.5 ns: **missed** (0 errors) | ss_cold | sim-2 |
-| blm_mu_sigma, blm_mean (write 0, 200 dies) | mu/sigma at least 6 | **15.1** (mean 215.4 mV, sigma 14.3 mV); **21.3** (311.8, 14.6) | ss_cold; sf_cold | CI-1 |
-| blm1 (write 1, project rows) | mu/sigma at least 6 | 13.7 (215.4, 15.7); 19.2 (312.0, 16.3) | ss_cold; sf_cold | CI-1 |
-| blm_min mean (the lower, project row) | above 0 | 209.3 mV; 305.3 mV | ss_cold; sf_cold | CI-1 |
-| rsnm_mu_sigma, rsnm_mean (200 dies) | mu/sigma at least 6 | worst **41.4** (mean 253.1 mV) at sf_cold 1.14 V; all between 41 and 66 | every, 1.14 and 1.32 V | CI-1 |
-| nbl_rail | at least -250 mV | **-194.9 mV** | ff_hot | CI-1 |
-| nbl_disturb | 0 cells | **0** | ff_hot | CI-1 |
-| cal_cycles | at most 40 | 6 tt, 6 ss_cold, 5 sf_cold, 18 fs_hot, 11 ff_hot | every | CI-1 |
-| cal code, flag (project rows) | flag 0; code at most 6 at sf_cold | code 1, 1, 1, 7, 3 (tt, ss_cold, sf_cold, fs_hot, ff_hot); flag 0 everywhere | every | CI-1 |
-| tap_error (F3, project row) | at most 5 mV | 8.4, 8.1, 9.5, 9.4, 8.6 mV: **missed** | every | CI-1 |
-| wl_window (F6, project row) | at most 10 % | 3.5, 0.7, 6.4, 1.9, 0.7 % | every | CI-1 |
-| far_bitline (F1, project row) | at most 100 mV | 85, 63, 51, 113, 111 mV: **missed** at fs_hot and ff_hot | every | CI-1 |
-| rail_rise (F2, project row) | at most 25 % | 289 % ss_cold, 392 % sf_cold (56, 64 mV): **missed** | ss_cold, sf_cold | CI-1 |
-| nbl_depth_sf (F10, project row) | at most -160 mV | -154.1 mV: **missed** | sf_cold | CI-1 |
-| reset (F7, project rows) | 0 torn rows; recalibrates | 0 torn rows, recalibrated | tt | CI-1 |
-| flip-point sigma (F9, project rows, 200 dies) | at most 22 mV | 14.2/15.7 mV ss_cold, 14.6/16.2 mV sf_cold, 13.9 mV fs at 1.14 V | as listed | CI-1 |
-| FSM RTL bench | 0 failures | 25 passed, 0 failed | - | CI-1 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 14.1 ns, 45.2 uW | tt, 1.0 V | sim-2 |
-| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** | ff_hot | CI-1 |
+| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors**; calibration on transistors first | tt | CI-3 |
+| power, alternating write and read | at most 60 uW | **52.6 uW** | tt | CI-3 |
+| read access (whole macro, schematic) | - | 5.56 ns | tt | CI-3 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | CI-3 |
+| read_access | at most 10 ns | 13.44 ns: **missed** (0 errors) | ss_cold | CI-3 |
+| blm_mu_sigma, blm_mean (write 0, 200 dies) | mu/sigma at least 6 | **15.1** (mean 215.3 mV); **21.4** (mean 311.7 mV) | ss_cold; sf_cold | CI-3 |
+| blm1 (write 1, project rows) | mu/sigma at least 6 | 13.6 (mean 215.4 mV); 19.2 (312.0 mV) | ss_cold; sf_cold | CI-3 |
+| blm_min mean (the lower, project row) | above 0 | 209.2 mV; 305.3 mV | ss_cold; sf_cold | CI-3 |
+| rsnm_mu_sigma, rsnm_mean (200 dies) | mu/sigma at least 6 | worst **41.4** (mean 253.1 mV) at sf_cold 1.14 V; all between 41 and 66 | every, 1.14 and 1.32 V | CI-3 |
+| nbl_rail | at least -250 mV | **-194.9 mV** | ff_hot | CI-3 |
+| nbl_disturb | 0 cells | **0** | ff_hot | CI-3 |
+| cal_cycles | at most 40 | 6 tt, 6 ss_cold, 5 sf_cold, 18 fs_hot, 11 ff_hot | every | CI-3 |
+| cal code, flag (project rows) | flag 0; code at most 6 at sf_cold | code 1, 1, 1, 7, 3 (tt, ss_cold, sf_cold, fs_hot, ff_hot); flag 0 everywhere | every | CI-3 |
+| tap_error (F3, project row) | at most 5 mV | 8.4, 8.1, 9.5, 9.4, 8.6 mV: **missed** | every | CI-3 |
+| wl_window (F6, project row) | at most 10 % | 3.5, 0.7, 6.4, 1.9, 0.7 % | every | CI-3 |
+| far_bitline (F1, project row) | at most 100 mV | 85.1, 63.5, 68.6, 113.3, 107.2 mV: **missed** at fs_hot and ff_hot | every | CI-3 |
+| rail_rise (F2, project row) | at most 25 % | 260 % ss_cold, 409 % sf_cold (50.5, 66.7 mV): **missed** | ss_cold, sf_cold | CI-3 |
+| nbl_depth_sf (F10, project row) | at most -160 mV | -154.1 mV: **missed** | sf_cold | CI-3 |
+| reset (F7, project rows) | 0 torn rows; recalibrates | 0 torn rows, recalibrated | tt | CI-3 |
+| flip-point sigma (F9, project rows, 200 dies) | at most 22 mV | 14.2/15.7 mV ss_cold, 14.6/16.2 mV sf_cold, 13.9 mV fs at 1.14 V | as listed | CI-3 |
+| FSM RTL bench | 0 failures | 25 passed, 0 failed | - | CI-3 |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 14.1 ns, 45.2 uW | tt, 1.0 V | CI-3 |
+| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | CI-3 |
 | model_code, model_access | - | not built yet | - | - |
+
+The ss_cold calibration's decision is within the simulator's noise: the same cal deck run twice
+locked code 1 and then code 2 (design notes, open questions), so figures at ss_cold that depend on
+the code (rail_rise) move between runs.
 
 In this kit the process corner `sf` has the fast nfet and the slow pfet (measured; design notes), so
 `sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs, 1.14 V.
 Every die of the 400 BLM samples locked code 1; the assisted low bitline sits above ground
 (+30 mV ss_cold, +39 mV sf_cold) because the flipping cells lift the floating rail (F2).
 
-Bench CPU time (one run, one core, this machine): macro 31 min (tt; 1.0 V likewise), column
-about 22 min a corner, reset about 25 min, cal 3-4 min a corner, nbl 2.5 min, leak 10 s, blm
-about 16 s a die, snm and flip about 1.5 s a die, fsm 25 s (first build).
+Bench CPU time (one run, one core, within CI-3's 8 jobs): macro 18 min at tt (22 min at 1.0 V),
+column 8-11 min a corner, reset 8 min, cal 3-6 min a corner, nbl 3-4 min, leak 11 s, blm 11 s a
+die (17 s at most), snm and flip 0.8 s a die, faults 271 s (cal at five corners); the whole
+sign-off 238 CPU-min.  The generated decks run with device bypass (it halved the macro's and the
+column's time and moved no figure beyond run-to-run noise; design notes, failure 16).
 
 ## Set-up and use
 

@@ -99,6 +99,8 @@ the time of the run.
     without: 14.1 ns, 45.2 uW); column at ss_cold 9 min instead of 16 (13.44 ns, far bitline
     63.5 mV; two runs without: 13.46 and 13.52 ns, 62.2 and 63.2 mV).  In the blm bench's row
     write it moved V_low by 1 mV (39.5 to 38.7 mV) for 2.4 s a die, so the blm decks keep it off.
+    Result: CI-3, the whole of `.ci/run` on a clean clone, took 47 min (238 CPU-min) and ended
+    SIGNOFF OPEN.
 
 ## Open design questions (measured, not yet solved)
 
