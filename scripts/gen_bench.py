@@ -30,10 +30,10 @@ K_START = 32       # pattern starts here; the calibration needs at most 28 cycle
 # 2 ns ceiling on the step (the step control refines every edge).  Checked on the calibration
 # at tt against trapezoidal integration with a 0.1 ns ceiling: same code and cycle count,
 # CAL_DONE 396.9 ns against 397.4 ns (design notes); 1.4x faster than reltol 1e-3, 1 ns.
-# gear (trapezoidal with a 1 ns step ceiling gave a wrong calibration: notes), KLU, and device
-# bypass: a device whose terminal voltages moved less than the tolerances keeps its last
-# evaluation.  Bypass halves the transient's CPU (macro at tt 31 -> 15 min, column at ss_cold
-# 16 -> 9 min) and moved no figure by more than two repeated runs without it differ (notes).
+# Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
+# evaluation) halves the transient's CPU: macro at tt 31 -> 15 min, column at ss_cold 16 -> 9 min.
+# The macro's figures matched its run without bypass to the printed digits; the column's fell
+# within the spread of two runs without it (design notes, failure 16).
 SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3", "option bypass=1"]
 TMAX = "2n"
 

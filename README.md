@@ -88,7 +88,8 @@ Bench CPU time (one run, one core, within CI-3's 8 jobs): macro 18 min at tt (22
 column 8-11 min a corner, reset 8 min, cal 3-6 min a corner, nbl 3-4 min, leak 11 s, blm 11 s a
 die (17 s at most), snm and flip 0.8 s a die, faults 271 s (cal at five corners); the whole
 sign-off 238 CPU-min.  The generated decks run with device bypass (it halved the macro's and the
-column's time and moved no figure beyond run-to-run noise; design notes, failure 16).
+column's time; the macro's figures matched its run without bypass to the printed digits, the
+column's fell within the spread of two runs without it; design notes, failure 16).
 
 ## Set-up and use
 
