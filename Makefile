@@ -19,7 +19,7 @@ export TMPDIR ?= /tmp
 include mk/blm.mk
 include mk/logic.mk
 
-.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending
+.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending crossings
 
 # Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
 # signoff); idempotent.
@@ -69,3 +69,9 @@ test: unit
 
 pex model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The RC chain against the transistors (review R3): column, cal and nbl once at each crossing
+# corner of crossings/crossings.toml, outside CI (about 90 CPU-min; results in the design notes).
+crossings: deps
+	$(SIGNOFF) sim crossings/crossings.toml column cal nbl \
+	    --corner ss_lrc_cold,ss_lrc_hot,ff_lrc_cold,fs_hot_lv,sf_hot_lv -j 8 --out build/crossings

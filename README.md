@@ -10,8 +10,8 @@ flip bitline voltage minus the assisted bitline low level.
 
 Everything is hand-written SPICE on the kit's devices (`cells/`), plain ngspice benches
 (`benches/`), SystemVerilog for the FSM (`rtl/`, `tb/`) and Python for the BLM extractor (`blm/`).
-The design notes (`docs/notes.md`) keep every sizing measurement and design failure; the review
-table (`docs/review.md`) answers each review finding.
+The design notes (`doc/notes.md`) keep every sizing measurement and design failure; the review
+table (`doc/design_review.rst`) answers each review finding with its test or run and result.
 
 ## Block diagram
 
