@@ -38,9 +38,15 @@ proc via2 {x y} {
     r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# a row's size field is W, or W/L where L is not the minimum 0.15
+proc wl {size} {
+    lassign [split $size /] w l
+    return [list $w [expr {$l eq "" ? 0.15 : $l}]]
+}
+
 proc maxw {row} {
     set m 0
-    foreach {name w d g s} $row { set m [expr {max($m, $w)}] }
+    foreach {name size d g s} $row { set m [expr {max($m, [lindex [wl $size] 0])}] }
     return $m
 }
 
@@ -62,10 +68,11 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
 
     # NMOS row: drains and sources down, gates up
     set i 0
-    foreach {name w d g s} $nrow {
+    foreach {name size d g s} $nrow {
+        lassign [wl $size] w l
         set x [expr {$i * $pitch}]
-        dev sky130_fd_pr__nfet_01v8 $name $x [expr {$yn + 0.155}] w $w l 0.15 nf 1 guard 0 botc 0
-        foreach {net xo} [list $d -0.22 $s 0.22] {
+        dev sky130_fd_pr__nfet_01v8 $name $x [expr {$yn + 0.155}] w $w l $l nf 1 guard 0 botc 0
+        foreach {net xo} [list $d [expr {-$l / 2.0 - 0.145}] $s [expr {$l / 2.0 + 0.145}]] {
             set xc [expr {$x + $xo}]
             set yt $ty(bot,$net)
             r metal1 [expr {$xc - 0.13}] [expr {$yt - 0.16}] [expr {$xc + 0.13}] $yn
@@ -80,10 +87,11 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
 
     # PMOS row: gates down, drains and sources up
     set i 0
-    foreach {name w d g s} $prow {
+    foreach {name size d g s} $prow {
+        lassign [wl $size] w l
         set x [expr {$i * $pitch + $pitch / 2}]
-        dev sky130_fd_pr__pfet_01v8 $name $x [expr {$yp - 0.18}] w $w l 0.15 nf 1 guard 0 topc 0
-        foreach {net xo} [list $d -0.22 $s 0.22] {
+        dev sky130_fd_pr__pfet_01v8 $name $x [expr {$yp - 0.18}] w $w l $l nf 1 guard 0 topc 0
+        foreach {net xo} [list $d [expr {-$l / 2.0 - 0.145}] $s [expr {$l / 2.0 + 0.145}]] {
             set xc [expr {$x + $xo}]
             set yt $ty(top,$net)
             r metal1 [expr {$xc - 0.13}] $yp [expr {$xc + 0.13}] [expr {$yt + 0.16}]

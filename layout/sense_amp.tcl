@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------------------------
+# sense_amp.tcl: the column's latch sense amplifier and its output latch, from the kit's generators
+# ----------------------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       layout/sense_amp.tcl            writes build/layout/sense_amp.gds
+# The latch decides on a split of tens of mV, so each of its pairs stands mirrored about its
+# own axis: the NMOS pair side by side on their shared tail with the two inverters' NMOS
+# outside them; above, the PMOS pair flanked by the isolation pair and the inverters' PMOS.
+# (The PMOS row sits half a pitch over, so the two axes are 0.6 um apart.)  The SR output
+# latch, which only ever sees full swings, fills the rest of the rows.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+source [file join [file dirname [info script]] rows.tcl]
+drc off
+snap internal
+load sa_draw
+
+# name size drain gate source, left to right
+draw_rows {
+    XX1 0.42 x sa VSS
+    XLN1 1.0/0.3 sa sab tail
+    XLN2 1.0/0.3 sab sa tail
+    XY1 0.42 y sab VSS
+    XTL 2.0 tail SAE VSS
+    XR1 0.84 rb SAE xr
+    XR2 0.84 xr x VSS
+    XS1 0.84 sb SAE xs
+    XS2 0.84 xs y VSS
+    XQ1 0.84 qi sb xq
+    XQ2 0.84 xq qbi VSS
+    XP1 0.84 qbi rb xp
+    XP2 0.84 xp qi VSS
+    XO1 1.0 Q qbi VSS
+} {
+    XX2 0.42 x sa VDD
+    XIS1 0.84 BL SAE sa
+    XLP1 0.5/0.3 sa sab VDD
+    XLP2 0.5/0.3 sab sa VDD
+    XIS2 0.84 BLB SAE sab
+    XY2 0.42 y sab VDD
+    XR3 0.42 rb SAE VDD
+    XR4 0.42 rb x VDD
+    XS3 0.42 sb SAE VDD
+    XS4 0.42 sb y VDD
+    XQ3 0.42 qi sb VDD
+    XQ4 0.42 qi qbi VDD
+    XP3 0.42 qbi rb VDD
+    XP4 0.42 qbi qi VDD
+    XO2 2.0 Q qbi VDD
+} {VSS x sa tail sab y xr rb xs sb xq qi xp qbi Q} \
+  {sa sab SAE x y rb sb qi qbi} \
+  {x BL sa sab BLB y rb sb qi qbi Q VDD}
+
+# ports
+port SAE metal2 [tcl::mathfunc::min {*}$span(mid,SAE)] $ty(mid,SAE)
+port Q metal3 $xcol(Q) $ty(top,Q)
+port BL metal2 [tcl::mathfunc::min {*}$span(top,BL)] $ty(top,BL)
+port BLB metal2 [tcl::mathfunc::min {*}$span(top,BLB)] $ty(top,BLB)
+port VSS metal1 0 $ty(tap,VSS)
+port VDD metal1 0 $ty(tap,VDD)
+
+select top cell
+drc on
+drc catchup
+puts "sense_amp: magic drc [drc list count total] errors"
+foreach {why boxes} [drc listall why] { puts "  drc: $why ([llength $boxes])" }
+cellname rename sa_draw sense_amp
+gds write $out/sense_amp.gds
+quit -noprompt
