@@ -83,7 +83,7 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
         via1 mid $g $x $yt
         incr i
     }
-    set xend [expr {($i - 1) * $pitch}]
+    set xend [expr {max(0, ($i - 1) * $pitch)}]
 
     # PMOS row: gates down, drains and sources up
     set i 0
@@ -128,9 +128,13 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
     # substrate and well taps, joined to VSS and VDD at the rows' left end
     set xl -1.2
     set xr [expr {$xend + 0.6}]
-    set yb [expr {[tcl::mathfunc::min {*}[lmap n $bot_nets {set ty(bot,$n)}]] - 1.0}]
     set yt [expr {[tcl::mathfunc::max {*}[lmap n $top_nets {set ty(top,$n)}]] + 1.0}]
-    foreach {tap tapc yc net ch} [list ptap ptapc $yb VSS bot ntap ntapc $yt VDD top] {
+    set taps [list ntap ntapc $yt VDD top]
+    if {[llength $nrow]} {
+        set yb [expr {[tcl::mathfunc::min {*}[lmap n $bot_nets {set ty(bot,$n)}]] - 1.0}]
+        lappend taps ptap ptapc $yb VSS bot
+    }
+    foreach {tap tapc yc net ch} $taps {
         r $tap $xl [expr {$yc - 0.3}] $xr [expr {$yc + 0.3}]
         r $tapc [expr {$xl + 0.2}] [expr {$yc - 0.085}] [expr {$xr - 0.2}] [expr {$yc + 0.085}]
         r locali $xl [expr {$yc - 0.25}] $xr [expr {$yc + 0.25}]
