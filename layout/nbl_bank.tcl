@@ -145,11 +145,5 @@ port NBL metal2 [tcl::mathfunc::min {*}$span(bot,NBL)] $ty(bot,NBL)
 port VSS metal1 0 $ty(tap,VSS)
 port VDD metal1 0 $ty(tap,VDD)
 
-select top cell
-drc on
-drc catchup
-puts "nbl_bank: magic drc [drc list count total] errors"
-foreach {why boxes} [drc listall why] { puts "  drc: $why ([llength $boxes])" }
-cellname rename nbl_draw nbl_bank
-gds write $out/nbl_bank.gds
+finish_cell nbl_draw nbl_bank $out
 quit -noprompt

@@ -23,11 +23,5 @@ port BL metal2 [tcl::mathfunc::min {*}$span(top,BL)] $ty(top,BL)
 port BLB metal2 [tcl::mathfunc::min {*}$span(top,BLB)] $ty(top,BLB)
 port VDD metal1 0 $ty(tap,VDD)
 
-select top cell
-drc on
-drc catchup
-puts "precharge: magic drc [drc list count total] errors"
-foreach {why boxes} [drc listall why] { puts "  drc: $why ([llength $boxes])" }
-cellname rename pc_draw precharge
-gds write $out/precharge.gds
+finish_cell pc_draw precharge $out
 quit -noprompt

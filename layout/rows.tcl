@@ -15,6 +15,27 @@ proc r {layer x1 y1 x2 y2} {
 proc port {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
+    lappend ::pins [list $name $layer $x $y]
+}
+
+# check the drawn cell, and write its GDS and its pins (name layer x y, and its bounding box)
+# for the column's assembly
+proc finish_cell {draw cell out} {
+    select top cell
+    set bb [lmap v [box values] {expr {$v / 200.0}}]
+    drc on
+    drc catchup
+    puts "$cell: magic drc [drc list count total] errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  drc: $why ([llength $boxes])"
+        foreach b [lrange $boxes 0 2] { puts "    at [lmap v $b {format %.2f [expr {$v / 200.0}]}]" }
+    }
+    cellname rename $draw $cell
+    gds write $out/$cell.gds
+    set f [open $out/$cell.pins w]
+    puts $f "bbox $bb"
+    foreach p $::pins { puts $f $p }
+    close $f
 }
 
 # a generated device with its origin at (x, y)

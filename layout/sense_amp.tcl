@@ -60,11 +60,5 @@ port BLB metal2 [tcl::mathfunc::min {*}$span(top,BLB)] $ty(top,BLB)
 port VSS metal1 0 $ty(tap,VSS)
 port VDD metal1 0 $ty(tap,VDD)
 
-select top cell
-drc on
-drc catchup
-puts "sense_amp: magic drc [drc list count total] errors"
-foreach {why boxes} [drc listall why] { puts "  drc: $why ([llength $boxes])" }
-cellname rename sa_draw sense_amp
-gds write $out/sense_amp.gds
+finish_cell sa_draw sense_amp $out
 quit -noprompt

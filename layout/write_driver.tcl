@@ -46,11 +46,5 @@ port BLB metal3 $xcol(BLB) $ty(top,BLB)
 port VSS metal1 0 $ty(tap,VSS)
 port VDD metal1 0 $ty(tap,VDD)
 
-select top cell
-drc on
-drc catchup
-puts "write_driver: magic drc [drc list count total] errors"
-foreach {why boxes} [drc listall why] { puts "  drc: $why ([llength $boxes])" }
-cellname rename wd_draw write_driver
-gds write $out/write_driver.gds
+finish_cell wd_draw write_driver $out
 quit -noprompt
