@@ -7,7 +7,8 @@
 #                     sign-off (signoff run); prints the pending list
 #   make blm          BLM Monte Carlo (200 dies at sf_cold) and its statistics
 #   make cal          start-up calibration on transistors at tt: code and cycle count
-#   make pex          (not built yet)        make model-check   (not built yet)
+#   make pex          draw the critical column, DRC, LVS, extract, and the pattern through it
+#   make model-check  (not built yet)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -18,6 +19,7 @@ export TMPDIR ?= /tmp
 
 include mk/blm.mk
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: deps macro cal blm test unit netlists signoff pex model-check pending crossings
 
@@ -55,8 +57,11 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 	$(PYTHON) scripts/check_rep_cell.py
 	$(PYTHON) scripts/check_nets.py
 
-signoff:
-	$(SIGNOFF) run $(CFG) -j 8
+# Every configuration in signoff/ (the locked limits are included, not run); the drawn column
+# is built first.
+signoff: layout
+	@status=0; for c in signoff/column.toml $(CFG); do \
+	    $(SIGNOFF) run $$c -j 8 || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
@@ -67,7 +72,7 @@ test: unit
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$status
 
-pex model-check:
+model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # The RC chain against the transistors (review R3): column, cal and nbl once at each crossing

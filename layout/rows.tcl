@@ -72,8 +72,9 @@ proc maxw {row} {
 }
 
 # nrow, prow: {name width drain gate source ...}, left to right.  Fills the global arrays
-# ty(channel,net) (track y) and xcol(net) (metal3 column x), and returns the rows' right end.
-proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
+# ty(channel,net) (track y) and xcol(net) (metal3 column x), and returns the right end.  The
+# nets in `first` get the columns nearest the rows, in that order.
+proc draw_rows {nrow prow bot_nets mid_nets top_nets {first {}} {pitch 1.2}} {
     upvar #0 ty ty xcol xcol span span
     array unset span
     set nmax [maxw $nrow]
@@ -127,7 +128,8 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {pitch 1.2}} {
 
     # metal3 columns for the nets found in more than one channel
     set xc [expr {$xend + 1.4}]
-    foreach net [lsort -unique [concat $bot_nets $mid_nets $top_nets]] {
+    set all [lsort -unique [concat $bot_nets $mid_nets $top_nets]]
+    foreach net [concat $first [lmap n $all {expr {$n in $first ? [continue] : $n}}]] {
         set ys {}
         foreach ch {bot mid top} {
             if {[info exists ty($ch,$net)]} { lappend ys $ty($ch,$net) }

@@ -16,41 +16,42 @@ drc off
 snap internal
 load sa_draw
 
-# name size drain gate source, left to right
+# name size drain gate source, left to right: the output latch, then the sense latch next to
+# the metal3 columns, so that sa and sab (about 5 fF in the schematic's sizing) stay short
 draw_rows {
-    XX1 0.42 x sa VSS
+    XQ1 1.68 qi sb xq
+    XQ2 1.68 xq qbi VSS
+    XP1 1.68 qbi rb xp
+    XP2 1.68 xp qi VSS
+    XO1 1.0 Q qbi VSS
+    XR1 1.68 rb SAE xr
+    XR2 1.68 xr x VSS
+    XS1 1.68 sb SAE xs
+    XS2 1.68 xs y VSS
+    XTL 2.0 tail SAE VSS
+    XX1 0.84 x sa VSS
     XLN1 1.0/0.3 sa sab tail
     XLN2 1.0/0.3 sab sa tail
-    XY1 0.42 y sab VSS
-    XTL 2.0 tail SAE VSS
-    XR1 0.84 rb SAE xr
-    XR2 0.84 xr x VSS
-    XS1 0.84 sb SAE xs
-    XS2 0.84 xs y VSS
-    XQ1 0.84 qi sb xq
-    XQ2 0.84 xq qbi VSS
-    XP1 0.84 qbi rb xp
-    XP2 0.84 xp qi VSS
-    XO1 1.0 Q qbi VSS
+    XY1 0.84 y sab VSS
 } {
-    XX2 0.42 x sa VDD
+    XQ3 0.84 qi sb VDD
+    XQ4 0.84 qi qbi VDD
+    XP3 0.84 qbi rb VDD
+    XP4 0.84 qbi qi VDD
+    XO2 2.0 Q qbi VDD
+    XR3 0.84 rb SAE VDD
+    XR4 0.84 rb x VDD
+    XS3 0.84 sb SAE VDD
+    XS4 0.84 sb y VDD
+    XX2 1.68 x sa VDD
     XIS1 0.84 BL SAE sa
     XLP1 0.5/0.3 sa sab VDD
     XLP2 0.5/0.3 sab sa VDD
     XIS2 0.84 BLB SAE sab
-    XY2 0.42 y sab VDD
-    XR3 0.42 rb SAE VDD
-    XR4 0.42 rb x VDD
-    XS3 0.42 sb SAE VDD
-    XS4 0.42 sb y VDD
-    XQ3 0.42 qi sb VDD
-    XQ4 0.42 qi qbi VDD
-    XP3 0.42 qbi rb VDD
-    XP4 0.42 qbi qi VDD
-    XO2 2.0 Q qbi VDD
-} {VSS x sa tail sab y xr rb xs sb xq qi xp qbi Q} \
-  {sa sab SAE x y rb sb qi qbi} \
-  {x BL sa sab BLB y rb sb qi qbi Q VDD}
+    XY2 1.68 y sab VDD
+} {VSS xq xp Q xr rb xs sb tail x sa sab y qi qbi} \
+  {SAE qi qbi rb sb x sa sab y} \
+  {qi qbi Q rb sb x BL sa sab BLB y VDD} {sa sab x y}
 
 # ports
 port SAE metal2 [tcl::mathfunc::min {*}$span(mid,SAE)] $ty(mid,SAE)
