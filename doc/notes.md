@@ -102,6 +102,29 @@ the time of the run.
     Result: CI-3, the whole of `.ci/run` on a clean clone, took 47 min (238 CPU-min) and ended
     SIGNOFF OPEN.
 
+17. **The first write_driver GDS held a kit cell.** Magic's `load write_driver` found a cell of that
+    name in the kit's SRAM macro library on its search path, and `gds write` copied that cell's GDS
+    ("Copying output for cell write_driver from ...sram_1rw1r_32_256_8_sky130.gds"). Fix: every
+    leaf is drawn under a scratch name and renamed just before it is written (layout/*.tcl).
+18. **LVS found 3 of 9 NMOS in the first drawn write driver.** Cause: the device generator reuses
+    one cell for equal parameters, so a device placed by "the newest child cell" picked nothing for
+    the second and later devices of one size. Fix: the placed cell is read from the instance
+    (`instance list celldef`) in `dev` (layout/rows.tcl). Run: `signoff run layout/periphery.toml`.
+19. **The bank's first array broke the MIM rules.** Magic: "MiM cap spacing to unrelated metal3 <
+    1.34 um" (capm.11) and via2 too near a capacitor (capm.8): the bottom-plate tabs of one row ran
+    down into the gap beside the row below. Fix: unit pitch 8.5 x 8.2 um, so each gap holds two
+    metal2 lines with 1.34 um to every other capacitor (layout/nbl_bank.tcl).
+20. **The drawn column read 1 as 0 at ss_cold** (core bench through the extracted column_core,
+    `signoff run signoff/column.toml`, 2026-12-24). Symptom: with 733 mV of bitline split the latch
+    resolved (sab 0.05 V within 1.5 ns of SAE) but y = !sab rose only 4 ns later and SAE fell before
+    the SR latch was set. Cause: the channel-routed sense amplifier puts 13-16 fF of wiring on each
+    inner node (extraction: sa 14.1, sab 16.3, x 14.2, y 12.7 fF), against the ~5 fF its minimum
+    output stage was sized for; reordering the rows so the latch stands next to its metal3 columns
+    took sa/sab from 19.0/20.6 fF to 14.1/16.3 fF but did not mend it. Fix: x and y inverters
+    0.84/1.68 um and the SR latch's pull-ups 0.84 um, series NMOS 1.68 um (cells/sense_amp.spice);
+    core_rw then held at tt, ss_cold and ff_hot. A compact sense-amplifier layout would remove most
+    of that wiring; not drawn yet.
+
 ## Open design questions (measured, not yet solved)
 
 - **TAP error at FOOTR falling** (review F3, budget 5 mV): 8.3 mV at tt (cal bench, gear). The
