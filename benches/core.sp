@@ -4,7 +4,7 @@
 * figures are the block's own: the far cell (row 15) is written 0 at code 7 and read, then
 * written 1 and read.  The other 15 rows hold a checkerboard.  Prints core_errors (reads that
 * returned the wrong bit), core_split_mv (the smaller bitline split at SAE rising),
-* core_nbl_mv (the rail's lowest level in the writes).
+* core_nbl_mv (the rail's lowest level in the writes), core_sae_q_ns (SAE to Q, read of 1).
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/column_core.spice
 .csparam vddc = {vdd}
@@ -51,6 +51,9 @@ meas tran blb0 find v(blb) when v(sae)=vh rise=1
 meas tran bl1 find v(bl) when v(sae)=vh rise=2
 meas tran blb1 find v(blb) when v(sae)=vh rise=2
 meas tran nmin min v(nbl) from=15n to=70n
+* SAE to Q in the read of 1 (Q rises from the 0 of the read before)
+meas tran tq1 when v(q)=vh rise=1
+let tsq = (tq1 - ts1) * 1e9
 let errors = (q0 gt vh) + (q1 lt vh)
 let s0 = (blb0 - bl0) * 1000
 let s1 = (bl1 - blb1) * 1000
@@ -62,5 +65,6 @@ let nblmv = nmin * 1000
 echo "core_errors = $&errors"
 echo "core_split_mv = $&split"
 echo "core_nbl_mv = $&nblmv"
+echo "core_sae_q_ns = $&tsq"
 .endc
 .end

@@ -73,12 +73,16 @@ proc maxw {row} {
 
 # nrow, prow: {name width drain gate source ...}, left to right.  Fills the global arrays
 # ty(channel,net) (track y) and xcol(net) (metal3 column x), and returns the right end.  The
-# nets in `first` get the columns nearest the rows, in that order.
-proc draw_rows {nrow prow bot_nets mid_nets top_nets {first {}} {pitch 1.2}} {
+# nets in `first` get the columns nearest the rows, in that order.  A channel slot named "-"
+# holds no track, so that two blocks drawn with the same slots and row heights (nmin, pmin)
+# put a shared net's track at the same height and can be joined straight across.
+proc draw_rows {nrow prow bot_nets mid_nets top_nets {first {}} {nmin 0} {pmin 0} {pitch 1.2}} {
     upvar #0 ty ty xcol xcol span span
     array unset span
-    set nmax [maxw $nrow]
-    set pmax [maxw $prow]
+    array unset ty
+    array unset xcol
+    set nmax [expr {max($nmin, [maxw $nrow])}]
+    set pmax [expr {max($pmin, [maxw $prow])}]
     # channels and rows, bottom to top; the generator puts an NMOS's diffusion 0.155 below its
     # origin when it has no bottom gate contact, a PMOS's 0.18 above when it has no top one
     set yn 0.0
@@ -128,7 +132,7 @@ proc draw_rows {nrow prow bot_nets mid_nets top_nets {first {}} {pitch 1.2}} {
 
     # metal3 columns for the nets found in more than one channel
     set xc [expr {$xend + 1.4}]
-    set all [lsort -unique [concat $bot_nets $mid_nets $top_nets]]
+    set all [lsearch -all -inline -not -exact [lsort -unique [concat $bot_nets $mid_nets $top_nets]] -]
     foreach net [concat $first [lmap n $all {expr {$n in $first ? [continue] : $n}}]] {
         set ys {}
         foreach ch {bot mid top} {

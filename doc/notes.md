@@ -122,8 +122,12 @@ the time of the run.
     output stage was sized for; reordering the rows so the latch stands next to its metal3 columns
     took sa/sab from 19.0/20.6 fF to 14.1/16.3 fF but did not mend it. Fix: x and y inverters
     0.84/1.68 um and the SR latch's pull-ups 0.84 um, series NMOS 1.68 um (cells/sense_amp.spice);
-    core_rw then held at tt, ss_cold and ff_hot. A compact sense-amplifier layout would remove most
-    of that wiring; not drawn yet.
+    core_rw then held at tt, ss_cold and ff_hot, with SAE to Q 5.16 ns at ss_cold against 1.28 ns
+    on the schematic (core bench). Second fix: the amplifier drawn as two blocks side by side (the
+    sense latch, then the output latch) on shared channel slots, sa and sab apart with like
+    neighbours: sa 9.6, sab 11.6, x 9.4, y 8.4 fF, SAE to Q 3.57 ns at ss_cold (0.90 tt, 1.83
+    ff_hot).  The rest of the gap is the channel style itself (a metal3 column and three tracks a
+    net); a cell-style drawing of the latch would close it.
 
 ## Open design questions (measured, not yet solved)
 
