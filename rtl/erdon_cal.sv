@@ -14,8 +14,9 @@
 // are stable at edge k+1, where the FSM samples them. Each request costs exactly one clk cycle, and
 // all0/all1 need no synchroniser (they are settled a half cycle before they are sampled).
 //
-// Reset: rst_n asserts asynchronously; its release goes through a two-flop synchroniser, so the
-// state flops leave reset at edge 2 after the release, edge 3 raises PRESET of code 0, and edge
+// Reset: rst_n asserts asynchronously on every flop; its release goes through a two-flop
+// synchroniser whose output is a synchronous reset term of the state flops, so they see the release
+// at edge 3 after rst_n's release, which raises PRESET of code 0, and edge
 // 3 + n locks after n steps. Worst case, every code reaching TRIAL1: 8 x 3 = 24 steps, so done rises
 // at clk edge 27 after rst_n's release (budget 28, limit 40). With edge 1 the first clk rising edge
 // after the release, the cycle count is exactly 3 + (steps used), between 11 (every preset fails)
@@ -57,8 +58,17 @@ module erdon_cal (
   wire code_pass = req_trial1 & ones;          // third step of code c passed
   wire last_code = &code;                      // c = 7
 
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+  // State flops: rst_n clears them at once; the synchronised release enters as a next-state term,
+  // so none of them leaves reset on the edge that clocks the synchroniser (review R6).
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code       <= 3'd0;
+      done       <= 1'b0;
+      flag       <= 1'b0;
+      req_preset <= 1'b0;
+      req_trial0 <= 1'b0;
+      req_trial1 <= 1'b0;
+    end else if (!rst_sync_n) begin
       code       <= 3'd0;
       done       <= 1'b0;
       flag       <= 1'b0;
