@@ -90,22 +90,22 @@ XSV NBLR gv VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.5
 * bank: half of nbl_bank's; plate drivers NAND-INV-INV at half strength
 XPA0 BOOSTR C0 pn0 VDD VSS rc_nand2
 XPA1 pn0 pm0 VDD VSS rc_inv wn=0.42 wp=0.84
-XPA2 pm0 pp0 VDD VSS rc_inv wn=0.5 wp=1.0
+XPA2 pm0 pp0 VDD VSS rc_inv wn=1.0 wp=2.0
 XPB0 BOOSTR C1 pn1 VDD VSS rc_nand2
 XPB1 pn1 pm1 VDD VSS rc_inv wn=0.42 wp=0.84
-XPB2 pm1 pp1 VDD VSS rc_inv wn=1.0 wp=2.0
+XPB2 pm1 pp1 VDD VSS rc_inv wn=2.0 wp=4.0
 XPC0 BOOSTR C2 pn2 VDD VSS rc_nand2
-XPC1 pn2 pm2 VDD VSS rc_inv wn=0.42 wp=0.84
-XPC2 pm2 pp2 VDD VSS rc_inv wn=2.0 wp=4.0
-* half units: 3.49 um square = (5.15^2)/2 um2 of MIM
-XCU0 NBLR pp0 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU1 NBLR pp1 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU2 NBLR pp1 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU3 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU4 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU5 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCU6 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-XCF NBLR VSS sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
+XPC1 pn2 pm2 VDD VSS rc_inv wn=0.84 wp=1.68
+XPC2 pm2 pp2 VDD VSS rc_inv wn=4.0 wp=8.0
+* half units: 5.3 um square = 7.5^2 / 2 um2 of MIM
+XCU0 NBLR pp0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU1 NBLR pp1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU2 NBLR pp1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU3 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU4 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU5 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCU6 NBLR pp2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCF NBLR VSS sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
 * C_F / 2
 XCB NBLR VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * balance, ~200 fF: eight main columns' bitline and wire load on the rail (8 x ~27 fF)
