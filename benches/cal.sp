@@ -40,7 +40,7 @@ set num_threads=1
 option method=gear
 option klu
 save v(clk) v(rst_n) v(done) v(flag) v(code0) v(code1) v(code2) v(footr) v(tapsel) v(xrep.tap)
-+ v(rwl) v(rwen) v(wl15) v(boostr) v(boost) v(reqp) v(reqt0) v(reqt1) v(mc0) v(mc1) v(mc2)
++ v(fclk) v(all0) v(all1) v(rwl) v(rwen) v(wl15) v(boostr) v(boost) v(reqp) v(reqt0) v(reqt1) v(mc0) v(mc1) v(mc2)
 + v(xrep.pp0) v(xrep.pp1) v(xrep.pp2) v(xbank.p0) v(xbank.p1) v(xbank.p2)
 + v(xrep.q0) v(xrep.q1) v(xrep.q2) v(xrep.q3) v(xrep.q4) v(xrep.q5) v(xrep.q6) v(xrep.q7)
 + v(xrep.qb0) v(xrep.qb1) v(xrep.qb2) v(xrep.qb3) v(xrep.qb4) v(xrep.qb5) v(xrep.qb6) v(xrep.qb7)
@@ -153,12 +153,15 @@ end
 * split against its flip (q - qb writing 0, qb - q writing 1), over the wordline and 5 ns after.
 * A pass: slack = wordline fall less the last cell's crossing of d = 0.  A fail: gap = the largest
 * of the cells' lowest d (how far the slowest cell stayed from its flip).  The deciding codes are
-* the locked one less one (its trials passed) and the code below it (it failed).
+* the locked one less one (its trials passed) and the code below it (it failed).  Every request
+* whose detector rises: the FSM's next sampling edge (FCLK rising) less the detector's rise; the
+* smallest is detector_setup_ps (a request that ends after the edge is judged a fail).
 let cdec = code - 1
 let pass_ps = 1e6
 let fail_mv = -1
 let npass = 0
 let nfail = 0
+let det_ps = 1e6
 let j = 1
 while j le 30
   let tr = -1
@@ -177,6 +180,18 @@ while j le 30
   meas tran k1 find v(code1) at=$&tr
   meas tran k2 find v(code2) at=$&tr
   let kc = (k0 gt vh) + 2 * (k1 gt vh) + 4 * (k2 gt vh)
+  let te = -1
+  let td = -1
+  meas tran te when v(fclk)=$&vh rise=1 from=$&tr
+  if t0 gt vh
+    meas tran td when v(all0)=$&vh rise=1 from=$&tr
+  else
+    meas tran td when v(all1)=$&vh rise=1 from=$&tr
+  end
+  if td gt tr and te gt tr
+    let setup = te - td
+    let det_ps = min(det_ps, setup * 1e12)
+  end
   if t0 gt vh or t1 gt vh
     let tend = tq + 5e-9
     let w0 = t0 gt vh
@@ -241,6 +256,9 @@ if rw gt 0 and aw gt 0
 end
 if npass gt 0
   echo "decision_pass_ps = $&pass_ps"
+end
+if det_ps lt 1e6
+  echo "detector_setup_ps = $&det_ps"
 end
 if nfail gt 0
   echo "decision_fail_mv = $&fail_mv"

@@ -1,0 +1,87 @@
+# ERDON design notes: write path and calibration
+
+Design failures of the write path, the assist bank, the replica column, its divider and the
+calibration FSM, each as symptom, cause and fix, and the attempts on the rows still missed. Every
+figure names the command that made it; "schematic" means the netlists in `cells/` as committed
+with the note. `signoff sim` runs below used `--out /tmp/run-wpath/NAME`; CPU times are the runs'
+user time.
+
+## 1. Design failures (symptom, cause, fix)
+
+1. **The write-worst die locked the top code with no guard code left (review R1).**  Symptom:
+   `signoff sim signoff/erdon.toml cal --corner fs_hot --at vdd=1.14` locked code 7 (first pass
+   at code 6), 18 cycles, flag 0.  Cause: on the fs die (slow nfet, fast pfet) at 1.14 V, 70 C
+   the replica needs about 150 mV below TAP, and the first cut's top code gave about 170 mV there
+   (-195 mV at ff_hot, 1.32 V), while the charge of the flipping cells lifted the rail.  Fix: the
+   bank's unit and C_F doubled in area (unit 5 -> 7.5 um, C_F 28 -> 40 um square; the replica's
+   halves 5.3 and 28.28 um; plate drivers doubled so every edge stays as it was).  The top code
+   reaches -235.6 mV at ff_hot (limit -250, budget -235) and the same flipping charge lifts a rail
+   of about twice the capacitance.  Result: code 5, flag 0, 14 cycles at fs, 1.14 V, 70 C (same
+   command): two guard codes left.
+2. **TAP followed the supply (review R8) and moved 8 to 9.5 mV under the replica bitline's charge
+   (review F3).**  Cause: the decoupling was four PMOS with gate on TAP and channel on VDD, 6.6 pF
+   to VDD, behind a 1.9 kohm Thevenin resistance.  Fix: the decoupling goes to VSS (eight 20 x 10
+   um PMOS in accumulation, n-well at VSS, 0.77 pF each at 0.11 V, measured at tt, with a 40 x 40
+   um MIM above them, about 9 pF in all) and the string's ten equal segments widen to 2.85 x 4 um
+   (0.52 kohm each: Thevenin 0.47 kohm, 0.22 mA at 1.14 V while calibrating, off after lock); the
+   enable switch is 4 x 40 um so it stays near 1 % of the string.  Figures below (section 2).
+3. **The FSM's state flops left reset on the edge that clocked them (review R6).**  Cause: the
+   synchroniser's output was the state flops' asynchronous reset, released just after the FCLK
+   edge that also clocked them.  Fix: RST_N resets every flop at once; the synchronised release is
+   a synchronous term of the state flops' next state (`rtl/erdon_cal.sv`), so no flop leaves
+   reset on the edge that clocks it.  `make fsm`: 25 passed, 0 failed; `make fsm-gates` the same;
+   `make cal-smoke` (transistors, tt): code 3, done at edge 11, as the contract says.
+4. **The calibration at ss_cold races the FSM's sampling edge (review F11).**  Symptom: two runs of
+   the same ss_cold deck locked different codes: `signoff sim signoff/erdon.toml cal --corner
+   ss_cold` locked code 3 in 11 cycles with 6 steps (cycles_excess 2); the same run.sp run by
+   plain ngspice (with only measures added) locked code 2, and its request lines show a cycle with
+   no request after the first preset: the FSM counted the preset of code 0 as failed, moved to
+   code 1 and lost its next request.  Cause: at ss_cold the replica's wordline rises about 18 ns
+   after CLK rising (288 ns against 270 ns) and the cells flip only a few ns before the FSM
+   samples ALL0 and ALL1 on CLK falling (295 ns); a detector still moving at that edge gives the
+   FSM's next-state gates inconsistent inputs (the code moved on while the preset request did
+   not rise).  It is a timing race of the control's sequence against the FSM's half cycle, not the
+   solver's tolerance that the first session's notes supposed.  Fix: not in these blocks: the
+   sequence must end earlier in CLK's high phase (the control's CLK-to-PCHB delay and review R9,
+   Helper A's items).  The cal bench now prints detector_setup_ps (the FSM's sampling edge less
+   the detector's rise, smallest over the requests) so the race shows as a figure.
+
+## 2. Figures of the cal bench after the changes
+
+The cal bench (`benches/cal.sp`) now also holds the array's nbl_bank on its rail (so the critical
+row's plates are judged), a 20 mV supply droop from 318 to 348 ns (the first trial from TAP, code
+0, runs from the CLK edge at 320 ns), and prints steps, cycles_excess (cycles less 3 + steps),
+tap_step_mv, rep_boost_ns and row_boost_ns (wordline above VDD/2 with the plates below it),
+boost_window_err_pct, the plates' lag after each wordline's fall, decision_pass_ps,
+decision_fail_mv and detector_setup_ps.
+
+The table below gives each corner's figures; each is one `signoff sim signoff/erdon.toml cal
+--corner C` run (CPU about 100 s at tt, 130-160 s at the other corners for each supply variant).
+
+| corner | code | flag | cycles | excess | tap_err mV | tap_step mV | boost windows ns (rep, row) | err % | pass slack ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | 6 | 0 | 3.19 | 0.64 | 2.90, 2.85 | 2.0 | 1954 |
+| fs_hot, 1.14 V | 5 | 0 | 14 | 0 | 3.70 | 1.22 | 2.32, 2.37 | 2.1 | 1428 |
+| sf_cold | 1 | 0 | 6 | 0 | 2.40 | 0.57 | 4.22, 3.94 | 7.1 | 2463 |
+| ss_cold | 3 | 0 | 11 | 2 | 2.57 | 0.83 | 5.69, 5.72 | 0.35 | 3990 |
+
+Before the changes tap_err_mv was 8.66 mV at fs_hot, 1.14 V (run base_cal_fs114).  At fs, 1.14 V
+the deciding pass (code 4) had its last replica cell flip 1.43 ns before the wordline fell, and
+code 3's failing trial left its slowest cell 675 mV from its flip (storage split), so the decision
+there is not marginal.  The replica's plates rise 0.9 to 1.7 ns after its wordline falls, the
+array's only 0.09 (fs_hot) to 0.83 ns (ss_cold) after: the order of review R5 holds on this bench,
+with little margin at fs_hot (control, Helper A).
+
+## 3. The NBL bench after the bank change
+
+`signoff sim signoff/erdon.toml nbl --corner ff_hot`: rail -235.6 mV (limit -250; first cut
+-194.9), no disturbed cell; CPU 109 s.  `--corner sf_cold`: -193.3 mV (row nbl_depth_sf at most
+-160: met; first cut -154.1); CPU 121 s.
+
+## 4. BLM on the write-worst die (20 seeds, estimates for the lead)
+
+- fs, 1.14 V, 0 C (the locked blm_mu_sigma_fs and blm_mean_fs): `signoff sim signoff/erdon.toml
+  blm --corner fs_hot --at vdd=1.14 --at temp=0 --samples 20 -j 1`: BLM mean 165.5 mV, sigma/mean
+  0.0975 (mu/sigma 10.3, limit 6); direction 1: 167.7 mV, sigma/mean 0.090; codes 3 and 4, no
+  flag, no sample without a flip.  CPU 223 s for 20 dies (11 s a die): the 200-seed rows cost
+  about 37 CPU-min.
