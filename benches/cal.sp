@@ -155,7 +155,8 @@ end
 * of the cells' lowest d (how far the slowest cell stayed from its flip).  The deciding codes are
 * the locked one less one (its trials passed) and the code below it (it failed).  Every request
 * whose detector rises: the FSM's next sampling edge (FCLK rising) less the detector's rise; the
-* smallest is detector_setup_ps (a request that ends after the edge is judged a fail).
+* smallest is detector_setup_ps (a detector that rises after the edge, within 10 ns of the
+* wordline's fall, gives a negative figure: the request is judged a fail).
 let cdec = code - 1
 let pass_ps = 1e6
 let fail_mv = -1
@@ -188,9 +189,11 @@ while j le 30
   else
     meas tran td when v(all1)=$&vh rise=1 from=$&tr
   end
-  if td gt tr and te gt tr
+  let setup = 1
+  if td gt tr and te gt tr and td lt tq + 10e-9
     let setup = te - td
     let det_ps = min(det_ps, setup * 1e12)
+    echo "request $&j, code $&kc: detector $&setup s before the FSM's edge"
   end
   if t0 gt vh or t1 gt vh
     let tend = tq + 5e-9
