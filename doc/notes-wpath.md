@@ -85,3 +85,21 @@ with little margin at fs_hot (control, Helper A).
   0.0975 (mu/sigma 10.3, limit 6); direction 1: 167.7 mV, sigma/mean 0.090; codes 3 and 4, no
   flag, no sample without a flip.  CPU 223 s for 20 dies (11 s a die): the 200-seed rows cost
   about 37 CPU-min.
+- fs, 1.14 V, 70 C (the project rows blm_fs_hot, blm1_fs_hot): `signoff sim signoff/erdon.toml
+  blm --corner fs_hot --at vdd=1.14 --samples 20 -j 1` (run c5_blm_fs70; the run went on to the
+  0 C variant, which was stopped, so these statistics come from the 20 samples' own command.log):
+  direction 0 mean 154.2 mV, sigma 16.3 mV (mu/sigma 9.4, lowest 131.3 mV); direction 1 mean
+  155.9 mV, sigma 14.7 mV (mu/sigma 10.6); codes 5 to 7, one die of 20 at code 7.  The blm bench
+  still times its trials from ideal windows (review R2, not changed here).
+
+## 5. Decision margin and repeatability at ss_cold (review F11)
+
+Three runs of the cal deck at ss_cold after the R6 fix: two by `signoff sim signoff/erdon.toml cal
+--corner ss_cold` (runs c2_cal_ss_cold and c4_cal_ss_a) locked code 3 in 11 cycles, 6 steps, the
+same figures to the last digit; one plain `ngspice -b` of the first run's run.sp with measures
+added (dev/ss/dbg.sp) locked code 2.  So the codes still differ between runs after R6, and the
+cause is note 1.4 (the detectors settle at the FSM's sampling edge), not the solver.  In the
+signoff runs the replica's trial 0 of code 0 flipped all eight cells with the last one 4.2 ns
+before its wordline fell, yet the FSM took it as a fail: the decision margin that matters at
+ss_cold is the detector's set-up to the FSM's edge, which the bench now prints as
+detector_setup_ps, not the cells' slack.
