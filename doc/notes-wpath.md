@@ -103,3 +103,40 @@ signoff runs the replica's trial 0 of code 0 flipped all eight cells with the la
 before its wordline fell, yet the FSM took it as a fail: the decision margin that matters at
 ss_cold is the detector's set-up to the FSM's edge, which the bench now prints as
 detector_setup_ps, not the cells' slack.
+
+## 6. Rows still missed: recorded attempts
+
+### tap_error (at most 5 mV; first cut 8.1 to 9.5 mV)
+- Attempt 1 (note 1.2: decoupling to VSS, about 9 pF, 2.85 x 4 um segments): 3.19 tt, 2.57
+  ss_cold, 2.40 sf_cold, 3.70 fs at 1.14 V, 4.19 ff_hot, 4.95 mV fs_hot (`signoff sim
+  signoff/erdon.toml cal --corner C`, with `--at vdd=1.32` for the last two).  Met, with 0.05 mV
+  left at fs_hot.  The precharge change of attempt 2 below adds junction to the replica bitline.
+- Attempt 2 (segments 2.85 x 3 um, Thevenin ~0.38 kohm; MIM on TAP 40 -> 48 um, about 10 pF):
+  4.36 mV at fs_hot, 1.32 V (run c9_cal_fs132, 135 s CPU).  The supply droop moves TAP 1.19 mV.
+
+### nbl_depth_sf (at most -160 mV at sf_cold; first cut -154.1 mV)
+- Attempt 1 (note 1.1, the bank doubled): -193.3 mV at sf_cold, -235.6 mV at ff_hot (limit
+  -250; `signoff sim signoff/erdon.toml nbl --corner sf_cold` and `--corner ff_hot`).  Met.
+
+### far_bitline (at most 100 mV; first cut 113.3 fs_hot, 107.2 ff_hot)
+- Attempt 1 (write driver hold PMOS 1 -> 2 um): 106.6 mV at fs_hot, 1.32 V; 90.4 mV at fs, 1.14 V
+  (`signoff sim signoff/erdon.toml column --corner fs_hot -j 2`, run c6_col_fs, 15.1 CPU-min for
+  both supplies); 49.5 mV at sf_cold (run c7_col_sf).  Only 7 mV gained: the hold device is not
+  what sets the drop.  The lowest point came 8.5 ns after CLK rising in a write at fs_hot
+  (3228.5 ns; `hbmin` in the run's log), where the write enable falls and the precharge with its
+  equaliser turns on, not inside the wordline window: the equaliser shares the high bitline with
+  the low one (near the rail) before the pull-ups restore them.  The plan's budget names the
+  far bitline at the wordline's fall; the bench takes the lowest level over the whole write.
+- Attempt 2 (precharge pull-ups 1 -> 2 um, equaliser 0.5 -> 0.42 um): see the result below.
+
+### rail_rise (at most 25 % at ss_cold and sf_cold; first cut 260 % and 409 %)
+- Attempt 1 (note 1.1: C_F and the units doubled): 170.5 % at sf_cold (37.3 mV over code 1's
+  step; was 66.7 mV), column bench, `signoff sim signoff/erdon.toml column --corner sf_cold --at
+  vdd=1.14 -j 1` (run c7_col_sf, 8.2 CPU-min).
+- Analysis: where calibration locks code 1 (code 0 passes: the die needs no assist), the figure is
+  the rise over one step: rise/dV(1) = (Q/C_tot)/(VDD Cu/C_tot) = Q/(VDD Cu), whatever C_F is.
+  With the flipping row's charge and the pull-ups' current, Q is about 170 fC at sf_cold against
+  VDD Cu = 134 fC.  25 % needs Cu about seven times larger, and the ff_hot limit (dV(7) at most
+  -250 mV, that is C_tot at least 37 Cu) then needs about 30 pF of C_F: some 15,000 um2 of MIM,
+  several times the array.  The row is out of reach on an easy die while the bank is binary
+  from code 0; best figure 170.5 % at sf_cold.
