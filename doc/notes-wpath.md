@@ -140,3 +140,16 @@ detector_setup_ps, not the cells' slack.
   -250 mV, that is C_tot at least 37 Cu) then needs about 30 pF of C_F: some 15,000 um2 of MIM,
   several times the array.  The row is out of reach on an easy die while the bank is binary
   from code 0; best figure 170.5 % at sf_cold.
+
+### cal_cycles_excess (held at 0; a project row from review R6)
+- After R6 (note 1.3) the excess is 0 at tt, sf_cold, ff_hot, fs_hot at 1.32 V and at 1.14 V.
+  At ss_cold it is not: 2 (code 3, 11 cycles for 6 steps; runs c2_cal_ss_cold and c4_cal_ss_a)
+  and, after the divider's and precharge's attempts, 1 (code 2, 8 cycles for 4 steps; `signoff sim
+  signoff/erdon.toml cal --corner ss_cold --at vdd=1.14 -j 1`, run c11_cal_ss, 131 s CPU).  In
+  c11 every detector that rose did so 6.3 to 7.3 ns before the FSM's sampling edge, so the lost
+  cycle comes with a failing request: its cells that did not flip are still being restored (and
+  ALL0 or ALL1 still moving) when the FSM samples, and a glitch through the synthesised
+  next-state gates leaves the code advanced with no request raised (the cycle with no request
+  seen in dev/ss/dbg.sp, note 1.4).  Registering the detectors in the FSM would cost a cycle a
+  step (3 + 2 x 24 = 51 cycles worst case, limit 40), so the fix is an earlier end of the
+  replica's sequence in CLK's high phase (the control, review R9).  Pending.
