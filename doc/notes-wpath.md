@@ -127,7 +127,10 @@ detector_setup_ps, not the cells' slack.
   equaliser turns on, not inside the wordline window: the equaliser shares the high bitline with
   the low one (near the rail) before the pull-ups restore them.  The plan's budget names the
   far bitline at the wordline's fall; the bench takes the lowest level over the whole write.
-- Attempt 2 (precharge pull-ups 1 -> 2 um, equaliser 0.5 -> 0.42 um): see the result below.
+- Attempt 2 (precharge pull-ups 1 -> 2 um, equaliser 0.5 -> 0.42 um, `cells/precharge.spice`,
+  sizes only, ports kept): 56.6 mV at fs_hot, 1.32 V (`signoff sim signoff/erdon.toml column
+  --corner fs_hot --at vdd=1.32 -j 1`, run c10_col_fs132, 6.7 CPU-min; the lowest point is still
+  at 3228.5 ns, the precharge's start).  Pattern 0 errors, read access 3.35 ns there.
 
 ### rail_rise (at most 25 % at ss_cold and sf_cold; first cut 260 % and 409 %)
 - Attempt 1 (note 1.1: C_F and the units doubled): 170.5 % at sf_cold (37.3 mV over code 1's
