@@ -53,7 +53,9 @@ XCU4 NBL p2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XCU5 NBL p2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XCU6 NBL p2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * seven separate unit instances (1/2/4), so the bank is common-centroid drawable
-XCF NBL VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCFA NBL VSS sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
+XCFB NBL VSS sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
+* C_F as two 28.28 um squares (1600 um2 together): the kit's MIM is at most 30 um a side
 * C_F ~3.2 pF, 7 Cu ~0.8 pF, C_par ~0.5 pF: dV(7) ~ -0.18 VDD, -235 mV at ff_hot (limit -250).
 * Bank and C_F are twice the first cut's (1.6 pF, 5 um units): the deeper top code leaves a
 * guard code on the fs die, and the same charge of flipping cells lifts the larger rail half as
