@@ -1,24 +1,254 @@
-Design review cases that held
-=============================
+.. --------------------------------------------------------------------------------------------
+.. design_review.rst: the ERDON review table, each finding with its test or run and result
+.. --------------------------------------------------------------------------------------------
 
-Cases from the second reading of the ERDON plan and specification that held, in the project's
-words.  Their tests and results are in the project's review table (docs/review.md).
+ERDON design review table
+=========================
 
-Case 1: a pattern that never revisits a row cannot see an aliasing decoder
---------------------------------------------------------------------------
+1. Scope
+--------
 
-Writing and reading each row in turn compares every read with the write just before it.  A
-decoder that maps two addresses onto one row, or opens two rows at once, still reads back what it
-just wrote, so such a pattern counts no error while half the array is never used.  The pattern
-therefore writes the whole checkerboard first, then reads and inverts every row in ascending
-order, then in descending order, and finally reads every row; an aliased row is overwritten by its
-twin between its write and its read.
+This table answers every finding of the two reviews of ERDON: the review of the plan (F1 to F12),
+the second reading's two cases, and the review of the landed first cut (R1 to R9).  For each it
+gives the failing case, its severity, the fix or the reason for none, the test or run that answers
+it, and the result.  Severity is *binding* where a specification row or the silicon's function
+depends on it, *project* where a project row or budget does, and *method* where only the way a
+figure is obtained does.  A figure names its run; run names are those of section 5.  A result
+marked **pending** stands in the pending list (``signoff/pending``) with its best figure.
 
-Case 2: the worse of two directions is not Gaussian
-----------------------------------------------------
+2. Review of the plan (F1 to F12)
+---------------------------------
 
-The bit-line margin is extrapolated because it is Gaussian.  The minimum of two Gaussian write
-directions is not: its spread shrinks (variance about 0.68 of one direction's) while its mean drops
-only about 0.56 sigma, so mu/sigma of the minimum overstates every real write.  The figure judged by
-the locked rows is one fixed direction (write 0); the other direction is held to the same limits by
-the project's own rows, and the minimum keeps a row on its mean.
+The table below gives the plan review's findings in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 8 22 22 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - F1
+     - far bitline floats in a write
+     - precharge off and drivers that only pull down: the cell's 0 node discharges the high
+       bitline in an inverse write at ss_cold or sf_cold, and the far pass gate fights the flip
+     - binding
+     - the write driver holds the high side at VDD with a 1 um PMOS (``cells/write_driver.spice``)
+     - row ``far_bitline``: ``column.far_bl_drop_mv`` at most 100 mV at every corner
+     - @F1@
+   * - F2
+     - the floating rail rises as cells flip
+     - after FOOT opens, each flipping cell's node charge and pull-up current land on the rail:
+       80 to 200 mV on 0.4 pF, the size of the assist itself
+     - binding
+     - boost before wordline; C_F 1.6 pF MIM on the rail; V_low taken as the highest level of the
+       low bitline while the wordline is high, in a write that flips all 16 bits
+     - row ``rail_rise``: ``column.rail_rise_pct`` at most 25 % at ss_cold and sf_cold; the blm
+       bench's V_low
+     - @F2@
+   * - F3
+     - the +100 mV tap used as a current sink
+     - with the rail on TAP during the cells' fight, 8 cells draw 80 to 320 uA for up to 2 ns
+     - binding
+     - the replica bitline is pulled to TAP with RWL low, then FOOTR opens and BOOSTR couples it
+       down: TAP absorbs only the bitline's charge
+     - row ``tap_error``: ``cal.tap_err_mv`` at most 5 mV at every corner
+     - @F3@
+   * - F4
+     - no row checks calibration's outcome
+     - a stuck detector or a failing replica locks code 7 with the flag and every other row passes
+     - binding
+     - rows ``cal_flag`` (every corner) and ``cal_code_sf``; the FSM passes a step only when its
+       detector is high and the other low; planted fault ``tests/faults/stuck_all0.patch``
+     - FSM bench (stuck detectors must flag); the planted fault must fail ``cal_flag``
+     - @F4@
+   * - F5
+     - a code locked at 1.32 V and 70 C, used at 1.14 V and 0 C
+     - the assist shrinks 14 % and V_flip moves with VDD and temperature
+     - binding
+     - drift bench: calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs;
+       sense margin at SAE against the sense amplifier's own offset
+     - @F5T@
+     - @F5@
+   * - F6
+     - the replica's trial was not the array's write
+     - FSM-timed trials gave 25 to 50 ns boosted windows against a few ns in the array
+     - binding
+     - the control runs the replica's requests through the array's own write windows; after R5,
+       the boosted window (wordline high with the plates down) is compared
+     - @F6T@
+     - @F6@
+   * - F7
+     - a reset during a write tears the row
+     - RST_N during BOOST changes CODE under the floating rail or aborts out of order
+     - binding
+     - reset acts at a cycle boundary; CODE_MAIN loads only at lock while idle
+     - reset bench: RST_N during BOOST, before WL, after WL and during calibration; rows
+       ``reset_rows`` and ``reset_recal`` (tt)
+     - @F7@
+   * - F8
+     - no path for a cell that never flips
+     - dropped or clipped samples shrink sigma where the row judges
+     - binding
+     - the flip sweep runs to -VDD/2; a complete sweep with no flip gives its bound; a truncated
+       log fails
+     - extractor tests "complete log, no flip" and "truncated log" (``make blm-test``)
+     - met: both pass (@RUN_UNIT@)
+   * - F9
+     - BLM mu/sigma bounded by sigma(V_flip)
+     - minimum-size cells give sigma(V_flip) about 55 mV and mu/sigma about 3.5
+     - binding
+     - cell sized for sigma(V_flip) at most 22 mV (PD 1.0/0.3, PU 0.84/0.15, PG 0.6/0.45); the
+       kit's pfet mismatch is 22 mV at 0.42/0.15, not 107 mV (design notes)
+     - rows ``flip_sigma0``, ``flip_sigma1`` (ss_cold, sf_cold) and ``flip_fs_low`` (fs, 1.14 V,
+       70 C), 200 dies each
+     - @F9@
+   * - F10
+     - assist window across corners
+     - -220 mV at ff_hot left about -140 mV at sf_cold
+     - binding
+     - dV(c) = VDD c Cu / (C_F + 7 Cu + C_par), C_F mostly MIM so the MIM corner cancels
+     - ``nbl_rail`` at ff_hot; row ``nbl_depth_sf`` (code 7 at most -160 mV at sf_cold)
+     - @F10@
+   * - F11
+     - model code against the replica's tolerance
+     - a model fed the main rail's assist decides 5 to 15 mV away from the replica's threshold
+     - binding
+     - the cal bench prints its decision margin; the model's assist per code is the replica's
+     - @F11T@
+     - @F11@
+   * - F12
+     - CI budget
+     - large transients and statistics over corners
+     - project
+     - held unselected cells as instances with ``m``; device bypass in the generated decks; 8 jobs
+     - CPU time of each bench; CI's wall time
+     - @F12@
+
+3. Second reading (cases 1 and 2)
+---------------------------------
+
+The table below gives the two cases that the second reading of the plan found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 8 24 20
+
+   * - case
+     - finding
+     - failing case
+     - severity
+     - fix and test
+     - result
+   * - 1
+     - a pattern that never revisits a row cannot see an aliasing decoder
+     - writing and reading each row in turn compares every read with the write just before it,
+       so a decoder that maps two addresses onto one row still reads back what it wrote
+     - binding
+     - the pattern writes the whole checkerboard first, then reads and inverts every row
+       ascending, then descending, then reads every row (``scripts/gen_bench.py``); every
+       mismatch counts in ``errors``
+     - held: macro bench 0 errors at tt (@RUN_MACRO@)
+   * - 2
+     - the worse of two write directions is not Gaussian
+     - the minimum of two Gaussian directions has about 0.68 of one direction's variance and a
+       mean only about 0.56 sigma lower, so mu/sigma of the minimum overstates every real write
+     - binding
+     - ``blm_mv`` is direction 0 in every sample; ``blm1_mv`` (direction 1) is held to the same
+       limits by the project rows ``blm1_mu_sigma`` and ``blm1_mean``; the lower of the two keeps
+       a mean row ``blm_min_mean``
+     - held: @BLM1_RESULT@
+
+4. Review of the landed first cut (R1 to R9)
+--------------------------------------------
+
+The table below gives the first cut's review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 8 22 22 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R1
+     - the write-worst die had no BLM row
+     - in this kit sf is the fast-nfet die; fs at 1.14 V, 70 C locked code 7 with no guard code
+       left, and the column bench there raised CAL_FLAG
+     - binding
+     - @R1F@
+     - locked rows ``blm_mu_sigma_fs``, ``blm_mean_fs`` (fs, 1.14 V, 0 C, 200 dies); project rows
+       at fs, 1.14 V, 70 C: ``cal_flag``, ``pattern_column`` and both BLM directions
+     - @R1@
+   * - R2
+     - BLM was judged with ideal windows
+     - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
+       copied from the cal bench
+     - binding
+     - @R2F@
+     - @R2T@
+     - @R2@
+   * - R3
+     - the RC chain against the transistors
+     - no CI corner pairs slow MOS with fast passives
+     - project
+     - crossing corners in ``crossings/crossings.toml`` (``make crossings``), outside CI
+     - column, cal and nbl once at each crossing corner
+     - @R3@
+   * - R4
+     - ideal pin drive, light output load
+     - pins switched in 0.1 ns from ideal sources; Q carried 5 fF
+     - project
+     - @R4F@
+     - every generated deck
+     - @R4@
+   * - R5
+     - the array's wordline outlasts its boost
+     - at fs, 1.14 V, 70 C, code 7 the plates rose while the wordline was above 50 %
+     - binding
+     - @R5F@
+     - @R5T@
+     - @R5@
+   * - R6
+     - the FSM leaves reset one edge early
+     - the synchroniser released the state flops' asynchronous reset on the edge that clocks them
+     - binding
+     - @R6F@
+     - the cal bench prints ``cycles_excess`` (cycles less 3 + steps); project row at 0, every corner
+     - @R6@
+   * - R7
+     - the plan's 30 uW power budget missed and recorded nowhere
+     - 52.6 uW at tt (CI-3); the RC chain alone about 14 uW
+     - project
+     - @R7F@
+     - project row ``power_budget``: ``macro.power_uw`` at most 30 uW at tt
+     - @R7@
+   * - R8
+     - TAP is decoupled to VDD
+     - a 20 mV droop during a trial lowered TAP by 17 mV
+     - binding
+     - @R8F@
+     - a 20 mV supply step during a trial in the cal bench: TAP moves at most 5 mV
+     - @R8@
+   * - R9
+     - the chain follows both clock edges
+     - at ss_cold, 40 % duty: no replica trial passed and CAL_FLAG rose
+     - binding
+     - @R9F@
+     - @R9T@
+     - @R9@
+
+5. Runs
+-------
+
+The runs that the results name are these.
+
+@RUNS@
