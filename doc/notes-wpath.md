@@ -143,6 +143,11 @@ detector_setup_ps, not the cells' slack.
   -250 mV, that is C_tot at least 37 Cu) then needs about 30 pF of C_F: some 15,000 um2 of MIM,
   several times the array.  The row is out of reach on an easy die while the bank is binary
   from code 0; best figure 170.5 % at sf_cold.
+- After attempt 2 on the precharge: 68.2 % at ss_cold (79.4 mV over code 4's assist; was 260 %),
+  `signoff sim signoff/erdon.toml column --corner ss_cold --at vdd=1.14 -j 1` (run c12_col_ss,
+  8.0 CPU-min; pattern 0 errors, far bitline 30.6 mV, read access 13.39 ns against 13.44 ns in
+  CI-3, so the larger pull-ups did not slow the read).  At ss_cold the rise is mostly the
+  pull-ups' current over the 5.7 ns boosted window, not the flip charge.
 
 ### cal_cycles_excess (held at 0; a project row from review R6)
 - After R6 (note 1.3) the excess is 0 at tt, sf_cold, ff_hot, fs_hot at 1.32 V and at 1.14 V.
