@@ -25,6 +25,8 @@ user time.
    um MIM above them, about 9 pF in all) and the string's ten equal segments widen to 2.85 x 4 um
    (0.52 kohm each: Thevenin 0.47 kohm, 0.22 mA at 1.14 V while calibrating, off after lock); the
    enable switch is 4 x 40 um so it stays near 1 % of the string.  Figures below (section 2).
+   A second step (section 6, tap_error attempt 2) took the segments to 2.85 x 3 um and the MIM to
+   48 x 48 um, about 10 pF, when the larger precharge had raised fs_hot's error to 4.95 mV.
 3. **The FSM's state flops left reset on the edge that clocked them (review R6).**  Cause: the
    synchroniser's output was the state flops' asynchronous reset, released just after the FCLK
    edge that also clocked them.  Fix: RST_N resets every flop at once; the synchronised release is
@@ -55,8 +57,10 @@ tap_step_mv, rep_boost_ns and row_boost_ns (wordline above VDD/2 with the plates
 boost_window_err_pct, the plates' lag after each wordline's fall, decision_pass_ps,
 decision_fail_mv and detector_setup_ps.
 
-The table below gives each corner's figures; each is one `signoff sim signoff/erdon.toml cal
---corner C` run (CPU about 100 s at tt, 130-160 s at the other corners for each supply variant).
+The table below gives each corner's figures with the first divider step (note 1.2) and the first
+cut's precharge; each is one `signoff sim signoff/erdon.toml cal --corner C` run (CPU about 100 s
+at tt, 130-160 s at the other corners for each supply variant).  The figures of the committed
+netlists are in the second table.
 
 | corner | code | flag | cycles | excess | tap_err mV | tap_step mV | boost windows ns (rep, row) | err % | pass slack ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -113,6 +117,8 @@ detector_setup_ps, not the cells' slack.
   left at fs_hot.  The precharge change of attempt 2 below adds junction to the replica bitline.
 - Attempt 2 (segments 2.85 x 3 um, Thevenin ~0.38 kohm; MIM on TAP 40 -> 48 um, about 10 pF):
   4.36 mV at fs_hot, 1.32 V (run c9_cal_fs132, 135 s CPU).  The supply droop moves TAP 1.19 mV.
+  With the committed netlists: 3.08 tt, 2.48 ss_cold, 2.36 sf_cold, 4.36 fs_hot, 3.74 mV ff_hot
+  (table of section 2).  Met at every corner; the row leaves the pending list.
 
 ### nbl_depth_sf (at most -160 mV at sf_cold; first cut -154.1 mV)
 - Attempt 1 (note 1.1, the bank doubled): -193.3 mV at sf_cold, -235.6 mV at ff_hot (limit
@@ -130,7 +136,10 @@ detector_setup_ps, not the cells' slack.
 - Attempt 2 (precharge pull-ups 1 -> 2 um, equaliser 0.5 -> 0.42 um, `cells/precharge.spice`,
   sizes only, ports kept): 56.6 mV at fs_hot, 1.32 V (`signoff sim signoff/erdon.toml column
   --corner fs_hot --at vdd=1.32 -j 1`, run c10_col_fs132, 6.7 CPU-min; the lowest point is still
-  at 3228.5 ns, the precharge's start).  Pattern 0 errors, read access 3.35 ns there.
+  at 3228.5 ns, the precharge's start).  Pattern 0 errors, read access 3.35 ns there.  With the
+  same netlists: 56.8 mV ff_hot (run c13_col_ff, 8.1 CPU-min), 44.5 mV tt (c18_col_tt, 7.3
+  CPU-min), 30.6 mV ss_cold (c12_col_ss); sf_cold was 49.5 mV after attempt 1.  Met at every
+  corner; the row leaves the pending list.
 
 ### rail_rise (at most 25 % at ss_cold and sf_cold; first cut 260 % and 409 %)
 - Attempt 1 (note 1.1: C_F and the units doubled): 170.5 % at sf_cold (37.3 mV over code 1's
