@@ -76,11 +76,26 @@ there is not marginal.  The replica's plates rise 0.9 to 1.7 ns after its wordli
 array's only 0.09 (fs_hot) to 0.83 ns (ss_cold) after: the order of review R5 holds on this bench,
 with little margin at fs_hot (control, Helper A).
 
+With the committed netlists (divider attempt 2, precharge attempt 2; runs c16_cal_tt,
+c11_cal_ss, c17_cal_sf, c19_cal_fs114, c9_cal_fs132, c14_cal_ff, each `signoff sim
+signoff/erdon.toml cal --corner C --at vdd=V -j 1`, 107 to 145 s CPU a run):
+
+| corner | code | flag | cycles | excess | tap_err mV | tap_step mV | boost windows ns (rep, row) | err % | pass slack ps | detector set-up ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | 6 | 0 | 3.08 | 0.85 | 2.94, 2.85 | 3.3 | 1956 | 15846 |
+| ss_cold | 2 | 0 | 8 | 1 | 2.48 | 2.08 | 5.64, 5.71 | 1.1 | 4033 | 6349 |
+| sf_cold | 1 | 0 | 6 | 0 | 2.36 | 1.01 | 4.05, 3.95 | 2.5 | 2424 | 9368 |
+| fs_hot, 1.14 V | 5 | 0 | 14 | 0 | 3.54 | 1.35 | 2.40, 2.37 | 1.3 | 1447 | 16721 |
+| fs_hot, 1.32 V | 4 | 0 | 12 | 0 | 4.36 | 1.19 | 1.69, 1.69 | 0.2 | 930 | 19339 |
+| ff_hot | 1 | 0 | 6 | 0 | 3.74 | 0.67 | 2.27, 2.20 | 3.1 | 1575 | 18741 |
+
+
 ## 3. The NBL bench after the bank change
 
 `signoff sim signoff/erdon.toml nbl --corner ff_hot`: rail -235.6 mV (limit -250; first cut
 -194.9), no disturbed cell; CPU 109 s.  `--corner sf_cold`: -193.3 mV (row nbl_depth_sf at most
--160: met; first cut -154.1); CPU 121 s.
+-160: met; first cut -154.1); CPU 121 s.  After the precharge's change: -234.9 mV at ff_hot, no
+disturbed cell (run c20_nbl_ff, 173 s CPU).
 
 ## 4. BLM on the write-worst die (20 seeds, estimates for the lead)
 
