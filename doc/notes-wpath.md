@@ -185,3 +185,6 @@ detector_setup_ps, not the cells' slack.
   seen in dev/ss/dbg.sp, note 1.4).  Registering the detectors in the FSM would cost a cycle a
   step (3 + 2 x 24 = 51 cycles worst case, limit 40), so the fix is an earlier end of the
   replica's sequence in CLK's high phase (the control, review R9).  Pending.
+- The same 20 seeds with the committed netlists (`signoff sim signoff/erdon.toml blm --corner
+  fs_hot --at vdd=1.14 --at temp=0 --samples 20 -j 2`, run c21_blm_fs0, 230 s CPU): BLM mean
+  165.1 mV, sigma/mean 0.0978 (mu/sigma 10.2); direction 1 sigma/mean 0.0902.
