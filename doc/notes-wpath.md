@@ -104,6 +104,9 @@ disturbed cell (run c20_nbl_ff, 173 s CPU).
   0.0975 (mu/sigma 10.3, limit 6); direction 1: 167.7 mV, sigma/mean 0.090; codes 3 and 4, no
   flag, no sample without a flip.  CPU 223 s for 20 dies (11 s a die): the 200-seed rows cost
   about 37 CPU-min.
+- The same 20 seeds with the committed netlists (`signoff sim signoff/erdon.toml blm --corner
+  fs_hot --at vdd=1.14 --at temp=0 --samples 20 -j 2`, run c21_blm_fs0, 230 s CPU): BLM mean
+  165.1 mV, sigma/mean 0.0978 (mu/sigma 10.2); direction 1 sigma/mean 0.0902.
 - fs, 1.14 V, 70 C (the project rows blm_fs_hot, blm1_fs_hot): `signoff sim signoff/erdon.toml
   blm --corner fs_hot --at vdd=1.14 --samples 20 -j 1` (run c5_blm_fs70; the run went on to the
   0 C variant, which was stopped, so these statistics come from the 20 samples' own command.log):
@@ -185,6 +188,3 @@ detector_setup_ps, not the cells' slack.
   seen in dev/ss/dbg.sp, note 1.4).  Registering the detectors in the FSM would cost a cycle a
   step (3 + 2 x 24 = 51 cycles worst case, limit 40), so the fix is an earlier end of the
   replica's sequence in CLK's high phase (the control, review R9).  Pending.
-- The same 20 seeds with the committed netlists (`signoff sim signoff/erdon.toml blm --corner
-  fs_hot --at vdd=1.14 --at temp=0 --samples 20 -j 2`, run c21_blm_fs0, 230 s CPU): BLM mean
-  165.1 mV, sigma/mean 0.0978 (mu/sigma 10.2); direction 1 sigma/mean 0.0902.
