@@ -25,6 +25,8 @@ user time.
    um MIM above them, about 9 pF in all) and the string's ten equal segments widen to 2.85 x 4 um
    (0.52 kohm each: Thevenin 0.47 kohm, 0.22 mA at 1.14 V while calibrating, off after lock); the
    enable switch is 4 x 40 um so it stays near 1 % of the string.  Figures below (section 2).
+   A second step (section 6, tap_error attempt 2) took the segments to 2.85 x 3 um and the MIM to
+   48 x 48 um, about 10 pF, when the larger precharge had raised fs_hot's error to 4.95 mV.
 3. **The FSM's state flops left reset on the edge that clocked them (review R6).**  Cause: the
    synchroniser's output was the state flops' asynchronous reset, released just after the FCLK
    edge that also clocked them.  Fix: RST_N resets every flop at once; the synchronised release is
@@ -55,8 +57,10 @@ tap_step_mv, rep_boost_ns and row_boost_ns (wordline above VDD/2 with the plates
 boost_window_err_pct, the plates' lag after each wordline's fall, decision_pass_ps,
 decision_fail_mv and detector_setup_ps.
 
-The table below gives each corner's figures; each is one `signoff sim signoff/erdon.toml cal
---corner C` run (CPU about 100 s at tt, 130-160 s at the other corners for each supply variant).
+The table below gives each corner's figures with the first divider step (note 1.2) and the first
+cut's precharge; each is one `signoff sim signoff/erdon.toml cal --corner C` run (CPU about 100 s
+at tt, 130-160 s at the other corners for each supply variant).  The figures of the committed
+netlists are in the second table.
 
 | corner | code | flag | cycles | excess | tap_err mV | tap_step mV | boost windows ns (rep, row) | err % | pass slack ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -72,11 +76,26 @@ there is not marginal.  The replica's plates rise 0.9 to 1.7 ns after its wordli
 array's only 0.09 (fs_hot) to 0.83 ns (ss_cold) after: the order of review R5 holds on this bench,
 with little margin at fs_hot (control, Helper A).
 
+With the committed netlists (divider attempt 2, precharge attempt 2; runs c16_cal_tt,
+c11_cal_ss, c17_cal_sf, c19_cal_fs114, c9_cal_fs132, c14_cal_ff, each `signoff sim
+signoff/erdon.toml cal --corner C --at vdd=V -j 1`, 107 to 145 s CPU a run):
+
+| corner | code | flag | cycles | excess | tap_err mV | tap_step mV | boost windows ns (rep, row) | err % | pass slack ps | detector set-up ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | 6 | 0 | 3.08 | 0.85 | 2.94, 2.85 | 3.3 | 1956 | 15846 |
+| ss_cold | 2 | 0 | 8 | 1 | 2.48 | 2.08 | 5.64, 5.71 | 1.1 | 4033 | 6349 |
+| sf_cold | 1 | 0 | 6 | 0 | 2.36 | 1.01 | 4.05, 3.95 | 2.5 | 2424 | 9368 |
+| fs_hot, 1.14 V | 5 | 0 | 14 | 0 | 3.54 | 1.35 | 2.40, 2.37 | 1.3 | 1447 | 16721 |
+| fs_hot, 1.32 V | 4 | 0 | 12 | 0 | 4.36 | 1.19 | 1.69, 1.69 | 0.2 | 930 | 19339 |
+| ff_hot | 1 | 0 | 6 | 0 | 3.74 | 0.67 | 2.27, 2.20 | 3.1 | 1575 | 18741 |
+
+
 ## 3. The NBL bench after the bank change
 
 `signoff sim signoff/erdon.toml nbl --corner ff_hot`: rail -235.6 mV (limit -250; first cut
 -194.9), no disturbed cell; CPU 109 s.  `--corner sf_cold`: -193.3 mV (row nbl_depth_sf at most
--160: met; first cut -154.1); CPU 121 s.
+-160: met; first cut -154.1); CPU 121 s.  After the precharge's change: -234.9 mV at ff_hot, no
+disturbed cell (run c20_nbl_ff, 173 s CPU).
 
 ## 4. BLM on the write-worst die (20 seeds, estimates for the lead)
 
@@ -85,6 +104,9 @@ with little margin at fs_hot (control, Helper A).
   0.0975 (mu/sigma 10.3, limit 6); direction 1: 167.7 mV, sigma/mean 0.090; codes 3 and 4, no
   flag, no sample without a flip.  CPU 223 s for 20 dies (11 s a die): the 200-seed rows cost
   about 37 CPU-min.
+- The same 20 seeds with the committed netlists (`signoff sim signoff/erdon.toml blm --corner
+  fs_hot --at vdd=1.14 --at temp=0 --samples 20 -j 2`, run c21_blm_fs0, 230 s CPU): BLM mean
+  165.1 mV, sigma/mean 0.0978 (mu/sigma 10.2); direction 1 sigma/mean 0.0902.
 - fs, 1.14 V, 70 C (the project rows blm_fs_hot, blm1_fs_hot): `signoff sim signoff/erdon.toml
   blm --corner fs_hot --at vdd=1.14 --samples 20 -j 1` (run c5_blm_fs70; the run went on to the
   0 C variant, which was stopped, so these statistics come from the 20 samples' own command.log):
@@ -113,6 +135,8 @@ detector_setup_ps, not the cells' slack.
   left at fs_hot.  The precharge change of attempt 2 below adds junction to the replica bitline.
 - Attempt 2 (segments 2.85 x 3 um, Thevenin ~0.38 kohm; MIM on TAP 40 -> 48 um, about 10 pF):
   4.36 mV at fs_hot, 1.32 V (run c9_cal_fs132, 135 s CPU).  The supply droop moves TAP 1.19 mV.
+  With the committed netlists: 3.08 tt, 2.48 ss_cold, 2.36 sf_cold, 4.36 fs_hot, 3.74 mV ff_hot
+  (table of section 2).  Met at every corner; the row leaves the pending list.
 
 ### nbl_depth_sf (at most -160 mV at sf_cold; first cut -154.1 mV)
 - Attempt 1 (note 1.1, the bank doubled): -193.3 mV at sf_cold, -235.6 mV at ff_hot (limit
@@ -130,7 +154,10 @@ detector_setup_ps, not the cells' slack.
 - Attempt 2 (precharge pull-ups 1 -> 2 um, equaliser 0.5 -> 0.42 um, `cells/precharge.spice`,
   sizes only, ports kept): 56.6 mV at fs_hot, 1.32 V (`signoff sim signoff/erdon.toml column
   --corner fs_hot --at vdd=1.32 -j 1`, run c10_col_fs132, 6.7 CPU-min; the lowest point is still
-  at 3228.5 ns, the precharge's start).  Pattern 0 errors, read access 3.35 ns there.
+  at 3228.5 ns, the precharge's start).  Pattern 0 errors, read access 3.35 ns there.  With the
+  same netlists: 56.8 mV ff_hot (run c13_col_ff, 8.1 CPU-min), 44.5 mV tt (c18_col_tt, 7.3
+  CPU-min), 30.6 mV ss_cold (c12_col_ss); sf_cold was 49.5 mV after attempt 1.  Met at every
+  corner; the row leaves the pending list.
 
 ### rail_rise (at most 25 % at ss_cold and sf_cold; first cut 260 % and 409 %)
 - Attempt 1 (note 1.1: C_F and the units doubled): 170.5 % at sf_cold (37.3 mV over code 1's
@@ -143,6 +170,11 @@ detector_setup_ps, not the cells' slack.
   -250 mV, that is C_tot at least 37 Cu) then needs about 30 pF of C_F: some 15,000 um2 of MIM,
   several times the array.  The row is out of reach on an easy die while the bank is binary
   from code 0; best figure 170.5 % at sf_cold.
+- After attempt 2 on the precharge: 68.2 % at ss_cold (79.4 mV over code 4's assist; was 260 %),
+  `signoff sim signoff/erdon.toml column --corner ss_cold --at vdd=1.14 -j 1` (run c12_col_ss,
+  8.0 CPU-min; pattern 0 errors, far bitline 30.6 mV, read access 13.39 ns against 13.44 ns in
+  CI-3, so the larger pull-ups did not slow the read).  At ss_cold the rise is mostly the
+  pull-ups' current over the 5.7 ns boosted window, not the flip charge.
 
 ### cal_cycles_excess (held at 0; a project row from review R6)
 - After R6 (note 1.3) the excess is 0 at tt, sf_cold, ff_hot, fs_hot at 1.32 V and at 1.14 V.
