@@ -9,7 +9,9 @@ column of eight cells from a +100 mV tap.  The result is judged by bit-line marg
 flip bitline voltage minus the assisted bitline low level.
 
 Everything is hand-written SPICE on the kit's devices (`cells/`), plain ngspice benches
-(`benches/`), SystemVerilog for the FSM (`rtl/`, `tb/`) and Python for the BLM extractor (`blm/`).
+(`benches/`), SystemVerilog for the FSM (`rtl/`, `tb/`), Python for the BLM extractor (`blm/`),
+and short Magic Tcl scripts that draw the critical column from the kit's device generators
+(`layout/`).  The sign-off simulates that column through its extracted layout.
 The design notes (`doc/notes.md`) keep every sizing measurement and design failure; the review
 table (`doc/design_review.rst`) answers each review finding with its test or run and result.
 
@@ -102,14 +104,26 @@ else it needs (pytest) first:
 
 Other targets: `make blm` (BLM Monte Carlo, 200 dies at sf_cold, and its statistics), `make cal`
 (calibration on transistors: code, cycles, TAP error), `make fsm` (the FSM's RTL bench),
-`make cal-netlist` (resynthesise the FSM and regenerate `cells/erdon_cal.spice`).  `make pex` and
-`make model-check` are not built yet and say so.
+`make cal-netlist` (resynthesise the FSM and regenerate `cells/erdon_cal.spice`), `make layout`
+(draw every leaf and column_core into `build/layout/`), `make leaves` (the leaves alone through
+`layout/leaves.toml`: DRC, LVS and a bench each on the extracted leaf), `make pex` (draw, then
+`signoff/column.toml`: DRC, LVS, extraction and the core row, then the column bench through the
+extracted column at every corner; prints column_core's area and wiring capacitance), and
+`make crossings` (review R3: the column, cal and nbl benches at the corners where the RC chain and
+the transistors cross, `crossings/crossings.toml`, outside CI).  `make model-check` is not built
+yet and says so.
+
+On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy and
+pytest from the distribution (python3-numpy, python3-pytest), since that Python refuses `pip
+install` (PEP 668); another `python3` gets them from pip.
 
 ## Sign-off
 
 The project needs the `signoff` tool: `signoff run signoff/erdon.toml` judges every row of the
 specification (the locked `signoff/erdon.limits.toml`) and the project's own rows over the corners
-and mismatch; only a last line of **SIGNOFF PASS** is signed off.  SIGNOFF OPEN means that all
+and mismatch, and `signoff run signoff/column.toml` the drawn critical column alone (DRC, LVS,
+extraction, its row and its planted layout fault); `make test` runs both.  Only a last line of
+**SIGNOFF PASS** is signed off.  SIGNOFF OPEN means that all
 that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Layout of the repository
@@ -123,4 +137,10 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 - `blm/`: the BLM extractor (`python3 -m blm RUN_DIR`) and its statistics
   (`python3 -m blm.stats DIR`); tests in `tests/test_blm.py`.
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
+- `layout/`: the Magic Tcl scripts of the drawn leaves (bitcell, precharge, sense_amp,
+  write_driver, nbl_bank), their helpers (`lib.tcl`), the column's assembly (`column_core.tcl`),
+  `leaves.toml` and the leaves' own benches; `scripts/layout_png.py` draws the layout plots.
+- `crossings/`: the configuration of the crossing corners (review R3), run by `make crossings`.
+- `doc/`: the design notes (`notes.md` and the notes of each area, `notes-*.md`), the review table
+  (`design_review.rst`) and the plots (`img/`).
 - `tests/faults/`: deliberate test bugs the sign-off plants in a copy.
