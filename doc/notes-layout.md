@@ -1,0 +1,42 @@
+# ERDON design notes: the drawn leaves
+
+## 1. What is drawn
+
+Each leaf is a Magic Tcl script under `layout/` that places the kit's device generators
+(`magic::gencell sky130::...`, li on the terminals only) and draws its own wiring; `make leaves`
+writes build/layout/CELL.gds and runs the sign-off's drawn checks on `layout/leaves.toml`
+(`signoff run layout/leaves.toml --only drc,lvs,pex -j 2`). The table below gives each leaf's
+figure CELL.area_um2 (the drawn extent, implants and wells included) and its pitch.
+
+| Leaf | Pitch (um) | area_um2 | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|---|
+| bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
+| bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
+
+Run: `make leaves`, 2026-12-24 19:39 UTC, run folder build/signoff/leaves.
+
+## 2. Bitcell
+
+The halves mirror about the cell's vertical centre line: the two pull-downs share their VSS
+diffusion and contact, the two pull-ups their VDD diffusion and contact. The pass gate (0.6 um)
+and the pull-down (1.0 um) differ in width, so their common node is one diffusion with a step
+0.34 um from the pass gate's poly and two contact columns. Each inverter's PD and PU polys are one
+line, aligned on their inner edges (0.30 and 0.15 um long). The cross-coupling is point-symmetric:
+q runs on li under the NMOS row's top to PDR/PUR's gate contact, qb on li over the PMOS row's
+bottom to PDL/PUL's gate contact, and each node's drains join on metal1. BL and BLB are
+metal2 columns, WL, VDD and VSS metal1 rows; the taps sit under the rails on the cell's edges, so
+a column mirrors every other cell in Y and shares rails, taps and wells.
+
+## 3. Failures met
+
+- Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
+  (licon.9 + psdm.5a)", 6 errors. Cause: the rule to p-diffusion is 0.235 um, not the 0.19 um of
+  licon.14 used for the gap; the qb contact sat 0.19 um below the PMOS row. Fix: the PMOS row
+  moved up 0.05 um (centre 2.86 um).
+- Tap contacts. Symptom: Magic, mcon.2 (spacing < 0.19) and licon.7 (tap enclosure < 0.12 in one
+  direction). Cause: tap contacts on a 0.34 um pitch, the licon pitch, while mcon needs 0.36 um;
+  the tap ended 0.105 um past the last contact. Fix: contacts at 0.36 um pitch, tap 1.2 um long.
+- Tiling LVS. Symptom: bitcell_col16 "port VDD lacks 28 pfet_01v8 body", 7 unmatched wells.
+  Cause: a mirrored pair of cells shares one n-well and one VDD rail, so the 16-cell column has 8
+  separate VDD rails joined only by the array's edge straps. Fix: every rail labelled, and
+  `joined = ["VDD", "VSS"]` on the check cell.
