@@ -11,9 +11,10 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | Leaf | Pitch (um) | area_um2 | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
 | bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
+| precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 19:39 UTC, run folder build/signoff/leaves.
+Run: `make leaves`, 2026-12-24 19:52 UTC, run folder build/signoff/leaves.
 
 ## 2. Bitcell
 
@@ -27,7 +28,14 @@ bottom to PDL/PUL's gate contact, and each node's drains join on metal1. BL and 
 metal2 columns, WL, VDD and VSS metal1 rows; the taps sit under the rails on the cell's edges, so
 a column mirrors every other cell in Y and shares rails, taps and wells.
 
-## 3. Failures met
+## 3. Precharge
+
+The two pull-ups share their VDD diffusion and contact at the cell's centre line; the equaliser sits
+below them on the same line, and one poly runs through all three gates to the PCHB contact under
+the equaliser. Each drain reaches the bitcell's metal2 column on its own metal1 strip, so BL and BLB
+see the same wiring.
+
+## 4. Failures met
 
 - Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
   (licon.9 + psdm.5a)", 6 errors. Cause: the rule to p-diffusion is 0.235 um, not the 0.19 um of
@@ -40,3 +48,5 @@ a column mirrors every other cell in Y and shares rails, taps and wells.
   Cause: a mirrored pair of cells shares one n-well and one VDD rail, so the 16-cell column has 8
   separate VDD rails joined only by the array's edge straps. Fix: every rail labelled, and
   `joined = ["VDD", "VSS"]` on the check cell.
+- Precharge drain strips. Symptom: Magic, met1.5 (metal1 overlap of mcon < 0.06 in one direction),
+  16 errors. Cause: the strips ended 0.045 um past the contact. Fix: 0.06 um past it.
