@@ -1,0 +1,152 @@
+# ==============================================================================
+# sense_amp.tcl: latch sense amplifier with its output latch, 13.40 x 5.41 um
+# ==============================================================================
+# One NMOS row (tops aligned at 1.50) and one PMOS row (bottoms at 3.94) with a
+# channel of five metal1 tracks between them: a gate reaches its net's track on
+# poly, a drain on metal2.  The latch (x from -1.95 to 1.95) sits at the bitcell's
+# pitch and mirrors about x = 0; the output stage runs to its right.
+
+source [file join [file dirname [info script]] lib.tcl]
+
+set top sense_amp_h
+load $top
+
+set XL -1.95
+set XR 11.45
+set H  5.41
+set nt 1.50
+set pb 3.94
+set ny [expr {$nt - 0.21}]
+set py [expr {$pb + 0.21}]
+# channel tracks, 0.46 um pitch: gate contacts of neighbouring gates on neighbouring
+# tracks keep 0.21 um of poly between their corners
+set t(0) 1.775
+set t(1) 2.235
+set t(2) 2.695
+set t(3) 3.155
+set t(4) 3.615
+
+proc ndev {x w {l 0.15}} {
+    dev $::top sky130_fd_pr__nfet_01v8 $x [expr {$::nt - $w / 2.0}] {} w $w l $l topc 0 botc 0
+}
+proc pdev {x w {l 0.15}} {
+    dev $::top sky130_fd_pr__pfet_01v8 $x [expr {$::pb + $w / 2.0}] {} w $w l $l topc 0 botc 0
+}
+# a drain contact's metal1 pad and via at height y
+proc dvia {x y} {
+    cut  mcon $x $y
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    cut  via1 $x $y 0.26
+}
+# metal2 from a drain at height y0 to track k
+proc m2 {x y0 k} {
+    dvia $x $y0
+    set y1 $::t($k)
+    dvia_track $x $k
+    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.16}]
+}
+proc dvia_track {x k} { cut via1 $x $::t($k) 0.26 }
+# gate contact on track k, poly of the gate's length from y0 to the track
+proc gate {x y0 k {l 0.15}} {
+    set y1 $::t($k)
+    set h [expr {$l / 2.0}]
+    set p [expr {max($h, 0.135)}]
+    rect poly [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+    rect poly [expr {$x - $p}] [expr {$y1 - 0.165}] [expr {$x + $p}] [expr {$y1 + 0.165}]
+    cut  pc   $x $y1
+    rect li   [expr {$x - 0.165}] [expr {$y1 - 0.085}] [expr {$x + 0.165}] [expr {$y1 + 0.085}]
+    cut  mcon $x $y1
+}
+# two gate contacts of one net side by side on track k, joined on poly and li
+proc bridge {x1 x2 k} {
+    set y $::t($k)
+    rect poly $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    rect li   $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+proc track {k x1 x2} {
+    rect metal1 [expr {$x1 - 0.165}] [expr {$::t($k) - 0.13}] [expr {$x2 + 0.165}] [expr {$::t($k) + 0.13}]
+}
+
+# ---- latch: NMOS strip sa | LN1 | tail | TL | VSS | TL | tail | LN2 | sab
+# tail 2.0 um as two 1.0 um fingers about the centre line, so the strip is one width
+ndev -0.735 1.0 0.3
+ndev -0.22  1.0
+ndev  0.22  1.0
+ndev  0.735 1.0 0.3
+# PMOS: isolation 0.84/0.15 at the outer edges on BL/BLB, latch PMOS 0.5/0.3 sharing VDD
+pdev -1.45  0.84
+pdev -0.295 0.5 0.3
+pdev  0.295 0.5 0.3
+pdev  1.45  0.84
+
+# ---- output stage: x, R = !(SAE x), P = !(rb qi), buffer, Q = !(sb qbi), S = !(SAE y), y
+# NAND series NMOS share their middle diffusion, parallel PMOS their output
+ndev 2.62 0.42;  pdev 2.62 0.42
+foreach x {3.62 4.06 5.06 5.50 7.94 8.38 9.38 9.82} { ndev $x 0.84; pdev $x 0.42 }
+# buffer: 1.0 / 2.0 um as two fingers each, both sides of the Q contact
+foreach x {6.50 6.94} { ndev $x 0.5; pdev $x 1.0 }
+ndev 10.82 0.42; pdev 10.82 0.42
+
+# ---- gates to their tracks
+foreach {x k l} {-0.735 4 0.3 -0.22 1 0.15 0.22 1 0.15 0.735 3 0.3} { gate $x $nt $k $l }
+foreach {x k l} {-1.45 1 0.15 -0.295 4 0.3 0.295 3 0.3 1.45 1 0.15} { gate $x $pb $k $l }
+foreach {x k} {2.62 3 3.62 1 4.06 0 5.06 2 5.50 0 6.50 3 6.94 3 7.94 2 8.38 3 9.38 1 9.82 0 10.82 4} {
+    gate $x $nt $k
+    rect poly [expr {$x - 0.075}] $t($k) [expr {$x + 0.075}] $pb
+}
+bridge -0.22 0.22 1
+bridge -0.735 -0.295 4
+bridge 0.295 0.735 3
+bridge 6.50 6.94 3
+
+# ---- drains to their tracks
+foreach {x k} {-1.03 3 -0.44 0 0.44 0 1.03 4 3.40 2 4.84 3 7.72 0 9.16 2} { m2 $x $ny $k }
+foreach {x k} {-0.59 3 0.59 4 3.84 2 5.28 3 8.16 0 9.60 2} { m2 $x $py $k }
+# x, y and Q: one metal2 from the NMOS drain to the PMOS drain
+foreach x {2.40 6.72 10.60} {
+    dvia $x $ny
+    dvia $x $py
+    rect metal2 [expr {$x - 0.13}] [expr {$ny - 0.16}] [expr {$x + 0.13}] [expr {$py + 0.16}]
+}
+dvia_track 2.40 0
+dvia_track 10.60 0
+# isolation drains join the latch PMOS drains on metal1 in the PMOS row
+foreach s {-1 1} {
+    cut  mcon [expr {$s * 1.23}] $py
+    rect metal1 [expr {min($s * 1.23, $s * 0.59) - 0.145}] [expr {$py - 0.115}] [expr {max($s * 1.23, $s * 0.59) + 0.145}] [expr {$py + 0.115}]
+}
+
+# ---- tracks
+track 0 -0.44 0.44;  track 0 2.40 4.06;  track 0 5.50 8.16;  track 0 9.82 10.60
+track 1 -1.45 9.38
+track 2 3.40 5.06;   track 2 7.94 9.60
+track 3 -1.03 2.62;  track 3 4.84 8.38
+track 4 -0.735 10.82
+
+# ---- BL, BLB: metal2 up from the isolation devices to the top edge
+foreach x {-1.67 1.67} {
+    dvia $x $py
+    rect metal2 [expr {$x - 0.13}] [expr {$py - 0.16}] [expr {$x + 0.13}] $H
+}
+
+# ---- sources to the rails on li; taps along both edges
+foreach x {0 2.84 4.28 5.72 6.28 7.16 8.60 10.04 11.04} { rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$nt - 0.4}] }
+foreach x {0 2.84 3.40 4.28 4.84 5.72 6.28 7.16 7.72 8.60 9.16 10.04 11.04} {
+    rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
+}
+rect psd [expr {$XL + 0.2}] -0.145 [expr {$XR - 0.2}] 0.145
+rect nsd [expr {$XL + 0.2}] [expr {$H - 0.145}] [expr {$XR - 0.2}] [expr {$H + 0.145}]
+rect li  [expr {$XL + 0.24}] -0.085 [expr {$XR - 0.24}] 0.085
+rect li  [expr {$XL + 0.24}] [expr {$H - 0.085}] [expr {$XR - 0.24}] [expr {$H + 0.085}]
+for {set x [expr {$XL + 0.45}]} {$x < $XR - 0.44} {set x [expr {$x + 0.36}]} {
+    cut psc $x 0;  cut mcon $x 0
+    cut nsc $x $H; cut mcon $x $H
+}
+rect metal1 $XL -0.17 $XR 0.17
+rect metal1 $XL [expr {$H - 0.17}] $XR [expr {$H + 0.17}]
+rect nwell $XL 3.55 $XR [expr {$H + 0.33}]
+
+finish $top sense_amp [list \
+    {BL metal2 -1.67 4.8} {BLB metal2 1.67 4.8} [list SAE metal1 2.0 $t(1)] \
+    {Q metal2 6.72 2.6} {VDD metal1 -1.0 5.41} {VSS metal1 -1.0 0.0}]
+quit -noprompt

@@ -12,6 +12,7 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 |---|---|---|---|---|
 | bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
 | precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
+| sense_amp | 13.40 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 80.80 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
 Run: `make leaves`, 2026-12-24 19:52 UTC, run folder build/signoff/leaves.
@@ -35,7 +36,20 @@ below them on the same line, and one poly runs through all three gates to the PC
 the equaliser. Each drain reaches the bitcell's metal2 column on its own metal1 strip, so BL and BLB
 see the same wiring.
 
-## 4. Failures met
+## 4. Sense amplifier
+
+One NMOS row (diffusion tops aligned) and one PMOS row (bottoms aligned) with a channel of five
+metal1 tracks between them; a gate reaches its net's track on poly, a drain on metal2, a source
+its rail on li, and the taps run along both edges. The latch is mirrored about the cell's centre
+line at the bitcell's width: one NMOS strip sa | LN1 | tail | TL | VSS | TL | tail | LN2 | sab, the
+2.0 um tail drawn as two 1.0 um fingers about the centre so the strip keeps one width and the
+tail current splits evenly between the halves; the latch PMOS share their VDD contact, and the
+isolation PMOS sit under the BL and BLB metal2 columns. The output stage (x, y inverters, the two
+SAE NANDs, the NAND SR latch, the buffer as two fingers each side of Q) runs to the right of the
+latch, so only the latch is at the column pitch. sa and sab take different tracks (t3, t4), so
+their wiring is not mirrored: about 0.1 fF of difference in the extracted netlist (signoff pex).
+
+## 5. Failures met
 
 - Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
   (licon.9 + psdm.5a)", 6 errors. Cause: the rule to p-diffusion is 0.235 um, not the 0.19 um of
@@ -50,3 +64,12 @@ see the same wiring.
   `joined = ["VDD", "VSS"]` on the check cell.
 - Precharge drain strips. Symptom: Magic, met1.5 (metal1 overlap of mcon < 0.06 in one direction),
   16 errors. Cause: the strips ended 0.045 um past the contact. Fix: 0.06 um past it.
+- Sense amplifier, first draw: 162 Magic errors. (a) met2.5, 144: metal2 ended flush with the via
+  at both ends; fix: 0.03 um past it. (b) poly.2, 20: gate contacts of neighbouring gates on
+  neighbouring tracks (0.40 um pitch) came 0.18 um apart corner to corner; fix: 0.46 um track pitch.
+  The same rule caught 0.03 um notches where a bridge between two contacts of one net was thinner
+  than the contacts' poly, and where a PMOS gate of 0.3 um met a 0.15 um line; fix: bridges as
+  tall as the contacts, lines as wide as the gate. (c) diff/tap.10 and licon.7: the taps' ends
+  0.15 um from the well edge and 0.115 um past the last contact; fix: 0.2 um and 0.17 um.
+  (d) nwell.2a: 0.06 um slivers between the generators' own wells and the drawn well; fix: the
+  drawn well starts below them. LVS matched at the first run after DRC.
