@@ -37,6 +37,63 @@ proc dev {top gen x y orient args} {
     getcell $name child 0 0 parent [um $x] [um $y] {*}$orient
 }
 
+# ---- row-and-channel cells: an NMOS row with diffusion tops at ::nt, a PMOS row with
+# bottoms at ::pb, metal1 tracks ::t(k) between them
+proc ndev {x w {l 0.15}} {
+    dev $::top sky130_fd_pr__nfet_01v8 $x [expr {$::nt - $w / 2.0}] {} w $w l $l topc 0 botc 0
+}
+proc pdev {x w {l 0.15}} {
+    dev $::top sky130_fd_pr__pfet_01v8 $x [expr {$::pb + $w / 2.0}] {} w $w l $l topc 0 botc 0
+}
+# a drain contact's metal1 pad and via at height y
+proc dvia {x y} {
+    cut  mcon $x $y
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    cut  via1 $x $y 0.26
+}
+# metal2 from a drain at height y0 to track k
+proc m2 {x y0 k} {
+    dvia $x $y0
+    set y1 $::t($k)
+    dvia_track $x $k
+    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.16}]
+}
+proc dvia_track {x k} { cut via1 $x $::t($k) 0.26 }
+# gate contact on track k, poly of the gate's length from y0 to the track
+proc gate {x y0 k {l 0.15}} {
+    set y1 $::t($k)
+    set h [expr {$l / 2.0}]
+    set p [expr {max($h, 0.135)}]
+    rect poly [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+    rect poly [expr {$x - $p}] [expr {$y1 - 0.165}] [expr {$x + $p}] [expr {$y1 + 0.165}]
+    cut  pc   $x $y1
+    rect li   [expr {$x - 0.165}] [expr {$y1 - 0.085}] [expr {$x + 0.165}] [expr {$y1 + 0.085}]
+    cut  mcon $x $y1
+}
+# two gate contacts of one net side by side on track k, joined on poly and li
+proc bridge {x1 x2 k} {
+    set y $::t($k)
+    rect poly $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    rect li   $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+proc track {k x1 x2} {
+    rect metal1 [expr {$x1 - 0.165}] [expr {$::t($k) - 0.13}] [expr {$x2 + 0.165}] [expr {$::t($k) + 0.13}]
+}
+
+# supply taps along the bottom (VSS, p-tap) and top (VDD, n-tap) edges, rails on metal1
+proc rails {xl xr h} {
+    rect psd [expr {$xl + 0.2}] -0.145 [expr {$xr - 0.2}] 0.145
+    rect nsd [expr {$xl + 0.2}] [expr {$h - 0.145}] [expr {$xr - 0.2}] [expr {$h + 0.145}]
+    rect li  [expr {$xl + 0.24}] -0.085 [expr {$xr - 0.24}] 0.085
+    rect li  [expr {$xl + 0.24}] [expr {$h - 0.085}] [expr {$xr - 0.24}] [expr {$h + 0.085}]
+    for {set x [expr {$xl + 0.45}]} {$x < $xr - 0.44} {set x [expr {$x + 0.36}]} {
+        cut psc $x 0;  cut mcon $x 0
+        cut nsc $x $h; cut mcon $x $h
+    }
+    rect metal1 $xl -0.17 $xr 0.17
+    rect metal1 $xl [expr {$h - 0.17}] $xr [expr {$h + 0.17}]
+}
+
 # a text label on a layer at x y, made a port so extraction keeps the name
 proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]

@@ -26,47 +26,6 @@ set t(2) 2.695
 set t(3) 3.155
 set t(4) 3.615
 
-proc ndev {x w {l 0.15}} {
-    dev $::top sky130_fd_pr__nfet_01v8 $x [expr {$::nt - $w / 2.0}] {} w $w l $l topc 0 botc 0
-}
-proc pdev {x w {l 0.15}} {
-    dev $::top sky130_fd_pr__pfet_01v8 $x [expr {$::pb + $w / 2.0}] {} w $w l $l topc 0 botc 0
-}
-# a drain contact's metal1 pad and via at height y
-proc dvia {x y} {
-    cut  mcon $x $y
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    cut  via1 $x $y 0.26
-}
-# metal2 from a drain at height y0 to track k
-proc m2 {x y0 k} {
-    dvia $x $y0
-    set y1 $::t($k)
-    dvia_track $x $k
-    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.16}]
-}
-proc dvia_track {x k} { cut via1 $x $::t($k) 0.26 }
-# gate contact on track k, poly of the gate's length from y0 to the track
-proc gate {x y0 k {l 0.15}} {
-    set y1 $::t($k)
-    set h [expr {$l / 2.0}]
-    set p [expr {max($h, 0.135)}]
-    rect poly [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
-    rect poly [expr {$x - $p}] [expr {$y1 - 0.165}] [expr {$x + $p}] [expr {$y1 + 0.165}]
-    cut  pc   $x $y1
-    rect li   [expr {$x - 0.165}] [expr {$y1 - 0.085}] [expr {$x + 0.165}] [expr {$y1 + 0.085}]
-    cut  mcon $x $y1
-}
-# two gate contacts of one net side by side on track k, joined on poly and li
-proc bridge {x1 x2 k} {
-    set y $::t($k)
-    rect poly $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
-    rect li   $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
-proc track {k x1 x2} {
-    rect metal1 [expr {$x1 - 0.165}] [expr {$::t($k) - 0.13}] [expr {$x2 + 0.165}] [expr {$::t($k) + 0.13}]
-}
-
 # ---- latch: NMOS strip sa | LN1 | tail | TL | VSS | TL | tail | LN2 | sab
 # tail 2.0 um as two 1.0 um fingers about the centre line, so the strip is one width
 ndev -0.735 1.0 0.3
@@ -134,16 +93,7 @@ foreach x {0 2.84 4.28 5.72 6.28 7.16 8.60 10.04 11.04} { rect li [expr {$x - 0.
 foreach x {0 2.84 3.40 4.28 4.84 5.72 6.28 7.16 7.72 8.60 9.16 10.04 11.04} {
     rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
 }
-rect psd [expr {$XL + 0.2}] -0.145 [expr {$XR - 0.2}] 0.145
-rect nsd [expr {$XL + 0.2}] [expr {$H - 0.145}] [expr {$XR - 0.2}] [expr {$H + 0.145}]
-rect li  [expr {$XL + 0.24}] -0.085 [expr {$XR - 0.24}] 0.085
-rect li  [expr {$XL + 0.24}] [expr {$H - 0.085}] [expr {$XR - 0.24}] [expr {$H + 0.085}]
-for {set x [expr {$XL + 0.45}]} {$x < $XR - 0.44} {set x [expr {$x + 0.36}]} {
-    cut psc $x 0;  cut mcon $x 0
-    cut nsc $x $H; cut mcon $x $H
-}
-rect metal1 $XL -0.17 $XR 0.17
-rect metal1 $XL [expr {$H - 0.17}] $XR [expr {$H + 0.17}]
+rails $XL $XR $H
 rect nwell $XL 3.55 $XR [expr {$H + 0.33}]
 
 finish $top sense_amp [list \

@@ -13,9 +13,10 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
 | precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
 | sense_amp | 13.40 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 80.80 | 0, 0 | match |
+| write_driver | 11.10 x 6.21 | 75.59 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 19:52 UTC, run folder build/signoff/leaves.
+Run: `make leaves`, 2026-12-24 19:56 UTC, run folder build/signoff/leaves.
 
 ## 2. Bitcell
 
@@ -49,7 +50,16 @@ SAE NANDs, the NAND SR latch, the buffer as two fingers each side of Q) runs to 
 latch, so only the latch is at the column pitch. sa and sab take different tracks (t3, t4), so
 their wiring is not mirrored: about 0.1 fF of difference in the extracted netlist (signoff pex).
 
-## 5. Failures met
+## 5. Write driver
+
+Drawn on the sense amplifier's rows and channel (the helpers are shared in `layout/lib.tcl`). NBL
+is a metal1 rail 0.5 um above the VSS rail; the NMOS whose sources see NBL reach it on li and a
+contact, the VSS sources pass under it on li to the tap. Each 3.0 um driver is two 1.5 um fingers
+with NBL on both outer contacts and its bitline in the middle, so the bitline's junction is one
+contact's worth. The PMOS hold devices have no NMOS under them, so their gates (nb, na) and the
+drivers' (ga, gb) never share a column. The cell is not at the bitcell's pitch.
+
+## 6. Failures met
 
 - Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
   (licon.9 + psdm.5a)", 6 errors. Cause: the rule to p-diffusion is 0.235 um, not the 0.19 um of
@@ -73,3 +83,5 @@ their wiring is not mirrored: about 0.1 fF of difference in the extracted netlis
   0.15 um from the well edge and 0.115 um past the last contact; fix: 0.2 um and 0.17 um.
   (d) nwell.2a: 0.06 um slivers between the generators' own wells and the drawn well; fix: the
   drawn well starts below them. LVS matched at the first run after DRC.
+- Write driver: pex "the port BL has no label on a drawn shape of the top cell". Cause: the
+  BL and BLB labels sat 5 nm above the end of their metal2. Fix: labels moved onto the metal2.
