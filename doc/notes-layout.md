@@ -14,9 +14,10 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
 | sense_amp | 13.40 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 80.80 | 0, 0 | match |
 | write_driver | 11.10 x 6.21 | 75.59 | 0, 0 | match |
+| nbl_caps (the bank's 7 MIM units, 2 dummies) | 71.66 x 10.3 | 734.51 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 19:56 UTC, run folder build/signoff/leaves.
+Run: `make leaves`, 2026-12-24 20:02 UTC, run folder build/signoff/leaves.
 
 ## 2. Bitcell
 
@@ -59,7 +60,18 @@ with NBL on both outer contacts and its bitline in the middle, so the bitline's 
 contact's worth. The PMOS hold devices have no NMOS under them, so their gates (nb, na) and the
 drivers' (ga, gb) never share a column. The cell is not at the bitcell's pitch.
 
-## 6. Failures met
+## 6. NBL bank's MIM units
+
+The seven 5 x 5 um cap_mim_m3_1 units sit in one row, D C2 C1 C2 C0 C2 C1 C2 D: the centroid of
+each code weight (1, 2, 4 units) is the centre unit's, so a linear gradient of MIM capacitance
+across the row cancels in every ratio dV(c) depends on, and the two end dummies (both plates on
+NBL; the LVS drops them as shorted) give every unit the same neighbours. Top plates go up on
+metal4 to one NBL line, bottom plates down on metal4 to their code line on metal3 (P0, P1, P2).
+Extracted wiring: 58.9 fF over all nets (figure nbl_caps.wiring_fF). The bank's footer, plate
+drivers and C_F are not drawn; the cell `nbl_caps` has its own schematic in `layout/` and is a
+check cell, not a leaf of the macro's netlist.
+
+## 7. Failures met
 
 - Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
   (licon.9 + psdm.5a)", 6 errors. Cause: the rule to p-diffusion is 0.235 um, not the 0.19 um of
@@ -85,3 +97,6 @@ drivers' (ga, gb) never share a column. The cell is not at the bitcell's pitch.
   drawn well starts below them. LVS matched at the first run after DRC.
 - Write driver: pex "the port BL has no label on a drawn shape of the top cell". Cause: the
   BL and BLB labels sat 5 nm above the end of their metal2. Fix: labels moved onto the metal2.
+- MIM row: Magic capm.11 (MIM to unrelated metal3 < 1.34 um), 17 errors. Cause: units on a
+  7.30 um pitch left 0.64 um from one unit's bottom plate to the next unit's MIM, and the code
+  lines sat 0.95 um under the MIMs. Fix: 8.10 um pitch, code lines from 1.5 um under the row.
