@@ -6,7 +6,7 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES   := bitcell bitcell_col16 precharge sense_amp write_driver nbl_caps
+LEAVES   := bitcell bitcell_col16 precharge sense_amp write_driver nbl_caps nbl_bank
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 .PHONY: layout leaves

@@ -15,9 +15,10 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | sense_amp | 13.40 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 80.80 | 0, 0 | match |
 | write_driver | 11.10 x 6.21 | 75.59 | 0, 0 | match |
 | nbl_caps (the bank's 7 MIM units, 2 dummies) | 71.66 x 10.3 | 734.51 | 0, 0 | match |
+| nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:02 UTC, run folder build/signoff/leaves.
+Run: `make leaves`, 2026-12-24 20:05 UTC, run folder build/signoff/leaves.
 
 ## 2. Bitcell
 
@@ -60,16 +61,29 @@ with NBL on both outer contacts and its bitline in the middle, so the bitline's 
 contact's worth. The PMOS hold devices have no NMOS under them, so their gates (nb, na) and the
 drivers' (ga, gb) never share a column. The cell is not at the bitcell's pitch.
 
-## 6. NBL bank's MIM units
+## 6. NBL bank
 
 The seven 5 x 5 um cap_mim_m3_1 units sit in one row, D C2 C1 C2 C0 C2 C1 C2 D: the centroid of
 each code weight (1, 2, 4 units) is the centre unit's, so a linear gradient of MIM capacitance
 across the row cancels in every ratio dV(c) depends on, and the two end dummies (both plates on
 NBL; the LVS drops them as shorted) give every unit the same neighbours. Top plates go up on
 metal4 to one NBL line, bottom plates down on metal4 to their code line on metal3 (P0, P1, P2).
-Extracted wiring: 58.9 fF over all nets (figure nbl_caps.wiring_fF). The bank's footer, plate
-drivers and C_F are not drawn; the cell `nbl_caps` has its own schematic in `layout/` and is a
-check cell, not a leaf of the macro's netlist.
+Extracted wiring: 58.9 fF over all nets (figure nbl_caps.wiring_fF). The row is drawn by one
+procedure (`caprow` in `layout/lib.tcl`); the check cell `nbl_caps` (its own schematic in
+`layout/`) holds it alone, and `nbl_bank` uses it whole.
+
+The bank (`layout/nbl_bank.tcl`) puts its footer and plate drivers on one row-and-channel strip as
+the write driver does, with NBL on a metal1 rail above VSS: footb and gf inverters, the 16 um
+footer as 16 fingers of 1.0 um (NBL and VSS contacts alternating), and per code bit a NAND and two
+inverters whose last stage is 1, 2 or 4 fingers of 1.0 um NMOS / 2.0 um PMOS, so every unit sees
+the same driver. The MIM row lies over the strip (metal3 and metal4 over metal1 and metal2); each
+plate driver's output rises on metal2 to its code line. The NBL rail reaches the row's NBL line
+through a via stack and a metal4 line at the left edge. C_F (28 x 28 um) sits 1.9 um right of the
+row's last unit; the NBL line runs on into its top plate, and its bottom plate comes down its
+contact strip to the VSS rail. Extracted wiring on NBL, summed from the extracted netlist
+(build/signoff/leaves/netlists/nbl_bank.spice, `make leaves` at 20:05): 111 fF, against the
+schematic's estimate of 0.45 pF for C_par with all 16 columns' bitlines and junctions; p0, p1,
+p2: 15.7, 23.5, 32.3 fF.
 
 ## 7. Failures met
 
