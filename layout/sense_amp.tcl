@@ -1,18 +1,18 @@
 # ==============================================================================
-# sense_amp.tcl: latch sense amplifier with its output latch, 13.40 x 5.41 um
+# sense_amp.tcl: latch sense amplifier with its output latch, 13.75 x 5.41 um
 # ==============================================================================
 # One NMOS row (tops aligned at 1.50) and one PMOS row (bottoms at 3.94) with a
 # channel of five metal1 tracks between them: a gate reaches its net's track on
 # poly, a drain on metal2.  The latch (x from -1.95 to 1.95) sits at the bitcell's
-# pitch and mirrors about x = 0; the output stage runs to its right.
+# pitch and mirrors about x = 0; the output stage flanks it.
 
 source [file join [file dirname [info script]] lib.tcl]
 
 set top sense_amp_h
 load $top
 
-set XL -1.95
-set XR 11.45
+set XL -4.70
+set XR 9.05
 set H  5.41
 set nt 1.50
 set pb 3.94
@@ -38,37 +38,39 @@ pdev -0.295 0.5 0.3
 pdev  0.295 0.5 0.3
 pdev  1.45  0.84
 
-# ---- output stage: x, R = !(SAE x), P = !(rb qi), buffer, Q = !(sb qbi), S = !(SAE y), y
+# ---- output stage, mirrored about the latch where it touches it: x and y inverters
+# beside the latch and the SAE NANDs R, S beyond them, so sa and sab see equal wiring;
+# then Q = !(sb qbi), the buffer and P = !(rb qi) to the right
 # NAND series NMOS share their middle diffusion, parallel PMOS their output
-ndev 2.62 0.42;  pdev 2.62 0.42
-foreach x {3.62 4.06 5.06 5.50 7.94 8.38 9.38 9.82} { ndev $x 0.84; pdev $x 0.42 }
+ndev -2.62 0.42; pdev -2.62 0.42
+ndev  2.62 0.42; pdev  2.62 0.42
+foreach x {-4.06 -3.62 3.62 4.06 5.06 5.50 7.94 8.38} { ndev $x 0.84; pdev $x 0.42 }
 # buffer: 1.0 / 2.0 um as two fingers each, both sides of the Q contact
 foreach x {6.50 6.94} { ndev $x 0.5; pdev $x 1.0 }
-ndev 10.82 0.42; pdev 10.82 0.42
 
-# ---- gates to their tracks
+# ---- gates to their tracks: t0 tail x y qi, t1 SAE, t2 rb, t3 sa sb, t4 sab qbi
 foreach {x k l} {-0.735 4 0.3 -0.22 1 0.15 0.22 1 0.15 0.735 3 0.3} { gate $x $nt $k $l }
 foreach {x k l} {-1.45 1 0.15 -0.295 4 0.3 0.295 3 0.3 1.45 1 0.15} { gate $x $pb $k $l }
-foreach {x k} {2.62 3 3.62 1 4.06 0 5.06 2 5.50 0 6.50 3 6.94 3 7.94 2 8.38 3 9.38 1 9.82 0 10.82 4} {
+foreach {x k} {-4.06 0 -3.62 1 -2.62 3 2.62 4 3.62 1 4.06 0 5.06 3 5.50 4 6.50 4 6.94 4 7.94 2 8.38 0} {
     gate $x $nt $k
     rect poly [expr {$x - 0.075}] $t($k) [expr {$x + 0.075}] $pb
 }
 bridge -0.22 0.22 1
 bridge -0.735 -0.295 4
 bridge 0.295 0.735 3
-bridge 6.50 6.94 3
+bridge 6.50 6.94 4
 
 # ---- drains to their tracks
-foreach {x k} {-1.03 3 -0.44 0 0.44 0 1.03 4 3.40 2 4.84 3 7.72 0 9.16 2} { m2 $x $ny $k }
-foreach {x k} {-0.59 3 0.59 4 3.84 2 5.28 3 8.16 0 9.60 2} { m2 $x $py $k }
+foreach {x k} {-1.03 3 -0.44 0 0.44 0 1.03 4 -3.40 2 3.40 3 4.84 0 7.72 4} { m2 $x $ny $k }
+foreach {x k} {-0.59 3 0.59 4 -3.84 2 3.84 3 5.28 0 8.16 4} { m2 $x $py $k }
 # x, y and Q: one metal2 from the NMOS drain to the PMOS drain
-foreach x {2.40 6.72 10.60} {
+foreach x {-2.40 2.40 6.72} {
     dvia $x $ny
     dvia $x $py
     rect metal2 [expr {$x - 0.13}] [expr {$ny - 0.16}] [expr {$x + 0.13}] [expr {$py + 0.16}]
 }
+dvia_track -2.40 0
 dvia_track 2.40 0
-dvia_track 10.60 0
 # isolation drains join the latch PMOS drains on metal1 in the PMOS row
 foreach s {-1 1} {
     cut  mcon [expr {$s * 1.23}] $py
@@ -76,11 +78,11 @@ foreach s {-1 1} {
 }
 
 # ---- tracks
-track 0 -0.44 0.44;  track 0 2.40 4.06;  track 0 5.50 8.16;  track 0 9.82 10.60
-track 1 -1.45 9.38
-track 2 3.40 5.06;   track 2 7.94 9.60
-track 3 -1.03 2.62;  track 3 4.84 8.38
-track 4 -0.735 10.82
+track 0 -4.06 -2.40;  track 0 -0.44 0.44;  track 0 2.40 4.06;  track 0 4.84 8.38
+track 1 -3.62 3.62
+track 2 -3.84 7.94
+track 3 -2.62 0.735;  track 3 3.40 5.06
+track 4 -0.735 2.62;  track 4 5.50 8.16
 
 # ---- BL, BLB: metal2 up from the isolation devices to the top edge
 foreach x {-1.67 1.67} {
@@ -89,8 +91,8 @@ foreach x {-1.67 1.67} {
 }
 
 # ---- sources to the rails on li; taps along both edges
-foreach x {0 2.84 4.28 5.72 6.28 7.16 8.60 10.04 11.04} { rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$nt - 0.4}] }
-foreach x {0 2.84 3.40 4.28 4.84 5.72 6.28 7.16 7.72 8.60 9.16 10.04 11.04} {
+foreach x {-4.28 -2.84 0 2.84 4.28 5.72 6.28 7.16 8.60} { rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$nt - 0.4}] }
+foreach x {-4.28 -3.40 -2.84 0 2.84 3.40 4.28 4.84 5.72 6.28 7.16 7.72 8.60} {
     rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
 }
 rails $XL $XR $H

@@ -1,7 +1,8 @@
 # Drawn leaves of the critical column (included by the top Makefile; run from the repository's root).
 #   make layout    draw every leaf from its Magic script into build/layout/CELL.gds
-#   make leaves    draw them, check that the bitcell tiles as a 16-cell column, then run the
-#                  sign-off's drawn checks (drc, lvs, pex) on layout/leaves.toml
+#   make leaves    draw them (with the bitcell tiled as a 16-cell column and the bank's MIM
+#                  row alone as check cells), then sign off layout/leaves.toml: drc, lvs, pex
+#                  and the extracted sense amplifier's split bench at tt, ss_cold and ff_hot
 # Build products go under build/layout/; the GDS is never committed.
 
 PDK_ROOT ?= /opt/pdk
@@ -22,4 +23,4 @@ build/layout/bitcell_col16.gds: build/layout/bitcell.gds
 layout: $(LAYOUT_GDS)
 
 leaves: layout
-	$(SIGNOFF) run layout/leaves.toml --only drc,lvs,pex -j 2 --out build/signoff/leaves
+	$(SIGNOFF) run layout/leaves.toml -j 2 --out build/signoff/leaves

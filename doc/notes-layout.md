@@ -4,21 +4,21 @@
 
 Each leaf is a Magic Tcl script under `layout/` that places the kit's device generators
 (`magic::gencell sky130::...`, li on the terminals only) and draws its own wiring; `make leaves`
-writes build/layout/CELL.gds and runs the sign-off's drawn checks on `layout/leaves.toml`
-(`signoff run layout/leaves.toml --only drc,lvs,pex -j 2`). The table below gives each leaf's
+writes build/layout/CELL.gds and signs off `layout/leaves.toml` (`signoff run layout/leaves.toml
+-j 2`): DRC, LVS and extraction of every cell, and one bench on the extracted sense amplifier. The table below gives each leaf's
 figure CELL.area_um2 (the drawn extent, implants and wells included) and its pitch.
 
 | Leaf | Pitch (um) | area_um2 | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
 | bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
 | precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
-| sense_amp | 13.40 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 80.80 | 0, 0 | match |
+| sense_amp | 13.75 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 82.64 | 0, 0 | match |
 | write_driver | 11.10 x 6.21 | 75.59 | 0, 0 | match |
 | nbl_caps (the bank's 7 MIM units, 2 dummies) | 71.66 x 10.3 | 734.51 | 0, 0 | match |
 | nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:05 UTC, run folder build/signoff/leaves.
+Run: `make leaves`, 2026-12-24 20:12 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
 
 ## 2. Bitcell
 
@@ -47,10 +47,29 @@ its rail on li, and the taps run along both edges. The latch is mirrored about t
 line at the bitcell's width: one NMOS strip sa | LN1 | tail | TL | VSS | TL | tail | LN2 | sab, the
 2.0 um tail drawn as two 1.0 um fingers about the centre so the strip keeps one width and the
 tail current splits evenly between the halves; the latch PMOS share their VDD contact, and the
-isolation PMOS sit under the BL and BLB metal2 columns. The output stage (x, y inverters, the two
-SAE NANDs, the NAND SR latch, the buffer as two fingers each side of Q) runs to the right of the
-latch, so only the latch is at the column pitch. sa and sab take different tracks (t3, t4), so
-their wiring is not mirrored: about 0.1 fF of difference in the extracted netlist (signoff pex).
+isolation PMOS sit under the BL and BLB metal2 columns. The output stage flanks the latch
+mirrored where it touches it: the x and y inverters on either side, the SAE NANDs R and S beyond
+them; the NAND SR latch and the buffer (two fingers each side of Q) run on to the right, so only
+the latch is at the column pitch. sa and sab take different tracks (t3, t4) of equal length;
+extracted wiring 3.0 fF on sa and 2.8 fF on sab (build/signoff/leaves/netlists/sense_amp.spice).
+
+The bench `layout/sa_split.sp` reads a 260 mV split (the plan's smallest split at SAE, 6 sigma of
+the latch offset plus 50 mV) three times (1, 0, 1) into 20 fF on Q, on the extracted netlist.
+The table below gives its figures (`signoff sim layout/leaves.toml sa_split --corner C`, and with
+`--schematic` for the schematic column).
+
+| Corner | errors | SAE to Q, extracted (ns) | SAE to Q, schematic (ns) |
+|---|---|---|---|
+| tt | 0 | 1.28 | |
+| ss_cold | 0 | 2.52 | 1.63 |
+| ff_hot | 0 | 0.69 | |
+
+SAE to Q has no budget in the plan; the row sa_delay (at most 1 ns) is a stretch row and misses at
+tt and ss_cold. The extraction adds 55% at ss_cold. Most nets of the output stage carry 1.6 to 3.9 fF
+of wiring against minimum (0.42 um) PMOS, so the NANDs and the SR latch slow down. The first
+placement had the y inverter at the far end of the row (sab 8 um longer than sa) and gave the same
+2.52 ns, so the latch's own wiring is not the cause. Widening the output stage's PMOS is a
+schematic change (cells/sense_amp.spice), left to the lead.
 
 ## 5. Write driver
 
