@@ -18,7 +18,7 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:12 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
+Run: `make leaves`, 2026-12-24 20:13 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
 
 ## 2. Bitcell
 
@@ -31,6 +31,20 @@ q runs on li under the NMOS row's top to PDR/PUR's gate contact, qb on li over t
 bottom to PDL/PUL's gate contact, and each node's drains join on metal1. BL and BLB are
 metal2 columns, WL, VDD and VSS metal1 rows; the taps sit under the rails on the cell's edges, so
 a column mirrors every other cell in Y and shares rails, taps and wells.
+
+The bench `layout/cell_read.sp` starts the extracted cell at q = 0, raises WL with both bitlines
+held at VDD and reads BL's current and q at 5 ns. The table below gives its figures
+(`signoff sim layout/leaves.toml cell_read --corner C`); the row cell_iread asks for the 19 uA of the
+cell's sizing note, cell_read_flip for no flip.
+
+| Corner | read current (uA) | q during the read (mV) | flips |
+|---|---|---|---|
+| tt | 30.5 | 88 | 0 |
+| ss_cold | 21.2 | 72 | 0 |
+| ff_hot | 46.5 | 115 | 0 |
+
+At ss_cold the schematic gives the same 21.2 uA (`--schematic`): at DC the drawn cell adds only
+wiring capacitance.
 
 ## 3. Precharge
 
