@@ -18,7 +18,7 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:13 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
+Run: `make leaves`, 2026-12-24 20:16 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
 
 ## 2. Bitcell
 
@@ -52,6 +52,17 @@ The two pull-ups share their VDD diffusion and contact at the cell's centre line
 below them on the same line, and one poly runs through all three gates to the PCHB contact under
 the equaliser. Each drain reaches the bitcell's metal2 column on its own metal1 strip, so BL and BLB
 see the same wiring.
+
+The bench `layout/pch_restore.sp` starts BL at the assisted -250 mV with 30 fF on each bitline
+and times BL's return to VDD - 10 mV from PCHB's fall; the row pch_restore asks for the 30 ns
+precharge window. The table below gives its figures on the extracted cell
+(`signoff sim layout/leaves.toml pch_restore --corner C`).
+
+| Corner | restore (ns) |
+|---|---|
+| tt | 1.47 |
+| ss_cold | 2.61 (schematic 2.53) |
+| ff_hot | 0.91 |
 
 ## 4. Sense amplifier
 
@@ -93,6 +104,21 @@ contact, the VSS sources pass under it on li to the tap. Each 3.0 um driver is t
 with NBL on both outer contacts and its bitline in the middle, so the bitline's junction is one
 contact's worth. The PMOS hold devices have no NMOS under them, so their gates (nb, na) and the
 drivers' (ga, gb) never share a column. The cell is not at the bitcell's pitch.
+
+The bench `layout/wd_write.sp` writes a 0 then a 1 onto 30 fF bitlines with NBL held at VSS (the
+precharge, extracted too, restores both lines between the writes). The table below gives the low
+bitline's fall from WEN to 10% of VDD and the held bitline's sag
+(`signoff sim layout/leaves.toml wd_write --corner C`).
+
+| Corner | fall (ns) | held bitline sag (mV) |
+|---|---|---|
+| tt | 0.45 | 13 |
+| ss_cold | 0.77 (schematic 0.55) | 11 (schematic 8) |
+| ff_hot | 0.28 | 17 |
+
+wd_sag (at most 100 mV, the plan's far-bitline row) holds. wd_fall is the sizing note's "under
+0.5 ns", which names no corner, so it is a stretch row; it misses at ss_cold, where the extraction
+adds 39% (ga and gb each drive two 1.5 um fingers through a track and a metal2 riser).
 
 ## 6. NBL bank
 
