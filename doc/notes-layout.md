@@ -18,7 +18,7 @@ figure CELL.area_um2 (the drawn extent, implants and wells included) and its pit
 | nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:16 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
+Run: `make leaves`, 2026-12-24 20:15 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
 
 ## 2. Bitcell
 
