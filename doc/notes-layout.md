@@ -93,8 +93,22 @@ SAE to Q has no budget in the plan; the row sa_delay (at most 1 ns) is a stretch
 tt and ss_cold. The extraction adds 55% at ss_cold. Most nets of the output stage carry 1.6 to 3.9 fF
 of wiring against minimum (0.42 um) PMOS, so the NANDs and the SR latch slow down. The first
 placement had the y inverter at the far end of the row (sab 8 um longer than sa) and gave the same
-2.52 ns, so the latch's own wiring is not the cause. Widening the output stage's PMOS is a
-schematic change (cells/sense_amp.spice), left to the lead.
+2.52 ns, so the latch's own wiring is not the cause. The stages, timed from SAE's rise to each
+net's half-supply crossing at ss_cold (the bench's run.sp with measures added, plain ngspice)
+are given in the table below.
+
+| Net | extracted (ns) | schematic (ns) |
+|---|---|---|
+| sa falls | 0.11 | 0.09 |
+| x rises | 0.54 | 0.35 |
+| rb falls | 0.93 | 0.55 |
+| qbi rises | 1.73 | 1.07 |
+| qi falls | 2.29 | 1.46 |
+| Q falls | 2.52 | 1.63 |
+
+The slowest step is qbi: the 0.42 um PMOS of the NAND P = !(rb qi) drives the output buffer's
+1.0 / 2.0 um gates and 2.5 fF of wire, 0.8 ns of the 2.5. Widening XP3/XP4 and XQ3/XQ4, or a
+smaller first buffer stage, is a schematic change (cells/sense_amp.spice), left to the lead.
 
 ## 5. Write driver
 
