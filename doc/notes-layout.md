@@ -5,8 +5,9 @@
 Each leaf is a Magic Tcl script under `layout/` that places the kit's device generators
 (`magic::gencell sky130::...`, li on the terminals only) and draws its own wiring; `make leaves`
 writes build/layout/CELL.gds and signs off `layout/leaves.toml` (`signoff run layout/leaves.toml
--j 2`): DRC, LVS and extraction of every cell, and one bench on the extracted sense amplifier. The table below gives each leaf's
-figure CELL.area_um2 (the drawn extent, implants and wells included) and its pitch.
+-j 2`): DRC, LVS and extraction of every cell, and a bench each on the extracted bitcell,
+precharge, sense amplifier and write driver at tt, ss_cold and ff_hot. The table below gives each
+leaf's figure CELL.area_um2 (the drawn extent, implants and wells included) and its pitch.
 
 | Leaf | Pitch (um) | area_um2 | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
