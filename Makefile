@@ -18,6 +18,7 @@ export TMPDIR ?= /tmp
 
 include mk/blm.mk
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: deps macro cal blm test unit netlists signoff pex model-check pending
 

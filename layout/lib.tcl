@@ -158,4 +158,42 @@ proc finish {top cell pins} {
     file mkdir build/layout
     gds write build/layout/$cell.gds
     puts "GDS build/layout/$cell.gds"
+    # the cell's ports and bounding box, for the column's assembly
+    set f [open build/layout/$cell.pins w]
+    puts $f "bbox [gdsbox build/layout/$cell.gds]"
+    foreach p $pins {
+        lassign $p name layer x y
+        puts $f [format "%s %s %.3f %.3f" $name $layer $x $y]
+    }
+    close $f
+}
+
+# extent in um of every shape of a flat GDS file.  Read from the file, not from Magic's box,
+# because the implants that Magic grows only on output reach 0.1 um past its own layers.
+proc gdsbox {file} {
+    set f [open $file rb]
+    set d [read $f]
+    close $f
+    set n [string length $d]
+    lassign {1e9 1e9 -1e9 -1e9} x1 y1 x2 y2
+    set o 0
+    while {$o + 4 <= $n} {
+        binary scan $d @${o}Sucu len rt
+        if {$len < 4} { break }
+        if {$rt == 0x03} {
+            # UNITS: the second real is the database unit in metres (excess-64, base 16)
+            binary scan $d @[expr {$o + 12}]Wu w
+            set e [expr {(($w >> 56) & 0x7f) - 64}]
+            set m [expr {double($w & 0xffffffffffffff) / 2.0 ** 56}]
+            set dbu [expr {$m * 16.0 ** $e * 1e6}]
+        } elseif {$rt == 0x10} {
+            binary scan $d @[expr {$o + 4}]I[expr {($len - 4) / 4}] xy
+            foreach {x y} $xy {
+                set x1 [expr {min($x1, $x)}]; set x2 [expr {max($x2, $x)}]
+                set y1 [expr {min($y1, $y)}]; set y2 [expr {max($y2, $y)}]
+            }
+        }
+        incr o $len
+    }
+    return [lmap v [list $x1 $y1 $x2 $y2] {format %.3f [expr {$v * $dbu}]}]
 }
