@@ -1,7 +1,7 @@
 # ==============================================================================
-# sense_amp.tcl: latch sense amplifier with its output latch, 13.75 x 5.41 um
+# sense_amp.tcl: latch sense amplifier with its output latch, 13.75 x 6.77 um
 # ==============================================================================
-# One NMOS row (tops aligned at 1.50) and one PMOS row (bottoms at 3.94) with a
+# One NMOS row (tops aligned at 2.18) and one PMOS row (bottoms at 4.62) with a
 # channel of five metal1 tracks between them: a gate reaches its net's track on
 # poly, a drain on metal2.  The latch (x from -1.95 to 1.95) sits at the bitcell's
 # pitch and mirrors about x = 0; the output stage flanks it.
@@ -13,18 +13,18 @@ load $top
 
 set XL -4.70
 set XR 9.05
-set H  5.41
-set nt 1.50
-set pb 3.94
+set H  6.77
+set nt 2.18
+set pb 4.62
 set ny [expr {$nt - 0.21}]
 set py [expr {$pb + 0.21}]
 # channel tracks, 0.46 um pitch: gate contacts of neighbouring gates on neighbouring
 # tracks keep 0.21 um of poly between their corners
-set t(0) 1.775
-set t(1) 2.235
-set t(2) 2.695
-set t(3) 3.155
-set t(4) 3.615
+set t(0) 2.455
+set t(1) 2.915
+set t(2) 3.375
+set t(3) 3.835
+set t(4) 4.295
 
 # ---- latch: NMOS strip sa | LN1 | tail | TL | VSS | TL | tail | LN2 | sab
 # tail 2.0 um as two 1.0 um fingers about the centre line, so the strip is one width
@@ -41,10 +41,12 @@ pdev  1.45  0.84
 # ---- output stage, mirrored about the latch where it touches it: x and y inverters
 # beside the latch and the SAE NANDs R, S beyond them, so sa and sab see equal wiring;
 # then Q = !(sb qbi), the buffer and P = !(rb qi) to the right
-# NAND series NMOS share their middle diffusion, parallel PMOS their output
-ndev -2.62 0.42; pdev -2.62 0.42
-ndev  2.62 0.42; pdev  2.62 0.42
-foreach x {-4.06 -3.62 3.62 4.06 5.06 5.50 7.94 8.38} { ndev $x 0.84; pdev $x 0.42 }
+# NAND series NMOS share their middle diffusion, parallel PMOS their output; the widths
+# are the schematic's (inverters 0.84 / 1.68, NANDs 1.68 / 0.84), so the rows are as tall
+# as a 1.68 um device
+ndev -2.62 0.84; pdev -2.62 1.68
+ndev  2.62 0.84; pdev  2.62 1.68
+foreach x {-4.06 -3.62 3.62 4.06 5.06 5.50 7.94 8.38} { ndev $x 1.68; pdev $x 0.84 }
 # buffer: 1.0 / 2.0 um as two fingers each, both sides of the Q contact
 foreach x {6.50 6.94} { ndev $x 0.5; pdev $x 1.0 }
 
@@ -96,9 +98,9 @@ foreach x {-4.28 -3.40 -2.84 0 2.84 3.40 4.28 4.84 5.72 6.28 7.16 7.72 8.60} {
     rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
 }
 rails $XL $XR $H
-rect nwell $XL 3.55 $XR [expr {$H + 0.33}]
+rect nwell $XL 4.23 $XR [expr {$H + 0.33}]
 
 finish $top sense_amp [list \
-    {BL metal2 -1.67 4.8} {BLB metal2 1.67 4.8} [list SAE metal1 2.0 $t(1)] \
-    {Q metal2 6.72 2.6} {VDD metal1 -1.0 5.41} {VSS metal1 -1.0 0.0}]
+    {BL metal2 -1.67 5.48} {BLB metal2 1.67 5.48} [list SAE metal1 2.0 $t(1)] \
+    {Q metal2 6.72 3.28} [list VDD metal1 -1.0 $H] {VSS metal1 -1.0 0.0}]
 quit -noprompt
