@@ -31,8 +31,9 @@ XMNA BL ga NBL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * (about 0.5 kohm at Vgs 1.3 V) and discharges ~30 fF from VDD in < 0.5 ns
 XMNB BLB gb NBL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * BLB to NBL: same as BL
-XMPA BL nb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds BL at VDD while writing 1 against the cell's 0 node (F1); 1 um outruns a PG
-XMPB BLB na VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA BL nb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds BL at VDD while writing 1 against the cell's 0 node (F1); 2 um: with 1 um the far
+* bitline fell 107-113 mV at the hot corners, where the deeper rail opens the PG harder
+XMPB BLB na VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds BLB at VDD while writing 0
 .ends write_driver

@@ -1,5 +1,5 @@
 # ==============================================================================
-# write_driver.tcl: one column's write path onto the NBL rail, 11.10 x 6.21 um
+# write_driver.tcl: one column's write path onto the NBL rail, 11.10 x 7.21 um
 # ==============================================================================
 # Rows and channel as in the sense amplifier.  NBL is a metal1 rail above VSS;
 # the VSS sources pass under it on li.  The 3.0 um drivers are two 1.5 um fingers
@@ -14,7 +14,7 @@ set XL -0.50
 set XR 10.60
 set nt 2.30
 set pb 4.74
-set H  6.21
+set H  7.21
 set ny [expr {$nt - 0.21}]
 set py [expr {$pb + 0.21}]
 set yb 0.50
@@ -26,8 +26,9 @@ foreach x {1.22 1.66 2.66 3.10} { ndev $x 0.84; pdev $x 0.42 }
 ndev 4.10 0.42;  pdev 4.10 1.0
 ndev 7.54 0.42;  pdev 7.54 1.0
 foreach x {5.10 5.54 8.54 8.98} { ndev $x 1.5 }
-pdev 6.54 1.0
-pdev 9.98 1.0
+# hold PMOS 2.0 um, the schematic's; the PMOS row is as tall as they are
+pdev 6.54 2.0
+pdev 9.98 2.0
 
 # ---- gates to their tracks: t0 dn ga gb, t1 D, t2 WEN, t3 na, t4 nb
 foreach {x k} {0.22 1 1.22 2 1.66 0 2.66 2 3.10 1 4.10 3 7.54 4} {
@@ -72,5 +73,5 @@ rect nwell $XL [expr {$pb - 0.39}] $XR [expr {$H + 0.33}]
 
 finish $top write_driver [list \
     [list D metal1 1.5 $t(1)] [list WEN metal1 2.0 $t(2)] {BL metal2 5.32 2.6} {BLB metal2 8.76 2.6} \
-    [list NBL metal1 2.0 $yb] {VDD metal1 2.0 6.21} {VSS metal1 2.0 0.0}]
+    [list NBL metal1 2.0 $yb] [list VDD metal1 2.0 $H] {VSS metal1 2.0 0.0}]
 quit -noprompt
