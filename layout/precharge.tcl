@@ -1,5 +1,5 @@
 # ==============================================================================
-# precharge.tcl: bitline precharge and equaliser, 3.90 x 3.00 um, bitcell pitch
+# precharge.tcl: bitline precharge and equaliser, 3.90 x 4.00 um, bitcell pitch
 # ==============================================================================
 # BL and BLB on the bitcell's metal2 columns; PCHB and VDD horizontal metal1.
 
@@ -9,16 +9,17 @@ set top precharge_h
 load $top
 
 set X  1.95
-set H  3.00
+set H  4.00
 set yc 0.30
 set yb 0.87
-set ya 2.00
+set ya 2.50
 
-# pull-ups 1.0/0.15, sharing their VDD diffusion and contact at x = 0
-dev $top sky130_fd_pr__pfet_01v8 -0.22 $ya {} w 1.0 l 0.15 topc 0 botc 0
-dev $top sky130_fd_pr__pfet_01v8  0.22 $ya {} w 1.0 l 0.15 topc 0 botc 0
-# equaliser 0.5/0.15 on the cell's centre line, below them
-dev $top sky130_fd_pr__pfet_01v8  0    $yb {} w 0.5 l 0.15 topc 0 botc 0
+# pull-ups 2.0/0.15, sharing their VDD diffusion and contact at x = 0; their bottoms stay
+# at 1.5 um on the PCHB poly line, so the cell grows upwards
+dev $top sky130_fd_pr__pfet_01v8 -0.22 $ya {} w 2.0 l 0.15 topc 0 botc 0
+dev $top sky130_fd_pr__pfet_01v8  0.22 $ya {} w 2.0 l 0.15 topc 0 botc 0
+# equaliser 0.42/0.15 on the cell's centre line, below them
+dev $top sky130_fd_pr__pfet_01v8  0    $yb {} w 0.42 l 0.15 topc 0 botc 0
 
 # PCHB: one poly line through all three gates, its contact under the equaliser
 rect poly -0.295 1.20 0.295 1.40
@@ -49,7 +50,6 @@ rect li  -0.085 2.40 0.085 $H
 foreach x {-0.36 0 0.36} { cut nsc $x $H; cut mcon $x $H }
 rect metal1 -$X [expr {$H - 0.17}] $X [expr {$H + 0.17}]
 
-finish $top precharge {
-    {BL metal2 -1.67 1.5} {BLB metal2 1.67 1.5} {PCHB metal1 -1.0 0.30} {VDD metal1 -1.0 3.00}
-}
+finish $top precharge [list \
+    {BL metal2 -1.67 1.5} {BLB metal2 1.67 1.5} {PCHB metal1 -1.0 0.30} [list VDD metal1 -1.0 $H]]
 quit -noprompt
