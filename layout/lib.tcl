@@ -94,36 +94,38 @@ proc rails {xl xr h} {
     rect metal1 $xl [expr {$h - 0.17}] $xr [expr {$h + 0.17}]
 }
 
-# ---- the NBL bank's MIM row at x0 y0: D C2 C1 C2 C0 C2 C1 C2 D, 5 x 5 um units 8.10 um
-# apart (capm.11); code lines P0 P1 P2 on metal3 1.5 to 3.5 um under the row, NBL line on
-# metal4 6.2 um over its base.  Returns the row's length.
-proc caprow {top x0 y0} {
-    set P 8.10
+# ---- the NBL bank's MIM row at x0 y0: D C2 C1 C2 C0 C2 C1 C2 D, u x u um units 3.10 um
+# apart edge to edge (capm.11); code lines P0 P1 P2 on metal3 1.5 to 3.5 um under the row,
+# NBL line on metal4 1.2 um over the units.  Returns the row's length.
+proc caprow {top x0 y0 {u 7.5}} {
+    set P [expr {$u + 3.10}]
     set order {D C2 C1 C2 C0 C2 C1 C2 D}
     array set yl [list C0 [expr {$y0 - 1.5}] C1 [expr {$y0 - 2.5}] C2 [expr {$y0 - 3.5}]]
-    set yn [expr {$y0 + 6.2}]
-    set W [expr {8 * $P + 6.86}]
+    set yn [expr {$y0 + $u + 1.2}]
+    set W [expr {8 * $P + $u + 1.86}]
+    # the generator's bottom-plate strip on metal4, right of the MIM
+    set xs [expr {$u + 1.36}]
     set k 0
-    foreach u $order {
+    foreach c $order {
         set x [expr {$x0 + $k * $P}]
         box [um $x] [um $y0] [um $x] [um $y0]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cu$k w 5 l 5
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cu$k w $u l $u
         load $top
         # top plate up to the NBL line
-        rect metal4 [expr {$x + 2.0}] [expr {$y0 + 5.0}] [expr {$x + 3.4}] [expr {$yn - 0.3}]
-        if {$u eq "D"} {
+        rect metal4 [expr {$x + 2.0}] [expr {$y0 + $u}] [expr {$x + 3.4}] [expr {$yn - 0.3}]
+        if {$c eq "D"} {
             # dummy: its bottom plate joins the top plate on NBL
-            rect metal4 [expr {$x + 6.36}] [expr {$y0 + 5.0}] [expr {$x + 6.84}] [expr {$yn - 0.3}]
+            rect metal4 [expr {$x + $xs}] [expr {$y0 + $u}] [expr {$x + $xs + 0.48}] [expr {$yn - 0.3}]
         } else {
             # bottom plate down to its code line
-            set y $yl($u)
-            rect metal4 [expr {$x + 6.36}] [expr {$y - 0.25}] [expr {$x + 6.84}] [expr {$y0 + 0.5}]
-            cut  via3 [expr {$x + 6.60}] $y 0.32
+            set y $yl($c)
+            rect metal4 [expr {$x + $xs}] [expr {$y - 0.25}] [expr {$x + $xs + 0.48}] [expr {$y0 + 0.5}]
+            cut  via3 [expr {$x + $xs + 0.24}] $y 0.32
         }
         incr k
     }
-    foreach u {C0 C1 C2} {
-        rect metal3 [expr {$x0 + 5.0}] [expr {$yl($u) - 0.25}] [expr {$x0 + $W - 5.0}] [expr {$yl($u) + 0.25}]
+    foreach c {C0 C1 C2} {
+        rect metal3 [expr {$x0 + 5.0}] [expr {$yl($c) - 0.25}] [expr {$x0 + $W - 5.0}] [expr {$yl($c) + 0.25}]
     }
     rect metal4 $x0 [expr {$yn - 0.3}] [expr {$x0 + $W}] [expr {$yn + 0.3}]
     return $W

@@ -1,5 +1,5 @@
 # ==============================================================================
-# nbl_caps.tcl: the NBL bank's seven 5 x 5 um MIM units, common-centroid, 71.66 x 10.3 um
+# nbl_caps.tcl: the NBL bank's seven 7.5 x 7.5 um MIM units, common-centroid, 94.16 x 12.8 um
 # ==============================================================================
 # One row D C2 C1 C2 C0 C2 C1 C2 D: every code weight's centroid is the centre unit's,
 # so a linear gradient of the MIM's capacitance cancels in each ratio; the end dummies
@@ -13,6 +13,6 @@ load $top
 
 caprow $top 0 0
 
-finish $top nbl_caps [list {NBL metal4 30.0 6.2} \
+finish $top nbl_caps [list {NBL metal4 30.0 8.7} \
     {P0 metal3 30.0 -1.5} {P1 metal3 30.0 -2.5} {P2 metal3 30.0 -3.5}]
 quit -noprompt
