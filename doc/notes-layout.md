@@ -12,14 +12,22 @@ leaf's figure CELL.area_um2 (the drawn extent, implants and wells included) and 
 | Leaf | Pitch (um) | area_um2 | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
 | bitcell | 3.90 x 3.70 (14.43 um2 in a column) | 16.77 | 0, 0 | match |
-| precharge | 3.90 x 3.00 | 12.99 | 0, 0 | match |
-| sense_amp | 13.75 x 5.41 (latch 3.90 wide at the bitcell's pitch) | 82.64 | 0, 0 | match |
-| write_driver | 11.10 x 6.21 | 75.59 | 0, 0 | match |
-| nbl_caps (the bank's 7 MIM units, 2 dummies) | 71.66 x 10.3 | 734.51 | 0, 0 | match |
-| nbl_bank (footer, plate drivers, MIM row, C_F) | 104.96 x 28.67 | 3009.2 | 0, 0 | match |
+| precharge | 3.90 x 4.00 | 16.89 | 0, 0 | match |
+| sense_amp | 13.75 x 6.77 (latch 3.90 wide at the bitcell's pitch) | 101.34 | 0, 0 | match |
+| write_driver | 11.10 x 7.21 | 86.69 | 0, 0 | match |
+| nbl_caps (the bank's 7 MIM units, 2 dummies) | 94.16 x 12.75 | 1200.54 | 0, 0 | match |
+| nbl_bank (footer, plate drivers, MIM row, C_F) | 127.74 x 59.23 | 7566.0 | 0, 0 | match |
 | bitcell_col16 (tiling check) | 3.90 x 59.20 | 232.99 | 0, 0 | match |
 
-Run: `make leaves`, 2026-12-24 20:15 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves).
+Run: `make leaves`, 2026-12-24 20:47 UTC, run folder build/signoff/leaves (SIGNOFF PASS leaves),
+with the merged schematics: precharge pull-ups 2.0 um and equaliser 0.42 um, the write driver's
+hold PMOS 2.0 um, the sense amplifier's output stage widened, the NBL bank doubled (7.5 um MIM
+units, C_F as two 28.28 um squares). The cells' schematics in cells/ are the main branch's.
+
+Each leaf's script also writes build/layout/CELL.pins for the column's assembly: a first line
+`bbox X1 Y1 X2 Y2`, the cell's extent in um read from its GDS (implants and wells included, the
+same extent as the figure area_um2), then one line a port, `NAME LAYER X Y`, the label's layer and
+position in um as the script passes them to `pin`.
 
 ## 2. Bitcell
 
@@ -49,8 +57,8 @@ wiring capacitance.
 
 ## 3. Precharge
 
-The two pull-ups share their VDD diffusion and contact at the cell's centre line; the equaliser sits
-below them on the same line, and one poly runs through all three gates to the PCHB contact under
+The two 2.0 um pull-ups share their VDD diffusion and contact at the cell's centre line; the 0.42 um
+equaliser sits below them on the same line, and one poly runs through all three gates to the PCHB contact under
 the equaliser. Each drain reaches the bitcell's metal2 column on its own metal1 strip, so BL and BLB
 see the same wiring.
 
@@ -59,11 +67,15 @@ and times BL's return to VDD - 10 mV from PCHB's fall; the row pch_restore asks 
 precharge window. The table below gives its figures on the extracted cell
 (`signoff sim layout/leaves.toml pch_restore --corner C`).
 
-| Corner | restore (ns) |
-|---|---|
-| tt | 1.47 |
-| ss_cold | 2.61 (schematic 2.53) |
-| ff_hot | 0.91 |
+| Corner | restore (ns), 1.0 um pull-ups | restore (ns), 2.0 um pull-ups |
+|---|---|---|
+| tt | 1.47 | 0.84 |
+| ss_cold | 2.61 (schematic 2.53) | 1.52 (schematic 1.47) |
+| ff_hot | 0.91 | 0.52 |
+
+The second column is from `make leaves` at 20:47 with the schematic column from `signoff sim
+layout/leaves.toml pch_restore --corner ss_cold --schematic`. The pull-ups grew upwards from the
+PCHB poly line, so the cell is 1.0 um taller.
 
 ## 4. Sense amplifier
 
@@ -111,6 +123,23 @@ The slowest step is qbi: the 0.42 um PMOS of the NAND P = !(rb qi) drives the ou
 1.0 / 2.0 um gates and 2.5 fF of wire, 0.8 ns of the 2.5. Widening XP3/XP4 and XQ3/XQ4, or a
 smaller first buffer stage, is a schematic change (cells/sense_amp.spice), left to the lead.
 
+The merged schematic widens the output stage: the x and y inverters 0.84 / 1.68 um, the NANDs'
+NMOS 1.68 um and PMOS 0.84 um. Both rows grew by 0.68 um (NMOS tops at 2.18 um, PMOS bottoms at
+4.62 um) so a 1.68 um device fits between the channel and its rail; the placement, tracks and
+metal are unchanged, and the cell is 13.75 x 6.77 um. Extracted wiring over all nets 25.3 fF
+(22.9 fF before). The split bench on the redrawn cell gives the figures in the table below
+(`make leaves` at 20:47; schematic column from `signoff sim layout/leaves.toml sa_split --corner
+ss_cold --schematic`).
+
+| Corner | errors | SAE to Q, extracted (ns) | SAE to Q, schematic (ns) |
+|---|---|---|---|
+| tt | 0 | 0.90 | |
+| ss_cold | 0 | 1.62 | 1.31 |
+| ff_hot | 0 | 0.54 | |
+
+sa_delay still misses at ss_cold (1.62 against at most 1 ns, a stretch row); the extraction now
+adds 24% instead of 55%.
+
 ## 5. Write driver
 
 Drawn on the sense amplifier's rows and channel (the helpers are shared in `layout/lib.tcl`). NBL
@@ -125,17 +154,28 @@ precharge, extracted too, restores both lines between the writes). The table bel
 bitline's fall from WEN to 10% of VDD and the held bitline's sag
 (`signoff sim layout/leaves.toml wd_write --corner C`).
 
-| Corner | fall (ns) | held bitline sag (mV) |
-|---|---|---|
-| tt | 0.45 | 13 |
-| ss_cold | 0.77 (schematic 0.55) | 11 (schematic 8) |
-| ff_hot | 0.28 | 17 |
+| Corner | fall (ns), 1.0 um hold | sag (mV), 1.0 um hold | fall (ns), 2.0 um hold | sag (mV), 2.0 um hold |
+|---|---|---|---|---|
+| tt | 0.45 | 13 | 0.47 | 18 |
+| ss_cold | 0.77 (schematic 0.55) | 11 (schematic 8) | 0.80 (schematic 0.58) | 15 (schematic 13) |
+| ff_hot | 0.28 | 17 | 0.29 | 23 |
+
+The 2.0 um columns are from `make leaves` at 20:47 (schematic: `signoff sim layout/leaves.toml
+wd_write --corner ss_cold --schematic`); the hold PMOS are drawn at 2.0 um and the cell is 1.0 um
+taller (11.10 x 7.21 um). In this bench, with NBL held at VSS, the wider hold devices make the
+sag worse, 13 to 18 mV at tt. The held line's lowest point comes 1.2 ns after WEN, while the hold
+device's gate is still switching; the doubled gate-to-drain overlap coupling is the likely cause,
+not checked by a run. The 2.0 um is sized for the far bitline at the hot corners with the
+assist's deeper rail, which this bench does not set up.
 
 wd_sag (at most 100 mV, the plan's far-bitline row) holds. wd_fall is the sizing note's "under
 0.5 ns", which names no corner, so it is a stretch row; it misses at ss_cold, where the extraction
 adds 39% (ga and gb each drive two 1.5 um fingers through a track and a metal2 riser).
 
 ## 6. NBL bank
+
+The first two paragraphs give the first cut (5 um units, one 28 um C_F, `make leaves` at
+20:05); the third, the bank as drawn now.
 
 The seven 5 x 5 um cap_mim_m3_1 units sit in one row, D C2 C1 C2 C0 C2 C1 C2 D: the centroid of
 each code weight (1, 2, 4 units) is the centre unit's, so a linear gradient of MIM capacitance
@@ -158,6 +198,20 @@ contact strip to the VSS rail. Extracted wiring on NBL, summed from the extracte
 (build/signoff/leaves/netlists/nbl_bank.spice, `make leaves` at 20:05): 111 fF, against the
 schematic's estimate of 0.45 pF for C_par with all 16 columns' bitlines and junctions; p0, p1,
 p2: 15.7, 23.5, 32.3 fF.
+
+The merged schematic doubles the bank. The MIM units are 7.5 x 7.5 um on a 10.60 um pitch (the
+same 3.10 um edge to edge, capm.11), and `caprow` takes the unit's size; the row is 94.16 um long
+and the NBL line 1.2 um over the units. The plate drivers' first inverters are 0.84 / 1.68 um
+(bit 2 as two fingers), and their last stages 2, 4 and 8 fingers of 1.0 / 2.0 um, two fingers for
+each unit they drive; one procedure (`platedrv` in `layout/nbl_bank.tcl`) draws a driver from its
+NAND's position and its finger counts, and the several outputs of a last stage join on their code
+line. C_F is two 28.28 um squares (the kit's MIM is at most 30 um a side; together the 1600 um2
+of the schematic's 40 x 40 um). The second stands on the first, 1.5 um above it: beside it, the
+NBL metal4 would have had to cross the first's bottom-plate strip on metal4 (VSS). Stacked, the
+top plates join on a metal4 strip at their left and the bottom-plate strips on their right, and
+only the first's comes down to the VSS rail. The bank is 127.74 x 59.23 um. Extracted coupling
+summed over each net (build/signoff/leaves/netlists/nbl_bank.spice, `make leaves` at 20:47): NBL
+211 fF, p0 22.9, p1 36.7, p2 53.3 fF.
 
 ## 7. Failures met
 
@@ -188,3 +242,11 @@ p2: 15.7, 23.5, 32.3 fF.
 - MIM row: Magic capm.11 (MIM to unrelated metal3 < 1.34 um), 17 errors. Cause: units on a
   7.30 um pitch left 0.64 um from one unit's bottom plate to the next unit's MIM, and the code
   lines sat 0.95 um under the MIMs. Fix: 8.10 um pitch, code lines from 1.5 um under the row.
+- Pins file, first cut. Symptom: bbox of bitcell from -0.17 um at the bottom, KLayout's extent of
+  the same GDS from -0.27 um (every cell with a p-tap). Cause: Magic's cell box holds only its own
+  layers; the p and n implants are grown on GDS output, 0.1 um past the taps. Fix: the bbox is
+  read from the written GDS (`gdsbox` in `layout/lib.tcl`); all seven cells agree with KLayout.
+- Pins file, second cut. Symptom: no .pins written, yet `make layout` passed and printed DRC 0.
+  Cause: the Tcl `binary scan` field `C` does not exist (`c` is the byte); Magic in batch mode
+  exits 0 after a script error, and the error came after the DRC line. Fix: `cu`; the logs are
+  now grepped for "Error" after each edit.
