@@ -1,7 +1,7 @@
 # ==============================================================================
 # png.py: one drawn leaf as a small PNG (KLayout in batch)
 # ==============================================================================
-# usage: $PYTHON_EXE layout/png.py build/layout/bitcell.gds doc/img/bitcell.png
+# usage: $PYTHON_EXE layout/png.py build/layout/bitcell.gds doc/img/bitcell.png [W H]
 import sys
 
 import klayout.db as db
@@ -16,6 +16,9 @@ LAYERS = [
     (67, 20, 0xb07aff, 5, "li1"),
     (68, 20, 0x1f77b4, 5, "met1"),
     (69, 20, 0xff7f0e, 9, "met2"),
+    (70, 20, 0x17becf, 9, "met3"),
+    (89, 44, 0x8c564b, 1, "capm"),
+    (71, 20, 0x7f7f7f, 5, "met4"),
 ]
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -36,4 +39,5 @@ for layer, dtype, colour, stipple, name in LAYERS:
     view.insert_layer(view.end_layers(), p)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 600, 640)
+w, h = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (600, 640)
+view.save_image(png, w, h)

@@ -213,6 +213,18 @@ only the first's comes down to the VSS rail. The bank is 127.74 x 59.23 um. Extr
 summed over each net (build/signoff/leaves/netlists/nbl_bank.spice, `make leaves` at 20:47): NBL
 211 fF, p0 22.9, p1 36.7, p2 53.3 fF.
 
+Stacking leaves the bank's upper left empty (127.74 x 59.23 um, 7566 um2). Side by side, with
+NBL taken over the first C_F's top edge on metal4 (0.38 um above the end of its bottom-plate
+strip), the bank would be about 160 x 30 um, 4800 um2; not drawn in this cut. Both are wider than
+the 16 columns (62.4 um), so the macro's floorplan decides which.
+
+The drawn sense amplifier and NBL bank (KLayout, `layout/png.py build/layout/CELL.gds
+doc/img/CELL.png W H`):
+
+![sense amplifier](img/sense_amp.png)
+
+![NBL bank](img/nbl_bank.png)
+
 ## 7. Failures met
 
 - Poly contact against the PMOS row. Symptom: Magic, "poly contact spacing to P-diffusion < 0.235
