@@ -136,13 +136,17 @@ foreach {x y} $xy {
     cut  via2 $x $y 0.28
 }
 # NBL rail up to the NBL line: via stack at the left edge, metal4 up
+# (the stack stands 1.5 um above the rail on a metal2 riser, which carries NBL's pin, so the
+# assembly's VSS and NBL jumpers on metal3 pass clear of it)
 set xs -1.20
-rect metal2 [expr {$xs - 0.225}] [expr {$yb - 0.225}] [expr {$xs + 0.225}] [expr {$yb + 0.225}]
+set ys 2.00
 cut  via1 $xs $yb 0.26
-rect metal3 [expr {$xs - 0.25}] [expr {$yb - 0.25}] [expr {$xs + 0.25}] [expr {$yb + 0.25}]
-cut  via2 $xs $yb 0.28
-cut  via3 $xs $yb 0.32
-rect metal4 [expr {$xs - 0.25}] [expr {$yb - 0.25}] [expr {$xs + 0.25}] [expr {$y0 + $u + 1.5}]
+rect metal2 [expr {$xs - 0.13}] [expr {$yb - 0.16}] [expr {$xs + 0.13}] $ys
+rect metal2 [expr {$xs - 0.225}] [expr {$ys - 0.225}] [expr {$xs + 0.225}] [expr {$ys + 0.225}]
+rect metal3 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.25}]
+cut  via2 $xs $ys 0.28
+cut  via3 $xs $ys 0.32
+rect metal4 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$y0 + $u + 1.5}]
 rect metal4 [expr {$xs - 0.25}] [expr {$y0 + $u + 0.9}] 0 [expr {$y0 + $u + 1.5}]
 
 # ---- C_F as two 28.28 um squares (the kit's MIM is at most 30 um a side) beside the row,
@@ -169,7 +173,7 @@ cut  via2 $xb 0.6 0.28
 
 lassign $pins c0 c1 c2
 finish $top nbl_bank [list \
-    [list NBL metal1 -1.0 $yb] [list FOOT metal1 0.22 $t(1)] [list BOOST metal1 12.0 $t(2)] \
+    [list NBL metal2 $xs 1.2] [list FOOT metal1 0.22 $t(1)] [list BOOST metal1 12.0 $t(2)] \
     [list C0 metal1 $c0 $t(3)] [list C1 metal1 $c1 $t(3)] [list C2 metal1 $c2 $t(3)] \
     [list VDD metal1 5.0 $H] {VSS metal1 5.0 0.0}]
 quit -noprompt

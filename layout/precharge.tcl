@@ -51,5 +51,5 @@ foreach x {-0.36 0 0.36} { cut nsc $x $H; cut mcon $x $H }
 rect metal1 -$X [expr {$H - 0.17}] $X [expr {$H + 0.17}]
 
 finish $top precharge [list \
-    {BL metal2 -1.67 1.5} {BLB metal2 1.67 1.5} {PCHB metal1 -1.0 0.30} [list VDD metal1 -1.0 $H]]
+    {BL metal2 -1.67 1.5} {BLB metal2 1.67 1.8} {PCHB metal1 -1.0 0.30} [list VDD metal1 0.6 $H]]
 quit -noprompt

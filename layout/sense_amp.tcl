@@ -101,6 +101,6 @@ rails $XL $XR $H
 rect nwell $XL 4.23 $XR [expr {$H + 0.33}]
 
 finish $top sense_amp [list \
-    {BL metal2 -1.67 5.48} {BLB metal2 1.67 5.48} [list SAE metal1 2.0 $t(1)] \
-    {Q metal2 6.72 3.28} [list VDD metal1 -1.0 $H] {VSS metal1 -1.0 0.0}]
+    {BL metal2 -1.67 5.0} {BLB metal2 1.67 5.3} [list SAE metal1 2.0 $t(1)] \
+    {Q metal2 6.72 3.28} [list VDD metal1 -2.4 $H] {VSS metal1 -2.4 0.0}]
 quit -noprompt

@@ -69,9 +69,12 @@ foreach x {0.44 1.00 1.88 2.44 3.32 4.32 6.76 7.76 10.20} {
     rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
 }
 rails $XL $XR $H
+# NBL's pin on metal2 0.7 um above the rail, clear of the assembly's VSS jumper
+cut  via1 2.0 $yb 0.26
+rect metal2 1.87 [expr {$yb - 0.16}] 2.13 1.36
 rect nwell $XL [expr {$pb - 0.39}] $XR [expr {$H + 0.33}]
 
 finish $top write_driver [list \
-    [list D metal1 1.5 $t(1)] [list WEN metal1 2.0 $t(2)] {BL metal2 5.32 2.6} {BLB metal2 8.76 2.6} \
-    [list NBL metal1 2.0 $yb] [list VDD metal1 2.0 $H] {VSS metal1 2.0 0.0}]
+    [list D metal1 1.5 $t(1)] [list WEN metal1 2.0 $t(2)] {BL metal2 5.32 2.6} {BLB metal2 8.76 2.9} \
+    {NBL metal2 2.0 1.2} [list VDD metal1 2.0 $H] {VSS metal1 2.0 0.0}]
 quit -noprompt

@@ -262,3 +262,15 @@ doc/img/CELL.png W H`):
   Cause: the Tcl `binary scan` field `C` does not exist (`c` is the byte); Magic in batch mode
   exits 0 after a script error, and the error came after the DRC line. Fix: `cu`; the logs are
   now grepped for "Error" after each edit.
+- Pins against the assembly. Symptom: the main branch's column_core script, run on these leaves
+  (a copy in /tmp/run-helperC with `LAYOUT_OUT` set, plain Magic), gave 20 Magic errors: met3.2
+  (99 boxes) at every leaf and 14 "can't abut or partially overlap between subcells" at the bank.
+  Cause: the assembly runs a metal3 jumper left from each pin at the pin's height and sets its
+  VSS/VDD via 0.6 um left of the pin. NBL's pins (metal1, 0.5 um over VSS) put their jumpers
+  0.1 um from VSS's; BLB's pin at BL's height put BLB's jumper, raised 0.6 um by the assembly,
+  0.2 um from BL's via; the bank's NBL via stack sat on the VSS jumper's path; and a supply via
+  0.6 um left of the precharge's VDD pin would have landed on the BL column. Fix: NBL's pins on
+  metal2 0.7 um above the rail (a via1 and a riser; the bank's via stack moved 1.5 um up), BLB's
+  pins 0.3 um above BL's, the supply pins where the via lands clear of the bitline columns
+  (precharge VDD at x = 0.6, sense amplifier VDD and VSS at x = -2.4). The same run then gave
+  0 Magic errors; `make leaves` at 20:55 SIGNOFF PASS leaves with the same figures.
