@@ -27,7 +27,12 @@ units, C_F as two 28.28 um squares). The cells' schematics in cells/ are the mai
 Each leaf's script also writes build/layout/CELL.pins for the column's assembly: a first line
 `bbox X1 Y1 X2 Y2`, the cell's extent in um read from its GDS (implants and wells included, the
 same extent as the figure area_um2), then one line a port, `NAME LAYER X Y`, the label's layer and
-position in um as the script passes them to `pin`.
+position in um as the script passes them to `pin`. The main branch's column_core script, run on these leaves in a scratch
+folder (/tmp/run-helperC, `LAYOUT_OUT` set, plain Magic, 20:54), assembles them with 0 Magic
+errors; a scratch sign-off configuration holding only that GDS, against the main branch's
+column_core and column schematics with these leaves' schematics, gives KLayout DRC pass and LVS
+match, 184 devices and 31 ports (`signoff run cc.toml --only lvs`, then `--only drc`). That
+configuration is not part of the repository.
 
 ## 2. Bitcell
 
