@@ -94,6 +94,43 @@ proc rails {xl xr h} {
     rect metal1 $xl [expr {$h - 0.17}] $xr [expr {$h + 0.17}]
 }
 
+# ---- the NBL bank's MIM row at x0 y0: D C2 C1 C2 C0 C2 C1 C2 D, u x u um units 3.10 um
+# apart edge to edge (capm.11); code lines P0 P1 P2 on metal3 1.5 to 3.5 um under the row,
+# NBL line on metal4 1.2 um over the units.  Returns the row's length.
+proc caprow {top x0 y0 {u 7.5}} {
+    set P [expr {$u + 3.10}]
+    set order {D C2 C1 C2 C0 C2 C1 C2 D}
+    array set yl [list C0 [expr {$y0 - 1.5}] C1 [expr {$y0 - 2.5}] C2 [expr {$y0 - 3.5}]]
+    set yn [expr {$y0 + $u + 1.2}]
+    set W [expr {8 * $P + $u + 1.86}]
+    # the generator's bottom-plate strip on metal4, right of the MIM
+    set xs [expr {$u + 1.36}]
+    set k 0
+    foreach c $order {
+        set x [expr {$x0 + $k * $P}]
+        box [um $x] [um $y0] [um $x] [um $y0]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cu$k w $u l $u
+        load $top
+        # top plate up to the NBL line
+        rect metal4 [expr {$x + 2.0}] [expr {$y0 + $u}] [expr {$x + 3.4}] [expr {$yn - 0.3}]
+        if {$c eq "D"} {
+            # dummy: its bottom plate joins the top plate on NBL
+            rect metal4 [expr {$x + $xs}] [expr {$y0 + $u}] [expr {$x + $xs + 0.48}] [expr {$yn - 0.3}]
+        } else {
+            # bottom plate down to its code line
+            set y $yl($c)
+            rect metal4 [expr {$x + $xs}] [expr {$y - 0.25}] [expr {$x + $xs + 0.48}] [expr {$y0 + 0.5}]
+            cut  via3 [expr {$x + $xs + 0.24}] $y 0.32
+        }
+        incr k
+    }
+    foreach c {C0 C1 C2} {
+        rect metal3 [expr {$x0 + 5.0}] [expr {$yl($c) - 0.25}] [expr {$x0 + $W - 5.0}] [expr {$yl($c) + 0.25}]
+    }
+    rect metal4 $x0 [expr {$yn - 0.3}] [expr {$x0 + $W}] [expr {$yn + 0.3}]
+    return $W
+}
+
 # a text label on a layer at x y, made a port so extraction keeps the name
 proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -123,4 +160,42 @@ proc finish {top cell pins} {
     file mkdir build/layout
     gds write build/layout/$cell.gds
     puts "GDS build/layout/$cell.gds"
+    # the cell's ports and bounding box, for the column's assembly
+    set f [open build/layout/$cell.pins w]
+    puts $f "bbox [gdsbox build/layout/$cell.gds]"
+    foreach p $pins {
+        lassign $p name layer x y
+        puts $f [format "%s %s %.3f %.3f" $name $layer $x $y]
+    }
+    close $f
+}
+
+# extent in um of every shape of a flat GDS file.  Read from the file, not from Magic's box,
+# because the implants that Magic grows only on output reach 0.1 um past its own layers.
+proc gdsbox {file} {
+    set f [open $file rb]
+    set d [read $f]
+    close $f
+    set n [string length $d]
+    lassign {1e9 1e9 -1e9 -1e9} x1 y1 x2 y2
+    set o 0
+    while {$o + 4 <= $n} {
+        binary scan $d @${o}Sucu len rt
+        if {$len < 4} { break }
+        if {$rt == 0x03} {
+            # UNITS: the second real is the database unit in metres (excess-64, base 16)
+            binary scan $d @[expr {$o + 12}]Wu w
+            set e [expr {(($w >> 56) & 0x7f) - 64}]
+            set m [expr {double($w & 0xffffffffffffff) / 2.0 ** 56}]
+            set dbu [expr {$m * 16.0 ** $e * 1e6}]
+        } elseif {$rt == 0x10} {
+            binary scan $d @[expr {$o + 4}]I[expr {($len - 4) / 4}] xy
+            foreach {x y} $xy {
+                set x1 [expr {min($x1, $x)}]; set x2 [expr {max($x2, $x)}]
+                set y1 [expr {min($y1, $y)}]; set y2 [expr {max($y2, $y)}]
+            }
+        }
+        incr o $len
+    }
+    return [lmap v [list $x1 $y1 $x2 $y2] {format %.3f [expr {$v * $dbu}]}]
 }

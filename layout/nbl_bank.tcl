@@ -1,149 +1,179 @@
-# ----------------------------------------------------------------------------------------------
-# nbl_bank.tcl: the NBL rail's footer, plate drivers and MIM bank, drawn from the kit's generators
-# ----------------------------------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/nbl_bank.tcl             writes build/layout/nbl_bank.gds
-# The assist step is a ratio of MIM units, so the seven units stand common-centroid in a 3 x 3
-# array with two dummies: bit 0 in the middle, bit 1 above and below it, bit 2 at the corners,
-# the dummies left and right of bit 0 with both plates on NBL (shorted, so they add nothing but
-# their edge).  C_F stands between the drivers and the array.  Every top plate is NBL.
+# ==============================================================================
+# nbl_bank.tcl: NBL footer, plate drivers, the MIM row and C_F
+# ==============================================================================
+# Drivers on one row-and-channel strip (as the write driver: NBL rail above VSS);
+# the MIM row over them, its code lines fed by metal2 from each plate driver;
+# C_F to the row's right, its top plate on the NBL line, its bottom plate on VSS.
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-source [file join [file dirname [info script]] rows.tcl]
-drc off
-snap internal
-load nbl_draw
+source [file join [file dirname [info script]] lib.tcl]
 
-# ---- footer and plate drivers; the 16 um footer and bit 2's 8 um pull-up as 4 um devices
-set xr [draw_rows {
-    XFI1 0.42 footb FOOT VSS
-    XFG1 0.84 gf footb NBL
-    XFOOTa 4.0 NBL gf VSS
-    XFOOTb 4.0 NBL gf VSS
-    XFOOTc 4.0 NBL gf VSS
-    XFOOTd 4.0 NBL gf VSS
-    XA01 0.84 n0 BOOST ka0
-    XA02 0.84 ka0 C0 VSS
-    XA05 0.42 m0 n0 VSS
-    XA07 1.0 p0 m0 VSS
-    XB01 0.84 n1 BOOST kb1
-    XB02 0.84 kb1 C1 VSS
-    XB05 0.42 m1 n1 VSS
-    XB07 2.0 p1 m1 VSS
-    XC01 0.84 n2 BOOST kc2
-    XC02 0.84 kc2 C2 VSS
-    XC05 0.84 m2 n2 VSS
-    XC07 4.0 p2 m2 VSS
-} {
-    XFI2 0.84 footb FOOT VDD
-    XFG2 2.0 gf footb VDD
-    XA03 0.42 n0 BOOST VDD
-    XA04 0.42 n0 C0 VDD
-    XA06 0.84 m0 n0 VDD
-    XA08 2.0 p0 m0 VDD
-    XB03 0.42 n1 BOOST VDD
-    XB04 0.42 n1 C1 VDD
-    XB06 0.84 m1 n1 VDD
-    XB08 4.0 p1 m1 VDD
-    XC03 0.42 n2 BOOST VDD
-    XC04 0.42 n2 C2 VDD
-    XC06 1.68 m2 n2 VDD
-    XC08a 4.0 p2 m2 VDD
-    XC08b 4.0 p2 m2 VDD
-} {VSS footb gf NBL ka0 n0 m0 p0 kb1 n1 m1 p1 kc2 n2 m2 p2} \
-  {FOOT footb gf BOOST C0 n0 m0 C1 n1 m1 C2 n2 m2} \
-  {footb gf n0 m0 p0 n1 m1 p1 n2 m2 p2 VDD}]
+set top nbl_bank_h
+load $top
 
-# ---- VSS and NBL climb in metal3 right of the rows' columns
-set xv [expr {$xr + 2.0}]
-set xn [expr {$xv + 0.9}]
-via2 $xv $ty(bot,VSS)
-via2 $xn $ty(bot,NBL)
-r metal2 [tcl::mathfunc::max {*}$span(bot,VSS)] [expr {$ty(bot,VSS) - 0.13}] $xv [expr {$ty(bot,VSS) + 0.13}]
-r metal2 [tcl::mathfunc::max {*}$span(bot,NBL)] [expr {$ty(bot,NBL) - 0.13}] $xn [expr {$ty(bot,NBL) + 0.13}]
+set XL -0.50
+set nt 2.00
+set pb 3.98
+set H  6.45
+set ny [expr {$nt - 0.21}]
+set py [expr {$pb + 0.21}]
+set yb 0.50
+foreach k {0 1 2 3} { set t($k) [expr {$nt + 0.275 + 0.46 * $k}] }
 
-# ---- capacitors: C_F, then the 3 x 3 array, above the drivers
-proc mim {name x y w} {
-    dev sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $w
-}
-# in the generator's MIM of width w: bottom plate (metal3) x +-(w/2 + 0.93), y +-(w/2 + 0.2);
-# top plate on metal4 over x [-w/2 - 0.535, w/2 - 0.925], y +-(w/2 - 0.195)
-set ybar [expr {$ty(tap,VDD) + 2.0}]
-set ybase [expr {$ybar + 3.0}]
-set wf 28.0
-set cfx [expr {$xr + 1.0 + $wf / 2.0 + 0.93}]
-set cfy [expr {$ybase + $wf / 2.0 + 0.2}]
-mim XCF $cfx $cfy $wf
-
-set wu 5.0
-# pitch: a capacitor stands 1.34 um from any other metal3 (capm.11), so a row's gap holds its
-# two metal2 lines and their tabs with that room on both sides
-set px 8.5
-set py 8.2
-set ax [expr {$cfx + $wf / 2.0 + 0.93 + 1.5 + $wu / 2.0 + 0.93}]
-set ay [expr {$ybase + $wu / 2.0 + 0.2 + 2.8}]
-set plan {
-    {XCU3 p2} {XCU1 p1} {XCU4 p2}
-    {XDL NBL} {XCU0 p0} {XDR NBL}
-    {XCU5 p2} {XCU2 p1} {XCU6 p2}
-}
-set lines {p2 0.6 p1 1.15 p0 0.6}
-set k 0
-foreach cell $plan {
-    lassign $cell name net
-    set c [expr {$k % 3}]
-    set rw [expr {$k / 3}]
-    set x [expr {$ax + $c * $px}]
-    set y [expr {$ay + $rw * $py}]
-    mim $name $x $y $wu
-    set bot [expr {$y - $wu / 2.0 - 0.2}]
-    if {$net eq "NBL"} {
-        # dummy: bottom plate joined to the top plate on metal4
-        r metal4 [expr {$x + 1.0}] [expr {$y - 1.0}] [expr {$x + 3.2}] [expr {$y + 1.0}]
-    } else {
-        # bottom plate: a metal3 tab down into the gap below, onto this net's metal2 line
-        set yl [expr {$bot - [dict get $lines $net]}]
-        r metal3 [expr {$x - 0.22}] [expr {$yl - 0.22}] [expr {$x + 0.22}] $bot
-        via2 $x $yl
-        lappend pline($net,$yl) $x
+# n fingers from contact x0: NMOS of width wn and PMOS of width wp (0: none)
+proc fingers {x0 n wn wp} {
+    for {set j 0} {$j < $n} {incr j} {
+        set x [expr {$x0 + 0.22 + 0.44 * $j}]
+        if {$wn > 0} { ndev $x $wn }
+        if {$wp > 0} { pdev $x $wp }
     }
-    incr k
 }
 
-# plate lines run left under C_F to the drivers' metal3 columns, which climb to meet them
-foreach key [array names pline] {
-    lassign [split $key ,] net yl
-    r metal2 [expr {$xcol($net) - 0.2}] [expr {$yl - 0.13}] [expr {[tcl::mathfunc::max {*}$pline($key)] + 0.2}] [expr {$yl + 0.13}]
-    via2 $xcol($net) $yl
-    set top($net) [expr {max([info exists top($net)] ? $top($net) : -1e9, $yl)}]
+# ---- footb = !FOOT; gf = !footb with its low rail on NBL (2 um pull-up); footer 16 x 1.0 um
+fingers 0.00 1 0.42 0.84
+fingers 1.00 1 0.84 2.0
+fingers 2.00 16 1.0 0
+foreach {x k} {0.22 1 1.22 0} {
+    gate $x $nt $k
+    rect poly [expr {$x - 0.075}] $t($k) [expr {$x + 0.075}] $pb
 }
-foreach net {p0 p1 p2} {
-    r metal3 [expr {$xcol($net) - 0.22}] $ty(top,$net) [expr {$xcol($net) + 0.22}] [expr {$top($net) + 0.22}]
+for {set j 0} {$j < 16} {incr j} { gate [expr {2.22 + 0.44 * $j}] $nt 1 }
+bridge 2.22 8.82 1
+foreach {x k} {0 0 1.00 1} {
+    dvia $x $ny
+    dvia $x $py
+    rect metal2 [expr {$x - 0.13}] [expr {$ny - 0.16}] [expr {$x + 0.13}] [expr {$py + 0.16}]
+    dvia_track $x $k
 }
+track 0 0 1.22;  track 1 0.22 0.22;  track 1 1.00 8.82
+set vss {0.44}
+for {set i 0} {$i <= 16} {incr i 2} { lappend vss [expr {2.0 + 0.44 * $i}] }
+set vdd {0.44 1.44}
+set nbl {1.44}
+for {set i 1} {$i < 16} {incr i 2} { lappend nbl [expr {2.0 + 0.44 * $i}] }
 
-# ---- NBL: a metal4 bar under the capacitors, from the NBL column up into every top plate
-set xbar2 [expr {$ax + 2 * $px + 3.5}]
-r metal4 [expr {$cfx - $wf / 2.0}] [expr {$ybar - 0.4}] $xbar2 [expr {$ybar + 0.4}]
-r metal3 [expr {$xn - 0.22}] [expr {$ty(bot,NBL) - 0.22}] [expr {$xn + 0.22}] [expr {$ybar + 0.3}]
-r metal3 [expr {$xn - 0.3}] [expr {$ybar - 0.3}] [expr {$xn + 0.3}] [expr {$ybar + 0.3}]
-r via3 [expr {$xn - 0.2}] [expr {$ybar - 0.2}] [expr {$xn + 0.2}] [expr {$ybar + 0.2}]
-r metal4 [expr {$cfx - 10.0}] $ybar [expr {$cfx + 8.0}] [expr {$cfy - $wf / 2.0 + 1.0}]
-for {set c 0} {$c < 3} {incr c} {
-    set x [expr {$ax + $c * $px}]
-    r metal4 [expr {$x - 2.5}] $ybar [expr {$x + 1.0}] [expr {$ay + 2 * $py}]
+# ---- plate driver K: NAND (BOOST, CK) at x0, an inverter of k1 fingers of 0.84 / 1.68 um,
+# then the last stage of m fingers of 1.0 / 2.0 um, two for each unit it drives, so every
+# unit sees the same edge.  Outputs rise on metal2 to the code line; returns the next x0.
+set risers {}
+proc platedrv {x0 k1 m} {
+    global nt pb ny py t vss vdd risers
+    # NAND: series NMOS share their middle diffusion, parallel PMOS their output
+    fingers $x0 2 0.84 0.42
+    foreach {x k} [list [expr {$x0 + 0.22}] 2 [expr {$x0 + 0.66}] 3] {
+        gate $x $nt $k
+        rect poly [expr {$x - 0.075}] $t($k) [expr {$x + 0.075}] $pb
+    }
+    m2 $x0 $ny 0
+    m2 [expr {$x0 + 0.44}] $py 0
+    track 3 [expr {$x0 + 0.66}] [expr {$x0 + 0.66}]
+    lappend vss [expr {$x0 + 0.88}]
+    lappend vdd $x0 [expr {$x0 + 0.88}]
+    # an inverter of n fingers at a, its gates on track kin; supplies on the outer contacts
+    set a [expr {$x0 + 1.44}]
+    set outs {}
+    foreach {n wn wp kin} [list $k1 0.84 1.68 0 $m 1.0 2.0 1] {
+        fingers $a $n $wn $wp
+        set o {}
+        for {set j 0} {$j <= $n} {incr j} {
+            set x [expr {$a + 0.44 * $j}]
+            if {($j + $n) % 2} { lappend o $x } else { lappend vss $x; lappend vdd $x }
+        }
+        for {set j 0} {$j < $n} {incr j} {
+            set x [expr {$a + 0.22 + 0.44 * $j}]
+            gate $x $nt $kin
+            rect poly [expr {$x - 0.075}] $t($kin) [expr {$x + 0.075}] $pb
+        }
+        if {$n > 1} { bridge [expr {$a + 0.22}] [expr {$a + 0.44 * $n - 0.22}] $kin }
+        foreach x $o {
+            dvia $x $ny
+            dvia $x $py
+            rect metal2 [expr {$x - 0.13}] [expr {$ny - 0.16}] [expr {$x + 0.13}] [expr {$py + 0.16}]
+        }
+        lappend outs $o
+        set gl [expr {$a + 0.44 * $n - 0.22}]
+        set a [expr {$a + 0.44 * $n + 0.56}]
+    }
+    # NAND output to the first inverter's gates on t0, its output to the last stage's on t1
+    track 0 $x0 [expr {$x0 + 1.44 + 0.44 * $k1 - 0.22}]
+    set o1 [lindex $outs 0]
+    foreach x $o1 { dvia_track $x 1 }
+    track 1 [lindex $o1 0] $gl
+    lappend risers [lindex $outs 1]
+    return $a
 }
-
-# ---- VSS: its column climbs into C_F's bottom plate
-r metal3 [expr {$xv - 0.22}] [expr {$ty(bot,VSS) - 0.22}] [expr {$xv + 0.22}] [expr {$ybase + 1.0}]
-
-# ports
-foreach p {FOOT BOOST C0 C1 C2} {
-    port $p metal2 [tcl::mathfunc::min {*}$span(mid,$p)] $ty(mid,$p)
+set x0 9.60
+set pins {}
+foreach {k1 m} {1 2 1 4 2 8} {
+    lappend pins [expr {$x0 + 0.66}]
+    set x0 [platedrv $x0 $k1 $m]
 }
-port NBL metal2 [tcl::mathfunc::min {*}$span(bot,NBL)] $ty(bot,NBL)
-port VSS metal1 0 $ty(tap,VSS)
-port VDD metal1 0 $ty(tap,VDD)
+set XR [expr {$x0 - 0.12}]
+# BOOST on t2 across the NANDs' first gates
+track 2 9.82 [expr {[lindex $pins 2] - 0.44}]
 
-finish_cell nbl_draw nbl_bank $out
+# ---- sources: VSS and VDD to the edge rails, NBL (gf's pull-down, footer drains) to its rail
+foreach x $vss { rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$nt - 0.3}] }
+foreach x $nbl {
+    rect li [expr {$x - 0.085}] [expr {$yb - 0.085}] [expr {$x + 0.085}] [expr {$nt - 0.3}]
+    cut  mcon $x $yb
+}
+rect metal1 -1.50 [expr {$yb - 0.17}] $XR [expr {$yb + 0.17}]
+foreach x $vdd {
+    rect li [expr {$x - 0.085}] [expr {$pb + 0.3}] [expr {$x + 0.085}] $H
+}
+rails $XL $XR $H
+rect nwell $XL [expr {$pb - 0.39}] $XR [expr {$H + 0.33}]
+
+# ---- MIM row over the drivers; plate drivers' outputs up on metal2 to the code lines
+set y0 10.50
+set u  7.5
+set W [caprow $top 0 $y0 $u]
+set xy {}
+foreach o $risers dy {1.5 2.5 3.5} { foreach x $o { lappend xy $x [expr {$y0 - $dy}] } }
+foreach {x y} $xy {
+    rect metal2 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $y
+    rect metal2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+    cut  via2 $x $y 0.28
+}
+# NBL rail up to the NBL line: via stack at the left edge, metal4 up
+# (the stack stands 1.5 um above the rail on a metal2 riser, which carries NBL's pin, so the
+# assembly's VSS and NBL jumpers on metal3 pass clear of it)
+set xs -1.20
+set ys 2.00
+cut  via1 $xs $yb 0.26
+rect metal2 [expr {$xs - 0.13}] [expr {$yb - 0.16}] [expr {$xs + 0.13}] $ys
+rect metal2 [expr {$xs - 0.225}] [expr {$ys - 0.225}] [expr {$xs + 0.225}] [expr {$ys + 0.225}]
+rect metal3 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.25}]
+cut  via2 $xs $ys 0.28
+cut  via3 $xs $ys 0.32
+rect metal4 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$y0 + $u + 1.5}]
+rect metal4 [expr {$xs - 0.25}] [expr {$y0 + $u + 0.9}] 0 [expr {$y0 + $u + 1.5}]
+
+# ---- C_F as two 28.28 um squares (the kit's MIM is at most 30 um a side) beside the row,
+# 1.34 um clear of its last unit's plate (capm.11), the second stacked on the first so that
+# NBL and VSS each join on their own metal4 strip without crossing
+set xc [expr {$W + 1.9}]
+set yc2 30.28
+foreach {n y} [list cfa 0 cfb $yc2] {
+    box [um $xc] [um $y] [um $xc] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $n w 28.28 l 28.28
+    load $top
+}
+# top plates: the NBL line runs on into the first; a metal4 strip joins the second
+rect metal4 $W [expr {$y0 + $u + 0.9}] [expr {$xc + 5.0}] [expr {$y0 + $u + 1.5}]
+rect metal4 [expr {$xc + 2.0}] 27.5 [expr {$xc + 3.4}] [expr {$yc2 + 1.0}]
+# bottom plates: their strips joined, then down from the first's to the VSS rail
+set xb [expr {$xc + 29.88}]
+rect metal4 [expr {$xb - 0.24}] 28.0 [expr {$xb + 0.24}] [expr {$yc2 + 1.0}]
+rect metal1 $XR -0.17 [expr {$xb + 0.3}] 0.17
+rect metal1 [expr {$xb - 0.3}] -0.17 [expr {$xb + 0.3}] 0.9
+cut  via1 $xb 0.6 0.26
+rect metal2 [expr {$xb - 0.3}] 0.3 [expr {$xb + 0.3}] 0.9
+cut  via2 $xb 0.6 0.28
+
+lassign $pins c0 c1 c2
+finish $top nbl_bank [list \
+    [list NBL metal2 $xs 1.2] [list FOOT metal1 0.22 $t(1)] [list BOOST metal1 12.0 $t(2)] \
+    [list C0 metal1 $c0 $t(3)] [list C1 metal1 $c1 $t(3)] [list C2 metal1 $c2 $t(3)] \
+    [list VDD metal1 5.0 $H] {VSS metal1 5.0 0.0}]
 quit -noprompt
