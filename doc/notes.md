@@ -102,6 +102,10 @@ the time of the run.
     Result: CI-3, the whole of `.ci/run` on a clean clone, took 47 min (238 CPU-min) and ended
     SIGNOFF OPEN.
 
+Notes 17 to 20 come from a first set of periphery leaves drawn in a row-and-channel style (one
+metal2 track a net), since replaced by the compact leaves of the layout notes
+(`doc/notes-layout.md`); the lessons and the sense amplifier's sizing stay.
+
 17. **The first write_driver GDS held a kit cell.** Magic's `load write_driver` found a cell of that
     name in the kit's SRAM macro library on its search path, and `gds write` copied that cell's GDS
     ("Copying output for cell write_driver from ...sram_1rw1r_32_256_8_sky130.gds"). Fix: every
@@ -126,8 +130,10 @@ the time of the run.
     on the schematic (core bench). Second fix: the amplifier drawn as two blocks side by side (the
     sense latch, then the output latch) on shared channel slots, sa and sab apart with like
     neighbours: sa 9.6, sab 11.6, x 9.4, y 8.4 fF, SAE to Q 3.57 ns at ss_cold (0.90 tt, 1.83
-    ff_hot).  The rest of the gap is the channel style itself (a metal3 column and three tracks a
-    net); a cell-style drawing of the latch would close it.
+    ff_hot).  The rest of the gap was the channel style itself; the compact sense amplifier that
+    replaced it (latch at the cell's pitch, 3.0 and 2.8 fF on sa and sab) gives 1.63 ns at
+    ss_cold in the same core bench through the assembled column (`signoff run
+    signoff/column.toml`, 2026-12-24 20:57 UTC).
 
 ## Open design questions (measured, not yet solved)
 
