@@ -1,39 +1,98 @@
-* control: input registers, the self-timed access sequence for the array and the
-* replica column, and the CODE_MAIN register.  Logic is kit standard cells
-* (sky130_fd_sc_hd); the timing chain is a hand-written line of RC half-units.
-*
-* CLK rising: the registers capture EN (only once calibration has locked), WE,
-* A, D and the FSM's request; CLK delayed by four buffers (longer than the registers'
-* clock-to-Q) starts the chain only if there is an operation.  The chain taps nK
-* (K half-units, odd taps inverted) are decoded into windows P(i,j), high from
-* tap i to tap j.  One half-unit is ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot
-* (a quarter of the replica wordline window the cal bench measures).
-*   read : PCHB off P(0,15); WL P(1,4); SAE P(3,7)  (SAE two half-units after WL: the taps
-*          are RC ramps and the wordline path is seven gates, so one half-unit left none)
-*   write: PCHB off P(0,15); WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
-* (WL two half-units after BOOST: the plates have fallen before any cell opens)
-* so precharge never overlaps WL or WEN, FOOT is off before BOOST and on only after
-* the plates rose, WL falls before the plates rise (plan, order rules).
-* Replica requests (preset, trial 0, trial 1) run the same write windows on the
-* replica's own signals: the replica's trial is the array's write (review F6).
-* TAPSEL comes straight from the FSM (it changes at CLK falling), so the replica
-* rail settles on TAP for half a cycle before the trial starts (review F3).
+* ----------------------------------------------------------------------------------------
+* control: input registers, the self-timed access sequence of the array and the replica
+* column, and the CODE_MAIN register (kit standard cells, hand-written timing chain)
+* ----------------------------------------------------------------------------------------
+* The sequence runs from RUN, a flop set at CLK rising when there is an operation and cleared
+* by the chain's last tap, so no clock phase has to outlast it (review R9).  The chain taps nK
+* (K half-units, odd taps inverted) give windows P(i,j), high from tap i to tap j; every window
+* is also gated by RUN, since at the clear all taps return to rest at once.
+*   read : PCHB off from RUN; WL from RUN_RD to tap 3; SAE while the wordline's copy is high
+*   write: PCHB off from RUN; WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
+* The tail of a write is chained on the signals themselves, so the order holds at any corner:
+* BOOST falls only after the wordline's copy has fallen (review R5), FOOT comes on only after
+* BOOST has fallen, WEN falls only after FOOT is on, precharge returns only after WEN fell.
+* The wordline's copy (ctl_wlpath) is the decoder's path from WLEN to one wordline with a
+* wordline's load; the replica's RWL is driven through the same path, so the replica's boosted
+* window (RWL high, plates down) is the array's (review F6, R5).
+* One half-unit is ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot.
 * FCLK = !(CLK | DONE): the FSM runs on CLK falling and stops once locked.
-.subckt ctl_hinv A Y VDD VSS
-* one half-unit of delay: an inverter charging a poly resistor into a MIM capacitor.  The RC
+* ----- one half-unit of delay: an inverter charging a poly resistor into a MIM capacitor.  The RC
 * (res_high_po 0.5 x 9.5 um, ~7 kohm with its heads; MIM 3.6 x 3.6 um, ~28 fF) sets the delay,
 * so it moves with the resistor's and capacitor's corners (about 3x between ss_cold and
-* fs_hot) and not with the transistors' (an inverter chain with l = 0.3-0.5 um moved 6x, and
-* its short fs_hot wordline window failed the replica's writes; design notes).
-* ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot, each with its tap's gate load.
+* fs_hot) and not with the transistors' (an inverter chain moved 6x; design notes).
+* ctl_hodd ends on an odd tap (rest high, fires low), ctl_heven on an even tap (rest low).
+.subckt ctl_hodd A Y RUN VDD VSS
 XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
-* inverter: 0.84/1.68 um, a few ps against the RC; it also drives the tap's gate
 XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=9.5
 XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-.ends ctl_hinv
+XB Y RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rest: with RUN low the tap returns high at once (~0.5 ns at ss_cold), bypassing the RC
+.ends ctl_hodd
+.subckt ctl_heven A Y RUNB VDD VSS
+XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=9.5
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XB Y RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* rest: with RUN low the tap returns low at once
+.ends ctl_heven
+* ----- the decoder's path from WLEN to one wordline (cells/row_decoder.spice): its two WLEN
+* buffers, a selected NAND3, the wordline inverter, and their loads
+.subckt ctl_wlpath A Y VDD VSS ncell=32
+XB1N b1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB1P b1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XB2N b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2P b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the other 15 rows' NAND3 inputs on the WLEN buffer
+XB2LN VSS b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=15 m=15
+XB2LP VDD b2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=15 m=15
+* selected NAND3: both predecoded inputs high
+XN1 r b2 x1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN2 x1 VDD x2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN3 x2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP1 r b2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 r VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 r VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN Y r VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP Y r VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wordline load: ncell access gates (the bitcell's 0.6/0.45) and 0.4 fF of wire a cell
+XWL VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.45 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult={ncell} m={ncell}
+CWL Y VSS {ncell*0.2e-15}
+.ends ctl_wlpath
+* ----- the wordline enable: RUN_RD & n3 (read, P(0,3)) or the write window P(7,11), in two
+* hand-sized stages (the kit's a32o took ~1.6 ns of the read access at ss_cold)
+.subckt ctl_wlen RUNRD N3 WW AWR WLEN VDD VSS
+XA1 a RUNRD xa1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA2 xa1 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA3 a RUNRD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA4 a N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* read NAND2: series NMOS doubled against one PMOS
+XB1 b WW xb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB2 xb1 AWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB3 b WW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB4 b AWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* write NAND2
+XC1 WLEN a xc1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XC2 xc1 b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XC3 WLEN a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XC4 WLEN b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+* output NAND2: 1.68 um pull-ups drive the decoder's and the copy's first inverters (~10 fF)
+.ends ctl_wlen
+* ----- the sense enable: NAND2 of the wordline's copy and RUN_RD, and a driver for the
+* sixteen sense amplifiers' ~160 fF (hand-sized: the kit's nand2_2 and inv_8 took 2 ns at
+* ss_cold, in which the split grew to 1.15 V, far past what the latch needs)
+.subckt ctl_sae TRK RD SAE VDD VSS
+XN1 s TRK xs VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 xs RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 s TRK VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 s RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON SAE s VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOP SAE s VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* driver: 10 um pull-up raises SAE in ~0.4 ns at ss_cold
+.ends ctl_sae
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN MC0 MC1 MC2 FCLK VDD VSS
-* input registers (posedge CLK)
+* ----- input registers (posedge CLK)
 XRDN CLK DONE VSS VSS VDD VDD done_r sky130_fd_sc_hd__dfxtp_1
 XGEN EN done_r VSS VSS VDD VDD en_d sky130_fd_sc_hd__and2_1
 * accesses are taken only one cycle after lock, once CODE_MAIN has loaded
@@ -67,72 +126,83 @@ XGLD done_r DONE VSS VSS VDD VDD mload sky130_fd_sc_hd__and2b_1
 XRMC0 CLK FC0 mload VSS VSS VDD VDD MC0 sky130_fd_sc_hd__edfxtp_1
 XRMC1 CLK FC1 mload VSS VSS VDD VDD MC1 sky130_fd_sc_hd__edfxtp_1
 XRMC2 CLK FC2 mload VSS VSS VDD VDD MC2 sky130_fd_sc_hd__edfxtp_1
-* operation type
-XGRD we_r en_r VSS VSS VDD VDD ard sky130_fd_sc_hd__and2b_1
+* the replica's code, held for the whole cycle (the FSM moves it at CLK falling)
+XRFC0 CLK FC0 VSS VSS VDD VDD fc0_r sky130_fd_sc_hd__dfxtp_1
+XRFC1 CLK FC1 VSS VSS VDD VDD fc1_r sky130_fd_sc_hd__dfxtp_1
+XRFC2 CLK FC2 VSS VSS VDD VDD fc2_r sky130_fd_sc_hd__dfxtp_1
+* ----- operation type
 XGWR we_r en_r VSS VSS VDD VDD awr sky130_fd_sc_hd__and2_1
 XGRP rp_r r0_r r1_r VSS VSS VDD VDD rep sky130_fd_sc_hd__or3_1
-XGOP en_r rep VSS VSS VDD VDD op sky130_fd_sc_hd__or2_1
-* chain start: CLK delayed, gated by op
-* CLK delayed by four buffers (~1 ns at tt, ten buffers measured 2.5 ns): longer than the
-* registers' clock-to-Q plus the op gates (~0.55 ns), so op has settled before the chain
-* starts; gates, not RC stages, so the delay tracks the registers' own
-XCD1 CLK VSS VSS VDD VDD ckd1 sky130_fd_sc_hd__buf_1
-XCD2 ckd1 VSS VSS VDD VDD ckd2 sky130_fd_sc_hd__buf_1
-XCD3 ckd2 VSS VSS VDD VDD ckd3 sky130_fd_sc_hd__buf_1
-XCD4 ckd3 VSS VSS VDD VDD ckd4 sky130_fd_sc_hd__buf_1
-XGT0 ckd4 op VSS VSS VDD VDD n0 sky130_fd_sc_hd__and2_1
-XH1 n0 n1 VDD VSS ctl_hinv
-XH2 n1 n2 VDD VSS ctl_hinv
-XH3 n2 n3 VDD VSS ctl_hinv
-XH4 n3 n4 VDD VSS ctl_hinv
-XH5 n4 n5 VDD VSS ctl_hinv
-XH6 n5 n6 VDD VSS ctl_hinv
-XH7 n6 n7 VDD VSS ctl_hinv
-XH8 n7 n8 VDD VSS ctl_hinv
-XH9 n8 n9 VDD VSS ctl_hinv
-XH10 n9 n10 VDD VSS ctl_hinv
-XH11 n10 n11 VDD VSS ctl_hinv
-XH12 n11 n12 VDD VSS ctl_hinv
-XH13 n12 n13 VDD VSS ctl_hinv
-XH14 n13 n14 VDD VSS ctl_hinv
-XH15 n14 n15 VDD VSS ctl_hinv
-* windows: even i, odd j -> AND(n_i, n_j); odd i, even j -> NOR(n_i, n_j); odd, odd -> AND(!n_i, n_j);
-* even, even -> AND(n_i, !n_j)
-XWPC n0 n15 VSS VSS VDD VDD w_pch sky130_fd_sc_hd__and2_1
-XWWE n1 n14 VSS VSS VDD VDD w_wen sky130_fd_sc_hd__nor2_1
-XWFT n4 n13 VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and2_1
-XWBS n5 n12 VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor2_1
-XWWW n7 n11 VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and2b_1
-XWWR n1 n4 VSS VSS VDD VDD w_wlr sky130_fd_sc_hd__nor2_1
-XWSA n3 n7 VSS VSS VDD VDD w_sae sky130_fd_sc_hd__and2b_1
-* array outputs; buffers sized for 16 columns of load
-XOPC w_pch en_r VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__nand2_1
-XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4
-XOWE w_wen awr VSS VSS VDD VDD wen_i sky130_fd_sc_hd__and2_1
-XOWEB wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
-XOFT w_foot awr VSS VSS VDD VDD foot_i sky130_fd_sc_hd__nand2_1
-XOFTB foot_i VSS VSS VDD VDD FOOT sky130_fd_sc_hd__buf_2
-XOBS w_boost awr VSS VSS VDD VDD boost_i sky130_fd_sc_hd__and2_1
+* ----- RUN: set at CLK rising when an operation is due, cleared by tap 15 (n15 low)
+XGOP en_d REQP REQT0 REQT1 VSS VSS VDD VDD op_d sky130_fd_sc_hd__or4_1
+XRUN CLK op_d n15 VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_2
+* RUN_RD: RUN of a read alone.  The read wordline and SAE start from it, so they wait for no
+* decode of the operation after the clock (a write after a read opened the new row's wordline
+* for 0.5 ns while the registered read type fell, and a read after a write came 0.7 ns late)
+XGRDD WE EN done_r VSS VSS VDD VDD rd_d sky130_fd_sc_hd__and3b_1
+XRUNR CLK rd_d n15 VSS VSS VDD VDD run_rd sky130_fd_sc_hd__dfrtp_1
+XRNB run VSS VSS VDD VDD runb sky130_fd_sc_hd__inv_2
+XRNP run VSS VSS VDD VDD runp sky130_fd_sc_hd__buf_2
+* runb and runp carry the chain's rest and window gating, so RUN itself drives only the
+* first half-unit and the read path
+* ----- chain: n0 = RUN
+XH1 run n1 runp VDD VSS ctl_hodd
+XH2 n1 n2 runb VDD VSS ctl_heven
+XH3 n2 n3 runp VDD VSS ctl_hodd
+XH4 n3 n4 runb VDD VSS ctl_heven
+XH5 n4 n5 runp VDD VSS ctl_hodd
+XH6 n5 n6 runb VDD VSS ctl_heven
+XH7 n6 n7 runp VDD VSS ctl_hodd
+XH8 n7 n8 runb VDD VSS ctl_heven
+XH9 n8 n9 runp VDD VSS ctl_hodd
+XH10 n9 n10 runb VDD VSS ctl_heven
+XH11 n10 n11 runp VDD VSS ctl_hodd
+XH12 n11 n12 runb VDD VSS ctl_heven
+XH13 n12 n13 runp VDD VSS ctl_hodd
+XH14 n13 n14 runb VDD VSS ctl_heven
+XH15 n14 n15 runp VDD VSS ctl_hodd
+* ----- windows, each gated by RUN: fired(i) = n_i for even i, !n_i for odd i
+XWWE n1 n14 runb VSS VSS VDD VDD w_wen sky130_fd_sc_hd__nor3_1
+XWFT n4 n13 runp VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and3_1
+XWBS n5 n12 runb VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor3_1
+XWWW n7 n11 runp VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and3b_1
+* ----- array: wordline (read P(0,3) straight from RUN, write P(7,11)) and its copy
+XOWL run_rd n3 w_wlw awr WLEN VDD VSS ctl_wlen
+XTWL WLEN wl_trk VDD VSS ctl_wlpath ncell=32
+* SAE: the wordline's copy through two gates, by which time the split has grown (review R3: the
+* sense timing follows the wordline and the cell, not the RC taps); it falls with the copy
+XOSA wl_trk run_rd SAE VDD VSS ctl_sae
+* BOOST until both tap 12 and the wordline's copy have fallen
+XOBS w_boost wl_trk awr VSS VSS VDD VDD boost_i sky130_fd_sc_hd__o21a_1
 XOBSB boost_i VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_2
-XOWL w_wlw awr w_wlr ard VSS VSS VDD VDD WLEN sky130_fd_sc_hd__a22o_1
-XOSA w_sae ard VSS VSS VDD VDD sae_i sky130_fd_sc_hd__and2_1
-XOSAB sae_i VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
-* replica outputs: the same write windows
-XQPC w_pch rep VSS VSS VDD VDD rpchb_n sky130_fd_sc_hd__nand2_1
-XQPCB rpchb_n VSS VSS VDD VDD RPCHB sky130_fd_sc_hd__inv_2
-XQWE w_wen rep VSS VSS VDD VDD rwen_i sky130_fd_sc_hd__and2_1
-XQWEB rwen_i VSS VSS VDD VDD RWEN sky130_fd_sc_hd__buf_2
-XQFT w_foot rep VSS VSS VDD VDD footr_i sky130_fd_sc_hd__nand2_1
-XQFTB footr_i VSS VSS VDD VDD FOOTR sky130_fd_sc_hd__buf_2
-XQBS w_boost rep VSS VSS VDD VDD boostr_i sky130_fd_sc_hd__and2_1
+* FOOT off until both tap 13 and BOOST have fallen
+XOFT w_foot BOOST awr VSS VSS VDD VDD foot_i sky130_fd_sc_hd__o21ai_1
+XOFTB foot_i VSS VSS VDD VDD FOOT sky130_fd_sc_hd__buf_2
+* WEN until both tap 14 and FOOT on
+XOWE w_wen awr FOOT VSS VSS VDD VDD wen_i sky130_fd_sc_hd__a21bo_1
+XOWEB wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
+* precharge off while RUN (array operations) or WEN is high
+XOPC run en_r WEN VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__a21oi_2
+XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4
+* ----- replica: the same write, its wordline through the decoder's path, and the same tail
+XQWL w_wlw rep VSS VSS VDD VDD rwlen sky130_fd_sc_hd__and2_1
+XQWP rwlen RWL VDD VSS ctl_wlpath ncell=16
+* (16 more access gates: the replica's 8 cells make up the rest of a wordline's 32)
+XQBS w_boost RWL rep VSS VSS VDD VDD boostr_i sky130_fd_sc_hd__o21a_1
 XQBSB boostr_i VSS VSS VDD VDD BOOSTR sky130_fd_sc_hd__buf_2
-XQWL w_wlw rep VSS VSS VDD VDD rwl_i sky130_fd_sc_hd__and2_1
-XQWLB rwl_i VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2
-* replica data and code: preset writes 1 at code 7 from VSS; trial 1 writes 1
+XQFT w_foot BOOSTR rep VSS VSS VDD VDD footr_i sky130_fd_sc_hd__o21ai_1
+XQFTB footr_i VSS VSS VDD VDD FOOTR sky130_fd_sc_hd__buf_2
+XQWE w_wen rep FOOTR VSS VSS VDD VDD rwen_i sky130_fd_sc_hd__a21bo_1
+XQWEB rwen_i VSS VSS VDD VDD RWEN sky130_fd_sc_hd__buf_2
+XQPC run rep RWEN VSS VSS VDD VDD rpchb_n sky130_fd_sc_hd__a21oi_1
+XQPCB rpchb_n VSS VSS VDD VDD RPCHB sky130_fd_sc_hd__inv_2
+* ----- replica data and code: preset writes 1 at code 7 from VSS; trial 1 writes 1
 XQRD rp_r r1_r VSS VSS VDD VDD RD sky130_fd_sc_hd__or2_1
-XQRC0 rp_r FC0 VSS VSS VDD VDD RC0 sky130_fd_sc_hd__or2_1
-XQRC1 rp_r FC1 VSS VSS VDD VDD RC1 sky130_fd_sc_hd__or2_1
-XQRC2 rp_r FC2 VSS VSS VDD VDD RC2 sky130_fd_sc_hd__or2_1
+XQRC0 rp_r fc0_r VSS VSS VDD VDD RC0 sky130_fd_sc_hd__or2_1
+XQRC1 rp_r fc1_r VSS VSS VDD VDD RC1 sky130_fd_sc_hd__or2_1
+XQRC2 rp_r fc2_r VSS VSS VDD VDD RC2 sky130_fd_sc_hd__or2_1
+* TAPSEL straight from the FSM (it changes at CLK falling): the replica rail settles on TAP
+* for half a cycle before the trial starts (review F3)
 XQTS REQT0 REQT1 VSS VSS VDD VDD TAPSEL sky130_fd_sc_hd__or2_1
 XQDV DONE VSS VSS VDD VDD DIVEN sky130_fd_sc_hd__inv_1
 XQFC CLK DONE VSS VSS VDD VDD fclk_n sky130_fd_sc_hd__nor2_2
