@@ -6,7 +6,8 @@
 * by the chain's last tap, so no clock phase has to outlast it (review R9).  The chain taps nK
 * (K half-units, odd taps inverted) give windows P(i,j), high from tap i to tap j; every window
 * is also gated by RUN, since at the clear all taps return to rest at once.
-*   read : PCHB off from RUN; WL from RUN_RD to tap 3; SAE while the wordline's copy is high
+*   read : PCHB off from RUN; WL from RUN_RD and PCHB off to tap 3; SAE while the wordline's
+*          copy is high
 *   write: PCHB off from RUN; WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
 * The tail of a write is chained on the signals themselves, so the order holds at any corner:
 * BOOST falls only after the wordline's copy has fallen (review R5), FOOT comes on only after
@@ -14,26 +15,27 @@
 * The wordline's copy (ctl_wlpath) is the decoder's path from WLEN to one wordline with a
 * wordline's load; the replica's RWL is driven through the same path, so the replica's boosted
 * window (RWL high, plates down) is the array's (review F6, R5).
-* One half-unit is ~0.7 ns at tt, ~1.4 ns at ss_cold, ~0.45 ns at fs_hot.
+* One half-unit is 0.69 ns at tt, 1.39 ns at ss_cold, 0.45 ns at fs_hot (design notes).
 * FCLK = !(CLK | DONE): the FSM runs on CLK falling and stops once locked.
 * ----- one half-unit of delay: an inverter charging a poly resistor into a MIM capacitor.  The RC
-* (res_high_po 0.5 x 9.5 um, ~7 kohm with its heads; MIM 3.6 x 3.6 um, ~28 fF) sets the delay,
-* so it moves with the resistor's and capacitor's corners (about 3x between ss_cold and
-* fs_hot) and not with the transistors' (an inverter chain moved 6x; design notes).
+* (res_high_po 0.5 x 29 um, ~19 kohm with its heads; MIM 2 x 2 um, ~9 fF, with ~5 fF of the tap's
+* gates) sets the delay, so it moves with the resistor's and capacitor's corners (about 3x between
+* ss_cold and fs_hot) and not with the transistors' (an inverter chain moved 6x; design notes).
+* The first cut's 7 kohm into 28 fF cost ~10 uW more at tt for the same delay (review R7).
 * ctl_hodd ends on an odd tap (rest high, fires low), ctl_heven on an even tap (rest low).
 .subckt ctl_hodd A Y RUN VDD VSS
-XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
-XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=9.5
-XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=29
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XB Y RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * rest: with RUN low the tap returns high at once (~0.5 ns at ss_cold), bypassing the RC
 .ends ctl_hodd
 .subckt ctl_heven A Y RUNB VDD VSS
-XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
-XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=9.5
-XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XN x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP x A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR x Y VSS sky130_fd_pr__res_high_po w=0.5 l=29
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XB Y RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * rest: with RUN low the tap returns low at once
 .ends ctl_heven
@@ -60,14 +62,18 @@ XIP Y r VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XWL VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.45 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult={ncell} m={ncell}
 CWL Y VSS {ncell*0.2e-15}
 .ends ctl_wlpath
-* ----- the wordline enable: RUN_RD & n3 (read, P(0,3)) or the write window P(7,11), in two
-* hand-sized stages (the kit's a32o took ~1.6 ns of the read access at ss_cold)
-.subckt ctl_wlen RUNRD N3 WW AWR WLEN VDD VSS
-XA1 a RUNRD xa1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XA2 xa1 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XA3 a RUNRD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XA4 a N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* read NAND2: series NMOS doubled against one PMOS
+* ----- the wordline enable: RUN_RD & n3 & PCHB (read) or the write window P(7,11) & write, in
+* two hand-sized stages (the kit's a32o took ~1.6 ns of the read access at ss_cold).  The read
+* term waits for PCHB itself, so the wordline never opens on a bitline still precharged, nor
+* before the address has settled (the decode path is shorter than PCHB's, measured at ss_cold)
+.subckt ctl_wlen RUNRD N3 PCHB WW AWR WLEN VDD VSS
+XA1 a RUNRD xa1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA2 xa1 N3 xa2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA3 xa2 PCHB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA4 a RUNRD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5 a N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA6 a PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* read NAND3: series NMOS tripled against one PMOS
 XB1 b WW xb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB2 xb1 AWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB3 b WW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,7 +173,7 @@ XWFT n4 n13 runp VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and3_1
 XWBS n5 n12 runb VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor3_1
 XWWW n7 n11 runp VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and3b_1
 * ----- array: wordline (read P(0,3) straight from RUN, write P(7,11)) and its copy
-XOWL run_rd n3 w_wlw awr WLEN VDD VSS ctl_wlen
+XOWL run_rd n3 PCHB w_wlw awr WLEN VDD VSS ctl_wlen
 XTWL WLEN wl_trk VDD VSS ctl_wlpath ncell=32
 * SAE: the wordline's copy through two gates, by which time the split has grown (review R3: the
 * sense timing follows the wordline and the cell, not the RC taps); it falls with the copy

@@ -115,8 +115,10 @@ def stimulus(sched, ncyc, t_end, rst):
         L.append(pwl(f"A{i}", f"A{i}_SRC", sig(lambda o, i=i: (o[2] >> i) & 1), t_end))
     for b in range(16):
         L.append(pwl(f"D{b}", f"D{b}_SRC", sig(lambda o, b=b: o[3][b] if o[1] else 0), t_end))
-    # pin drivers: a clock buffer for CLK (it fans out to about thirty flops), buf_2 elsewhere
-    L.append("XBCLK CLK_SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_4")
+    # pin drivers: buf_2, and for CLK a clock buffer as a clock tree's last stage would be: it
+    # drives about fifty flops (the control's, the FSM's clock gate and the Q loads'); a clkbuf_4
+    # gave a 1.4 ns edge at ss_cold that slowed every flop of the control by about 1.5 ns
+    L.append("XBCLK CLK_SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_16")
     for p in ["RST_N", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{b}" for b in range(16)]:
         L.append(f"XB{p} {p}_SRC 0 0 VDD VDD {p} sky130_fd_sc_hd__buf_2")
     return L

@@ -1,0 +1,93 @@
+# ERDON design notes: the control's timing (read path, duty, assist order, power)
+<!-- ------------------------------------------------------------------------------------------ -->
+<!-- notes-ctl: failures met on the control, the decoder and the benches' pins, issue 6 items     -->
+<!-- 1, 2, 3, 4 and 5 (review R9, R5, R7, R4); merged into the design notes by the lead           -->
+<!-- ------------------------------------------------------------------------------------------ -->
+
+Every figure names its run. "dev" is a development deck of the control, the decoder, column_core
+and the 15 other columns' row-15 write paths, with DONE tied high and no replica or FSM
+(`build/dev/mkdev.py`, run by `signoff sim build/dev/dev.toml dev --corner C -j 1 --out
+/tmp/run-ctl/dev_C`); "pow" is the control alone with the array's loads, eight write-read pairs
+(`build/dev/mkpow.py`, bench `pow`); "column" is the committed column bench (or its copy
+`build/dev/col2.sp`, which only adds saved nodes), `signoff sim ... column --corner C -j 1`.
+These development decks are not committed (build/); the scripts are small and can be.
+
+## 1. The sequence as built
+
+The following table gives the dev figures at three corners (ns after the CLK edge, an ideal clock
+source, 20 fF on each Q).
+
+| event | tt | ss_cold | fs_hot |
+|---|---|---|---|
+| RUN rises (flop) | 0.80 | 2.04 | 0.58 |
+| PCHB off (read) | 1.43 | 3.74 | 0.97 |
+| read wordline 50 %, row 15 | 1.87 | 4.19 | 1.31 |
+| SAE 50 % | 2.43 | 5.26 | 1.67 |
+| split at SAE | 586 mV | 721 mV | 402 mV |
+| Q (toggling read) | 3.37 | 7.13 | 2.31 |
+| write: BOOST rise / fall | 5.86 / 11.14 | 13.10 / 22.92 | 3.65 / 7.04 |
+| write: wordline rise / fall | 7.56 / 10.36 | 15.50 / 20.72 | 4.89 / 6.59 |
+| write: wordline at BOOST's fall | 0 mV | 0 mV | 0 mV |
+| precharge back on (write) | 13.23 | 28.81 | 8.28 |
+
+(The dev figures above predate attempt 1 of section 4 and the PCHB term of failure 5; the
+column figures in section 3 are the current ones.)
+
+## 2. Design failures (symptom, cause, fix)
+
+1. **Read access 13.44 ns at ss_cold (column, first cut); CLK to PCHB 6.2 ns.** Cause: the chain
+   started from CLK through four buf_1, an and2, the window and2, a nand2 and inv_4: fourteen
+   kit-cell stages at about 0.44 ns each at ss, 1.14 V, 0 C; then the a22o, the decoder's six stages
+   and SAE two half-units after the wordline. Fix: RUN, a flop set at CLK rising (its D is the
+   operation, decoded before the edge); PCHB two stages after it; the read wordline straight from
+   RUN_RD; the decoder's three wordline inverters replaced by one 2/4 um inverter; SAE from a copy of
+   the decoder path (below). dev at ss_cold: 7.13 ns.
+2. **The kit's cells are slow at ss_cold: SAE came 2.0 ns after the wordline, with 1.15 V of split.**
+   dev at ss_cold, SAE through nand2_2 and inv_8 (and before that o21ai_2 and inv_8: 2.2 ns).
+   Cause: at ss, 1.14 V, 0 C a loaded hd stage takes about 1 ns. Fix: the SAE gate and its driver
+   hand-sized in the control (`ctl_sae`, a 10 um pull-up on ~160 fF), and the wordline enable too
+   (`ctl_wlen`, two stages in place of the a32o's ~1.6 ns): SAE 1.05 ns after the wordline, 721 mV.
+3. **A write after a read opened the new row's wordline for 0.5 ns; a read after a write came
+   0.7 ns late.** dev at ss_cold (WL0 4.28/4.80 ns in a write; read wordline 5.13 against 4.40 ns).
+   Cause: the read window was RUN & read type, and the read type was decoded from the registers
+   after the edge, so it changed after RUN had risen. Fix: RUN_RD, a second flop whose D is
+   EN & !WE & locked, cleared by the same tap: no decode after the clock on the read path.
+4. **The chain restarted on CLK falling (review R9).** Fix: RUN is set at CLK rising and cleared by
+   tap 15; every tap has a device that returns it to rest at once while RUN is low (`ctl_hodd`,
+   `ctl_heven`), and every window is also gated by RUN, so no window can glitch as the taps return.
+   The write's tail is chained on the signals themselves: BOOST falls only when tap 12 has fired
+   and the wordline's copy has fallen, FOOT returns only after BOOST has fallen, WEN falls only
+   after FOOT is on, precharge returns only after WEN has fallen. No clock phase enters the
+   sequence. The replica's code is registered at CLK rising (it came live from the FSM, which
+   moves it at CLK falling, inside a 40 % duty sequence at ss_cold).
+5. **A read of row 15 flipped its cell in column 15 (column at ss_cold, one error).** The cell
+   held q = 0, and q rose with the wordline to 1.14 V while BL stayed at VDD (col2 copy, node
+   xdut.xcol15.xcol.xc15.q). Cause: with the clock through a kit buffer (review R4) every flop of
+   the control switched later and PCHB rose slowly; the wordline opened while the precharge was
+   still on (0.35 ns apart in dev already), so the cell read against a stiff VDD bitline. Fix: the
+   read term of WLEN waits for PCHB itself (`ctl_wlen`, a NAND3 with PCHB), which also orders the
+   wordline after the address decode. The next column run at ss_cold read the cell right.
+6. **The CLK pin buffer slowed every flop.** With a clkbuf_4 driving the control's ~35 flops, the
+   FSM's clock gate and the sixteen Q flops, CLK's edge took 1.4 ns at ss_cold and RUN_RD rose
+   3.5 ns after the pin (col2 at ss_cold). Fix: clkbuf_16, the size of a clock tree's last stage
+   for fifty flops (scripts/gen_bench.py).
+
+## 3. Figures on the column bench
+
+FILLED BELOW AT THE END OF THE SESSION.
+
+## 4. Power (review R7): recorded attempts
+
+The plan budgets 30 uW (the locked limit is 60 uW); the first cut's macro drew 52.6 uW at tt
+(README, CI-3). The control alone with its array loads, alternating write and read at 20 MHz,
+tt (pow):
+
+| attempt | change | control power | half-unit tt / ss_cold / fs_hot |
+|---|---|---|---|
+| 0 | this control, the first cut's half-unit (0.84/1.68 inverter, 7 kohm, 28 fF MIM) | 37.0 uW | 0.724 / 1.40 (dev) / 0.45 ns |
+| 1 | half-unit inverter 0.42/0.84, res_high_po 0.5 x 26 um, MIM 2 x 2 um | 27.4 uW | 0.652 ns (tt) |
+| 1b | the same with 0.5 x 29 um (adopted) | 27.4 uW | 0.688 / 1.387 / 0.454 ns |
+
+Attempt 1b keeps the half-unit at every corner within 5 % and saves 9.6 uW of the control's
+37 uW. What is left in the control: the sixteen columns' PCHB, WEN and SAE lines (~270 fF), the
+wordline copy (~140 fF a cycle, the price of R5 and R3), and ~35 clocked flops.
