@@ -6,7 +6,7 @@
 * by the chain's last tap, so no clock phase has to outlast it (review R9).  The chain taps nK
 * (K half-units, odd taps inverted) give windows P(i,j), high from tap i to tap j; every window
 * is also gated by RUN, since at the clear all taps return to rest at once.
-*   read : PCHB off from RUN; WL from RUN_RD and PCHB off to tap 3; SAE while the wordline's
+*   read : PCHB off from RUN; WL from RUN_RD and PCHB off to tap 5; SAE while the wordline's
 *          copy is high
 *   write: PCHB off from RUN; WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
 * The tail of a write is chained on the signals themselves, so the order holds at any corner:
@@ -16,7 +16,8 @@
 * wordline's load; the replica's RWL is driven through the same path, so the replica's boosted
 * window (RWL high, plates down) is the array's (review F6, R5).
 * One half-unit is 0.69 ns at tt, 1.39 ns at ss_cold, 0.45 ns at fs_hot (design notes).
-* FCLK = !(CLK | DONE): the FSM runs on CLK falling and stops once locked.
+* FCLK = !(CLK | RUN | DONE): the FSM runs once both CLK and the sequence have fallen, and
+* stops once locked.
 * ----- one half-unit of delay: an inverter charging a poly resistor into a MIM capacitor.  The RC
 * (res_high_po 0.5 x 29 um, ~19 kohm with its heads; MIM 2 x 2 um, ~9 fF, with ~5 fF of the tap's
 * gates) sets the delay, so it moves with the resistor's and capacitor's corners (about 3x between
@@ -62,16 +63,16 @@ XIP Y r VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XWL VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.45 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult={ncell} m={ncell}
 CWL Y VSS {ncell*0.2e-15}
 .ends ctl_wlpath
-* ----- the wordline enable: RUN_RD & n3 & PCHB (read) or the write window P(7,11) & write, in
+* ----- the wordline enable: RUN_RD & n5 & PCHB (read) or the write window P(7,11) & write, in
 * two hand-sized stages (the kit's a32o took ~1.6 ns of the read access at ss_cold).  The read
 * term waits for PCHB itself, so the wordline never opens on a bitline still precharged, nor
 * before the address has settled (the decode path is shorter than PCHB's, measured at ss_cold)
-.subckt ctl_wlen RUNRD N3 PCHB WW AWR WLEN VDD VSS
+.subckt ctl_wlen RUNRD NEND PCHB WW AWR WLEN VDD VSS
 XA1 a RUNRD xa1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XA2 xa1 N3 xa2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XA2 xa1 NEND xa2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XA3 xa2 PCHB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XA4 a RUNRD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XA5 a N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA5 a NEND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XA6 a PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * read NAND3: series NMOS tripled against one PMOS
 XB1 b WW xb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -173,7 +174,7 @@ XWFT n4 n13 runp VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and3_1
 XWBS n5 n12 runb VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor3_1
 XWWW n7 n11 runp VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and3b_1
 * ----- array: wordline (read P(0,3) straight from RUN, write P(7,11)) and its copy
-XOWL run_rd n3 PCHB w_wlw awr WLEN VDD VSS ctl_wlen
+XOWL run_rd n5 PCHB w_wlw awr WLEN VDD VSS ctl_wlen
 XTWL WLEN wl_trk VDD VSS ctl_wlpath ncell=32
 * SAE: the wordline's copy through two gates, by which time the split has grown (review R3: the
 * sense timing follows the wordline and the cell, not the RC taps); it falls with the copy
@@ -211,7 +212,10 @@ XQRC2 rp_r fc2_r VSS VSS VDD VDD RC2 sky130_fd_sc_hd__or2_1
 * for half a cycle before the trial starts (review F3)
 XQTS REQT0 REQT1 VSS VSS VDD VDD TAPSEL sky130_fd_sc_hd__or2_1
 XQDV DONE VSS VSS VDD VDD DIVEN sky130_fd_sc_hd__inv_1
-XQFC CLK DONE VSS VSS VDD VDD fclk_n sky130_fd_sc_hd__nor2_2
+* The FSM's clock rises at CLK falling or, if later, when the sequence has ended (RUN low), so
+* it judges a replica trial only after that trial's wordline has closed at any duty cycle
+* (review R9: at 40 % duty and ss_cold the clock fell before the trial's wordline opened)
+XQFC CLK run DONE VSS VSS VDD VDD fclk_n sky130_fd_sc_hd__nor3_2
 * FCLK drives the FSM's ten flops: a clock buffer keeps its edges sharp (with the bare NOR
 * the sf_cold edge was slow enough that the FSM raised a preset at lock, design notes)
 XQFB fclk_n VSS VSS VDD VDD FCLK sky130_fd_sc_hd__clkbuf_4

@@ -72,9 +72,41 @@ column figures in section 3 are the current ones.)
    3.5 ns after the pin (col2 at ss_cold). Fix: clkbuf_16, the size of a clock tree's last stage
    for fifty flops (scripts/gen_bench.py).
 
+7. **Every read of row 15 in the column bench left Q unchanged (17 errors at ss_cold), with a split
+   of 690-1090 mV at SAE.** col2 copies at ss_cold (`/tmp/run-ctl/c4a_ss`, `c4b_ss`; the second with
+   two more gates before SAE, same 17 errors). Cause: once the read wordline waited for PCHB
+   (failure 5), it opened 3.5 ns after RUN, while its window still closed at tap 3 (4.2 ns after
+   RUN at ss_cold): a wordline under 1 ns, and SAE, which falls with the wordline's copy, too short
+   for the output latch. Fix: the read window ends at tap 5 (cells/control.spice, XOWL).
+8. **At 40 % duty the FSM judged a replica trial before the trial's wordline had opened.** Found
+   by reading the ss_cold column waveforms: the write wordline of the sequence closes 25 ns after
+   the CLK edge (c3 copy at ss_cold, row 15 write), while CLK falls at 20 ns, and the FSM runs on
+   CLK falling. Cause: the FSM's clock was CLK's own falling edge, a clock phase again (R9). Fix:
+   FCLK = !(CLK | RUN | DONE): the FSM's edge comes at CLK falling or at the end of the sequence,
+   whichever is later.
+
 ## 3. Figures on the column bench
 
-FILLED BELOW AT THE END OF THE SESSION.
+The following table gives the column bench at ss_cold through this session (each run
+`signoff sim ... --corner ss_cold -j 1`, run folder named; errors over the 1,024 checked bits).
+
+| run | control | errors | cal | far bitline drop | power (column) |
+|---|---|---|---|---|---|
+| col_ss | RUN flops, one-inverter decoder, clkbuf_4 on CLK | 1 (row 15, col 15: the cell flipped, failure 5) | code 1, 5 cycles | 62.2 mV | - |
+| c3_ss_cold (col2 copy) | + WLEN waits for PCHB, half-unit of attempt 1b | 17 (every row-15 read, failure 7) | code 1, 4 cycles | 61.1 mV | 41.0 uW |
+| c3_fs_hot (col2 copy) | the same, fs_hot | 1 (rows 74, 75 col 15 untimed) | code 7, flag (R1) | 110.7 mV | 74.0 uW |
+| c4a_ss (col2 copy) | + clkbuf_16 on CLK | 17 | code 2, 7 cycles | 62.2 mV | 56.9 uW |
+| c4b_ss (col2 copy) | + two gates before SAE | 17 | code 2, 7 cycles | 62.6 mV | 57.2 uW |
+| c5_ss, duty 0.5 | read window to tap 5 | 12 (rows 0, 2, 4 and 15 of col 15) | code 1, 6 cycles | 60.7 mV | 41.5 uW |
+| c5_ss, duty 0.4 | the same, 40 % duty | 3 (rows 2, 4, 6 of col 15) | code 1, 6 cycles, no flag | 61.9 mV | 41.8 uW |
+
+So the column bench at ss_cold does not pass yet, and no access time could be printed (a read
+that never toggles voids the figure). The dev deck, with the same control but a 0.05 ns time step
+and no replica or FSM, read every bit right at ss_cold, tt and fs_hot. The column deck runs with
+a 2 ns step ceiling, gear and device bypass (chosen for the first cut, whose read had two
+half-units between wordline and SAE); this control's read has about one gate delay of margin
+between PCHB, the wordline and SAE, which the coarse step may not resolve. Open: a column run
+with a 0.25 ns ceiling (`build/dev/col3.sp`, run c6_ss) was started at the end of the session.
 
 ## 4. Power (review R7): recorded attempts
 
