@@ -97,7 +97,7 @@ The following table gives the column bench at ss_cold through this session (each
 | c3_fs_hot (col2 copy) | the same, fs_hot | 1 (rows 74, 75 col 15 untimed) | code 7, flag (R1) | 110.7 mV | 74.0 uW |
 | c4a_ss (col2 copy) | + clkbuf_16 on CLK | 17 | code 2, 7 cycles | 62.2 mV | 56.9 uW |
 | c4b_ss (col2 copy) | + two gates before SAE | 17 | code 2, 7 cycles | 62.6 mV | 57.2 uW |
-| c5_ss, duty 0.5 | read window to tap 5 | 12 (rows 0, 2, 4 and 15 of col 15) | code 1, 6 cycles | 60.7 mV | 41.5 uW |
+| c5_ss, duty 0.5 | read window to tap 5, FSM clock after the sequence | 12 (rows 0, 2, 4 and 15 of col 15) | code 1, 6 cycles | 60.7 mV | 41.5 uW |
 | c5_ss, duty 0.4 | the same, 40 % duty | 3 (rows 2, 4, 6 of col 15) | code 1, 6 cycles, no flag | 61.9 mV | 41.8 uW |
 
 So the column bench at ss_cold does not pass yet, and no access time could be printed (a read
@@ -123,3 +123,18 @@ tt (pow):
 Attempt 1b keeps the half-unit at every corner within 5 % and saves 9.6 uW of the control's
 37 uW. What is left in the control: the sixteen columns' PCHB, WEN and SAE lines (~270 fF), the
 wordline copy (~140 fF a cycle, the price of R5 and R3), and ~35 clocked flops.
+
+## 5. Run times
+
+ngspice printed no CPU time in these logs; the figures are the wall time of each run, one
+ngspice thread a run and one run a core, from the run folder's deck to its log's last write.
+
+| bench | corner | time |
+|---|---|---|
+| column (committed deck) | ss_cold | 8.6 min (col_ss), 7.1 and 7.5 min (c5_ss, duty 0.5 and 0.4) |
+| column (col2 copy) | ss_cold / fs_hot | 7.0 / 8.1 min (c3) |
+| dev | ss_cold | 3.8 min |
+| pow | tt | about 2-3 min |
+
+The clock buffer and the sixteen Q flops of review R4 add about 500 device instances to each
+generated deck; the column bench at ss_cold took 9 min before them (design notes, failure 16).
