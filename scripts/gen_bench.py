@@ -134,7 +134,8 @@ def q_loads():
 
 
 def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas, k_start=K_START,
-               extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_span=(16, 80)):
+               extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_span=(16, 80),
+               tmax=TMAX):
     K_START = k_start
     ops = ops or pattern()
     ncyc = K_START + len(ops)
@@ -156,7 +157,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
                                   "v(code0)", "v(code1)", "v(code2)", "vdd#branch"]
                                  + [f"v(q{b})" for b in range(16)] + probe_lines))
     L += SIM_OPTIONS
-    L.append(f"tran {TMAX} {ns(t_end)}")
+    L.append(f"tran {tmax} {ns(t_end)}")
     L.append("let vh = vddc / 2")
     # calibration
     t_start = edge(K_START)
@@ -550,7 +551,10 @@ def main():
                k_start=24, ops=column_pattern(), rail_span=(32, 48), power_span=(0, 64),
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
-               write_meas=rail)
+               write_meas=rail,
+               # the read path has about a gate delay between PCHB, the wordline and SAE: with the
+               # 2 ns ceiling 12 bits read wrong at ss_cold, with 0.25 ns none (design notes, ctl)
+               tmax="0.25n")
     nbl_deck(os.path.join(a.out, "nbl.sp"))
     leak_deck(os.path.join(a.out, "leak.sp"))
     reset_deck(os.path.join(a.out, "reset.sp"))

@@ -105,8 +105,14 @@ that never toggles voids the figure). The dev deck, with the same control but a 
 and no replica or FSM, read every bit right at ss_cold, tt and fs_hot. The column deck runs with
 a 2 ns step ceiling, gear and device bypass (chosen for the first cut, whose read had two
 half-units between wordline and SAE); this control's read has about one gate delay of margin
-between PCHB, the wordline and SAE, which the coarse step may not resolve. Open: a column run
-with a 0.25 ns ceiling (`build/dev/col3.sp`, run c6_ss) was started at the end of the session.
+between PCHB, the wordline and SAE, which the coarse step may not resolve. With a 0.25 ns
+ceiling (run c6_ss, `signoff sim ... --corner ss_cold --at duty=0.5,0.4 -j 2`, 11 min each) the
+column at ss_cold passes: errors 0 at duty 0.5 and 0.4, access 9.90 ns (duty 0.5) and 9.90 ns
+(0.4), code 1 in 6 cycles, no flag, far bitline drop 73.4 / 74.2 mV, column power 41.6 / 41.2 uW.
+The column deck now runs with that ceiling (scripts/gen_bench.py, tmax); the macro and reset decks
+keep 2 ns and were not rerun. 9.90 ns misses the 8.5 ns schematic target (the dev deck gave
+7.13 ns: the rest is the buffered pins, the Q flops and the PCHB wait of failure 5); 60 % duty
+and the other corners were not run with the final control.
 
 ## 4. Power (review R7): recorded attempts
 
