@@ -1,6 +1,6 @@
 * wireload: pre-layout wire capacitance of one column slot, placed beside each
-* column in the array (never inside column_core, so the drawn block matches its
-* schematic).  Estimates for a ~3 um x 2.5 um cell pitch:
+* column in the array except the drawn column 15, whose extracted wiring replaces it
+* (never inside column_core, so the drawn block matches its schematic).  Estimates for a ~3 um x 2.5 um cell pitch:
 *   bitlines: 16 cells x ~2.7 um of metal2 at ~0.13 fF/um   ~ 6 fF each
 *   NBL rail: one column's share of the metal3 strap          ~ 2 fF
 *   wordlines: one cell width of metal1/poly strap           ~ 0.4 fF each

@@ -27,15 +27,16 @@ TR = 0.1e-9        # input edge time
 SETUP = 20e-9      # inputs change this long before the edge
 K_START = 32       # pattern starts here; the calibration needs at most 28 cycles
 # Transient settings of the macro-sized decks: gear integration with KLU, reltol 3e-3 and a
-# 2 ns ceiling on the step (the step control refines every edge).  Checked on the calibration
-# at tt against trapezoidal integration with a 0.1 ns ceiling: same code and cycle count,
-# CAL_DONE 396.9 ns against 397.4 ns (design notes); 1.4x faster than reltol 1e-3, 1 ns.
+# 0.25 ns ceiling on the step.  A 2 ns ceiling was checked on the first cut's calibration at tt
+# (same code and cycles as trapezoidal integration with 0.1 ns; design notes), but the reworked
+# read path has about a gate delay between PCHB, the wordline and SAE, and with 2 ns the column
+# deck read 12 bits wrong at ss_cold, with 0.25 ns none (design notes of the control).
 # Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
 # evaluation) halves the transient's CPU: macro at tt 31 -> 15 min, column at ss_cold 16 -> 9 min.
 # The macro's figures matched its run without bypass to the printed digits; the column's fell
 # within the spread of two runs without it (design notes, failure 16).
 SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3", "option bypass=1"]
-TMAX = "2n"
+TMAX = "0.25n"
 
 
 def column_pattern():
@@ -286,7 +287,8 @@ def column_dut():
     for k in range(15):
         L.append(f"XCOL{k} WL15 BL{k} BLB{k} DR{k} WEN PCHB SAE Q{k} VDD VSS NBL colpath")
     L.append(f"XCOL15 {wl} BL15 BLB15 DR15 WEN PCHB SAE NBL Q15 VDD VSS FOOT BOOST MC0 MC1 MC2 column_core")
-    for k in range(16):
+    # the drawn column 15 brings its own extracted wiring; the others get their wire load
+    for k in range(15):
         L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} VSS wireload")
     L.append("XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD VSS replica_column")
     L.append(".ends erdon_col")
@@ -334,7 +336,7 @@ def nbl_deck(path):
     for k in range(15):
         L.append(f"XCOL{k} {wls} BL{k} BLB{k} D WEN PCHB SAE NBL Q{k} VDD 0 column")
     L.append(f"XCOL15 {wls} BL15 BLB15 D WEN PCHB SAE NBL Q15 VDD 0 FOOT BOOST C C C column_core")
-    for k in range(16):
+    for k in range(15):
         L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wls} 0 wireload")
     ic = []
     for k in range(16):
@@ -551,10 +553,7 @@ def main():
                k_start=24, ops=column_pattern(), rail_span=(32, 48), power_span=(0, 64),
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
-               write_meas=rail,
-               # the read path has about a gate delay between PCHB, the wordline and SAE: with the
-               # 2 ns ceiling 12 bits read wrong at ss_cold, with 0.25 ns none (design notes, ctl)
-               tmax="0.25n")
+               write_meas=rail)
     nbl_deck(os.path.join(a.out, "nbl.sp"))
     leak_deck(os.path.join(a.out, "leak.sp"))
     reset_deck(os.path.join(a.out, "reset.sp"))
