@@ -77,6 +77,6 @@ model-check:
 
 # The RC chain against the transistors (review R3): column, cal and nbl once at each crossing
 # corner of crossings/crossings.toml, outside CI (about 90 CPU-min; results in the design notes).
-crossings: deps
+crossings: deps layout
 	$(SIGNOFF) sim crossings/crossings.toml column cal nbl \
 	    --corner ss_lrc_cold,ss_lrc_hot,ff_lrc_cold,fs_hot_lv,sf_hot_lv -j 8 --out build/crossings

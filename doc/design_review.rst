@@ -72,7 +72,7 @@ The table below gives the plan review's findings in the project's words.
      - binding
      - drift bench: calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs;
        sense margin at SAE against the sense amplifier's own offset
-     - @F5T@
+     - drift bench (calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs) and the sense-margin rows
      - @F5@
    * - F6
      - the replica's trial was not the array's write
@@ -80,7 +80,7 @@ The table below gives the plan review's findings in the project's words.
      - binding
      - the control runs the replica's requests through the array's own write windows; after R5,
        the boosted window (wordline high with the plates down) is compared
-     - @F6T@
+     - cal bench: the boosted windows (wordline high with the plates down) of the replica and the critical row, row ``boost_window`` (at most 10 %), every corner
      - @F6@
    * - F7
      - a reset during a write tears the row
@@ -119,7 +119,7 @@ The table below gives the plan review's findings in the project's words.
      - a model fed the main rail's assist decides 5 to 15 mV away from the replica's threshold
      - binding
      - the cal bench prints its decision margin; the model's assist per code is the replica's
-     - @F11T@
+     - the cal bench prints ``decision_pass_ps`` (the deciding pass's last flip before its wordline fell), ``decision_fail_mv`` (the failing trial's slowest cell from its flip) and ``detector_setup_ps`` (the FSM's sampling edge less the detectors' rise); two identical runs at ss_cold
      - @F11@
    * - F12
      - CI budget
@@ -184,7 +184,7 @@ The table below gives the first cut's review findings.
      - in this kit sf is the fast-nfet die; fs at 1.14 V, 70 C locked code 7 with no guard code
        left, and the column bench there raised CAL_FLAG
      - binding
-     - @R1F@
+     - the assist bank and C_F doubled in area (units 7.5 um, C_F two 28.28 um squares; the replica keeps half of each), plate drivers doubled so every edge stays as it was: code 7 reaches -235 mV at ff_hot (limit -250)
      - locked rows ``blm_mu_sigma_fs``, ``blm_mean_fs`` (fs, 1.14 V, 0 C, 200 dies); project rows
        at fs, 1.14 V, 70 C: ``cal_flag``, ``pattern_column`` and both BLM directions
      - @R1@
@@ -193,8 +193,8 @@ The table below gives the first cut's review findings.
      - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
        copied from the cal bench
      - binding
-     - @R2F@
-     - @R2T@
+     - none yet: the control (about 900 kit devices) in each of the 650 dies' blm runs would cost about 30 s of set-up a run against 11 s a die; a light copy of the write sequence comes first
+     - the blm bench rerun with the control's own windows
      - @R2@
    * - R3
      - the RC chain against the transistors
@@ -207,43 +207,43 @@ The table below gives the first cut's review findings.
      - ideal pin drive, light output load
      - pins switched in 0.1 ns from ideal sources; Q carried 5 fF
      - project
-     - @R4F@
+     - every pin through a kit ``buf_2`` (CLK through ``clkbuf_16``), each Q into a ``dfxtp_1`` D and 20 fF, access timed from the CLK pin (``scripts/gen_bench.py``)
      - every generated deck
      - @R4@
    * - R5
      - the array's wordline outlasts its boost
      - at fs, 1.14 V, 70 C, code 7 the plates rose while the wordline was above 50 %
      - binding
-     - @R5F@
-     - @R5T@
+     - the write's tail chained on its own signals: BOOST falls only after the wordline's copy (``ctl_wlpath``, the decoder's path with a wordline's load) has fallen, FOOT returns after BOOST, WEN after FOOT, precharge after WEN; the replica's RWL runs through the same copy
+     - cal bench: boosted windows of the critical row and the replica at every corner (row ``boost_window``), and the plates' lag after each wordline's fall
      - @R5@
    * - R6
      - the FSM leaves reset one edge early
      - the synchroniser released the state flops' asynchronous reset on the edge that clocks them
      - binding
-     - @R6F@
+     - the synchronised reset release enters the state flops as a synchronous next-state term (``rtl/erdon_cal.sv``), so no flop leaves reset on the edge that clocks it; ``cells/erdon_cal.spice`` regenerated
      - the cal bench prints ``cycles_excess`` (cycles less 3 + steps); project row at 0, every corner
      - @R6@
    * - R7
      - the plan's 30 uW power budget missed and recorded nowhere
      - 52.6 uW at tt (CI-3); the RC chain alone about 14 uW
      - project
-     - @R7F@
+     - the half-unit as 19 kohm into 9 fF from a 0.42/0.84 um inverter (the control alone at tt: 37.0 to 27.4 uW, development deck of the control notes); the rest of the macro unchanged
      - project row ``power_budget``: ``macro.power_uw`` at most 30 uW at tt
      - @R7@
    * - R8
      - TAP is decoupled to VDD
      - a 20 mV droop during a trial lowered TAP by 17 mV
      - binding
-     - @R8F@
+     - TAP decoupled to VSS (eight 20 x 10 um PMOS in accumulation under a 48 um MIM, about 10 pF) behind a string of 2.85 x 3 um segments (Thevenin about 0.38 kohm)
      - a 20 mV supply step during a trial in the cal bench: TAP moves at most 5 mV
      - @R8@
    * - R9
      - the chain follows both clock edges
      - at ss_cold, 40 % duty: no replica trial passed and CAL_FLAG rose
      - binding
-     - @R9F@
-     - @R9T@
+     - RUN, a flop set at CLK rising and cleared by the chain's last tap; every tap returns to rest at once while RUN is low and every window is gated by RUN; the FSM's clock is NOR(CLK, RUN, DONE)
+     - row ``pattern_duty``: the column bench, calibration included, at 40 % and 60 % duty at ss_cold
      - @R9@
 
 5. Runs

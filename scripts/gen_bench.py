@@ -119,9 +119,12 @@ def stimulus(sched, ncyc, t_end, rst):
     # pin drivers: buf_2, and for CLK a clock buffer as a clock tree's last stage would be: it
     # drives about fifty flops (the control's, the FSM's clock gate and the Q loads'); a clkbuf_4
     # gave a 1.4 ns edge at ss_cold that slowed every flop of the control by about 1.5 ns
-    L.append("XBCLK CLK_SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_16")
+    # The drivers and the Q flops are the bench's, not the macro's: they run from their own
+    # supply VDDX, so power_uw (VDD's current) is the macro's alone.
+    L.append("VDDX VDDX 0 {vdd}")
+    L.append("XBCLK CLK_SRC 0 0 VDDX VDDX CLK sky130_fd_sc_hd__clkbuf_16")
     for p in ["RST_N", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{b}" for b in range(16)]:
-        L.append(f"XB{p} {p}_SRC 0 0 VDD VDD {p} sky130_fd_sc_hd__buf_2")
+        L.append(f"XB{p} {p}_SRC 0 0 VDDX VDDX {p} sky130_fd_sc_hd__buf_2")
     return L
 
 
@@ -129,7 +132,7 @@ def q_loads():
     """Each Q drives a kit flip-flop's D, clocked by CLK, and 20 fF of wire (review R4)."""
     L = []
     for b in range(16):
-        L.append(f"XQF{b} CLK Q{b} 0 0 VDD VDD QF{b} sky130_fd_sc_hd__dfxtp_1")
+        L.append(f"XQF{b} CLK Q{b} 0 0 VDDX VDDX QF{b} sky130_fd_sc_hd__dfxtp_1")
         L.append(f"CQ{b} Q{b} 0 20f")
     return L
 

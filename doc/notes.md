@@ -4,6 +4,11 @@ Each design failure met, as symptom, cause and fix, and the measurements behind 
 figure names the command that made it; "schematic" means the netlists in `cells/` as committed at
 the time of the run.
 
+The notes of each area stand beside this file, in the same form: the control's timing
+(`notes-ctl.md`), the write path and calibration (`notes-wpath.md`) and the drawn leaves
+(`notes-layout.md`).  This file keeps the first cut's failures, the bitcell's sizing, the
+assembled column and the open questions.
+
 ## Design failures (symptom, cause, fix)
 
 1. **NBL reached only -74 mV at code 7 (tt, 1.2 V; expected about -190 mV).** Cause: in `nbl_bank`
