@@ -192,7 +192,11 @@ XOWEB wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
 XOPC run en_r WEN VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__a21oi_2
 XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4
 * ----- replica: the same write, its wordline through the decoder's path, and the same tail
-XQWL w_wlw rep VSS VSS VDD VDD rwlen sky130_fd_sc_hd__and2_1
+* the replica's wordline enable is the array's own gate (ctl_wlen, its read term held off) with
+* the array's load, a second decoder input: a kit and2 stretched the pulse 0.45 ns at sf_cold
+XQWL VSS VSS VSS w_wlw rep rwlen VDD VSS ctl_wlen
+XQWLN rwl_ld rwlen VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQWLP rwl_ld rwlen VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 XQWP rwlen RWL VDD VSS ctl_wlpath ncell=16
 * (16 more access gates: the replica's 8 cells make up the rest of a wordline's 32)
 XQBS w_boost RWL rep VSS VSS VDD VDD boostr_i sky130_fd_sc_hd__o21a_1

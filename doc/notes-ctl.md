@@ -84,6 +84,18 @@ column figures in section 3 are the current ones.)
    CLK falling. Cause: the FSM's clock was CLK's own falling edge, a clock phase again (R9). Fix:
    FCLK = !(CLK | RUN | DONE): the FSM's edge comes at CLK falling or at the end of the sequence,
    whichever is later.
+9. **The replica's boosted window outlasted the critical row's by 0.36 to 0.45 ns on the cold dies
+   (row boost_window, 11.6 % at sf_cold in CI-4).** A copy of the cal deck at sf_cold that saves the
+   windows' nodes (`/tmp/run-lead/bw/base.sp`): the write window w_wlw is 3.01 ns wide; the array's
+   enable WLEN (`ctl_wlen`) narrows it to 2.90 ns and the decoder widens it to 3.05 ns on WL15, while
+   the replica's enable, a kit and2_1, widened it to 3.46 ns and RWL was 3.41 ns. Cause: the and2's
+   slow falling output, not the wordline's path. Fix: the replica's enable is the array's own gate
+   (`ctl_wlen` with its read term held off) loaded like WLEN by a second decoder input. Cal deck
+   after the fix (`signoff sim signoff/erdon.toml cal --corner C -j 2`, runs /tmp/run-bw/cal1 and
+   cal2, about 150 s CPU a run): boost_window 2.1 % tt, 0.17 % ss_cold, 1.9 % sf_cold, 2.8 % fs_hot
+   (4.2 % at 1.14 V), 7.2 % ff_hot; codes 1, 1, 1, 4 (5 at 1.14 V), 1; no flag; cycles excess 0.
+   The replica's trial is now as short as the array's write, so the code it locks no longer
+   understates the assist the array needs.
 
 ## 3. Figures on the column bench
 
