@@ -3,11 +3,11 @@
 * column, and the CODE_MAIN register (kit standard cells, hand-written timing chain)
 * ----------------------------------------------------------------------------------------
 * The sequence runs from RUN, a flop set at CLK rising when there is an operation and cleared
-* by the chain's last tap, so no clock phase has to outlast it (review R9).  The chain taps nK
-* (K half-units, odd taps inverted) give windows P(i,j), high from tap i to tap j; every window
-* is also gated by RUN, since at the clear all taps return to rest at once.
-*   read : PCHB off from RUN; WL from RUN_RD and PCHB off to tap 5; SAE while the wordline's
-*          copy is high
+* by the chain's last tap (tap 8 in a read), so no clock phase has to outlast it (review R9).
+* The chain taps nK (K half-units, odd taps inverted) give windows P(i,j), high from tap i to
+* tap j; every window is also gated by RUN, since at the clear all taps return to rest at once.
+*   read : PCHB off from RUN; WL from RUN_RD and PCHB off until SAE; SAE from the wordline's
+*          copy rising until RUN_RD falls
 *   write: PCHB off from RUN; WEN P(1,14); FOOT off P(4,13); BOOST P(5,12); WL P(7,11)
 * The tail of a write is chained on the signals themselves, so the order holds at any corner:
 * BOOST falls only after the wordline's copy has fallen (review R5), FOOT comes on only after
@@ -63,7 +63,7 @@ XIP Y r VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XWL VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.45 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult={ncell} m={ncell}
 CWL Y VSS {ncell*0.2e-15}
 .ends ctl_wlpath
-* ----- the wordline enable: RUN_RD & n5 & PCHB (read) or the write window P(7,11) & write, in
+* ----- the wordline enable: RUN_RD & !SAE & PCHB (read) or the write window P(7,11) & write, in
 * two hand-sized stages (the kit's a32o took ~1.6 ns of the read access at ss_cold).  The read
 * term waits for PCHB itself, so the wordline never opens on a bitline still precharged, nor
 * before the address has settled (the decode path is shorter than PCHB's, measured at ss_cold)
@@ -86,17 +86,24 @@ XC3 WLEN a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XC4 WLEN b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 * output NAND2: 1.68 um pull-ups drive the decoder's and the copy's first inverters (~10 fF)
 .ends ctl_wlen
-* ----- the sense enable: NAND2 of the wordline's copy and RUN_RD, and a driver for the
-* sixteen sense amplifiers' ~160 fF (hand-sized: the kit's nand2_2 and inv_8 took 2 ns at
-* ss_cold, in which the split grew to 1.15 V, far past what the latch needs)
-.subckt ctl_sae TRK RD SAE VDD VSS
-XN1 s TRK xs VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ----- the sense enable, set by the wordline's copy and held until RUN_RD falls:
+* SB = !((TRK | SAE) & RD), SAE = !SB.  SB also ends the read's wordline, so the bitlines stop
+* at the split the latch needs (review R7).  When SAE only followed the copy, at sf_cold the
+* copy's slow rise left a 1 ns pulse that peaked at 0.96 V and column 15 never set Q (control
+* notes, failure 11)
+.subckt ctl_sae TRK RD SAE SB VDD VSS
+XN1 SB TRK xs VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3 SB SAE xs VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2 xs RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 s TRK VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 s RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON SAE s VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOP SAE s VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* driver: 10 um pull-up raises SAE in ~0.4 ns at ss_cold
+* set path TRK-RD: 2 um in series, as the NAND2 it replaces; the hold NMOS only keeps SB low
+XP1 SB TRK xp VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 xp SAE VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 SB RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RD's pull-up clears SB at the read's end; the series pair only holds SB high at rest
+XON SAE SB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOP SAE SB VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* driver: 10 um pull-up raises the sixteen sense amplifiers' ~160 fF in ~0.4 ns at ss_cold (the
+* kit's nand2_2 and inv_8 took 2 ns there)
 .ends ctl_sae
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN MC0 MC1 MC2 FCLK VDD VSS
 * ----- input registers (posedge CLK)
@@ -140,14 +147,20 @@ XRFC2 CLK FC2 VSS VSS VDD VDD fc2_r sky130_fd_sc_hd__dfxtp_1
 * ----- operation type
 XGWR we_r en_r VSS VSS VDD VDD awr sky130_fd_sc_hd__and2_1
 XGRP rp_r r0_r r1_r VSS VSS VDD VDD rep sky130_fd_sc_hd__or3_1
-* ----- RUN: set at CLK rising when an operation is due, cleared by tap 15 (n15 low)
+* ----- RUN: set at CLK rising when an operation is due, cleared by tap 15 (n15 low), or in a
+* read by tap 8: the read's wordline has closed on SAE by then (about tap 7 at sf_cold, the
+* latest), and taps 9 to 15 would only cost power (review R7).  The clear holds until tap 8
+* has returned to rest, which follows RUN's fall, as tap 15's does, so both flops see a whole
+* reset pulse
 XGOP en_d REQP REQT0 REQT1 VSS VSS VDD VDD op_d sky130_fd_sc_hd__or4_1
-XRUN CLK op_d n15 VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_2
+XGRO we_r en_r VSS VSS VDD VDD rdop sky130_fd_sc_hd__and2b_1
+XGCL rdop n8 n15 VSS VSS VDD VDD clrb sky130_fd_sc_hd__a21boi_0
+XRUN CLK op_d clrb VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_2
 * RUN_RD: RUN of a read alone.  The read wordline and SAE start from it, so they wait for no
 * decode of the operation after the clock (a write after a read opened the new row's wordline
 * for 0.5 ns while the registered read type fell, and a read after a write came 0.7 ns late)
 XGRDD WE EN done_r VSS VSS VDD VDD rd_d sky130_fd_sc_hd__and3b_1
-XRUNR CLK rd_d n15 VSS VSS VDD VDD run_rd sky130_fd_sc_hd__dfrtp_1
+XRUNR CLK rd_d clrb VSS VSS VDD VDD run_rd sky130_fd_sc_hd__dfrtp_1
 XRNB run VSS VSS VDD VDD runb sky130_fd_sc_hd__inv_2
 XRNP run VSS VSS VDD VDD runp sky130_fd_sc_hd__buf_2
 * runb and runp carry the chain's rest and window gating, so RUN itself drives only the
@@ -173,12 +186,12 @@ XWWE n1 n14 runb VSS VSS VDD VDD w_wen sky130_fd_sc_hd__nor3_1
 XWFT n4 n13 runp VSS VSS VDD VDD w_foot sky130_fd_sc_hd__and3_1
 XWBS n5 n12 runb VSS VSS VDD VDD w_boost sky130_fd_sc_hd__nor3_1
 XWWW n7 n11 runp VSS VSS VDD VDD w_wlw sky130_fd_sc_hd__and3b_1
-* ----- array: wordline (read P(0,3) straight from RUN, write P(7,11)) and its copy
-XOWL run_rd n5 PCHB w_wlw awr WLEN VDD VSS ctl_wlen
+* ----- array: wordline (read from RUN_RD until SAE, write P(7,11)) and its copy
+XOWL run_rd saeb PCHB w_wlw awr WLEN VDD VSS ctl_wlen
 XTWL WLEN wl_trk VDD VSS ctl_wlpath ncell=32
-* SAE: the wordline's copy through two gates, by which time the split has grown (review R3: the
-* sense timing follows the wordline and the cell, not the RC taps); it falls with the copy
-XOSA wl_trk run_rd SAE VDD VSS ctl_sae
+* SAE: set by the wordline's copy, by which time the split has grown (review R3: the sense
+* timing follows the wordline and the cell, not the RC taps); held until RUN_RD falls
+XOSA wl_trk run_rd SAE saeb VDD VSS ctl_sae
 * BOOST until both tap 12 and the wordline's copy have fallen
 XOBS w_boost wl_trk awr VSS VSS VDD VDD boost_i sky130_fd_sc_hd__o21a_1
 XOBSB boost_i VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_2

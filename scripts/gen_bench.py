@@ -26,7 +26,7 @@ T0 = 20e-9         # first CLK rising edge
 TR = 0.1e-9        # input edge time
 SETUP = 20e-9      # inputs change this long before the edge
 K_START = 32       # pattern starts here; the calibration needs at most 28 cycles
-# Transient settings of the macro-sized decks: gear integration with KLU, reltol 3e-3 and a
+# Transient settings of the macro-sized decks: gear integration with KLU, reltol 1e-3 and a
 # 0.25 ns ceiling on the step.  A 2 ns ceiling was checked on the first cut's calibration at tt
 # (same code and cycles as trapezoidal integration with 0.1 ns; design notes), but the reworked
 # read path has about a gate delay between PCHB, the wordline and SAE, and with 2 ns the column
@@ -35,7 +35,10 @@ K_START = 32       # pattern starts here; the calibration needs at most 28 cycle
 # evaluation) halves the transient's CPU: macro at tt 31 -> 15 min, column at ss_cold 16 -> 9 min.
 # The macro's figures matched its run without bypass to the printed digits; the column's fell
 # within the spread of two runs without it (design notes, failure 16).
-SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=3e-3", "option bypass=1"]
+# reltol is ngspice's default 1e-3: at 3e-3 the 0.25 ns steps crossed the sense latch's
+# regeneration in one step and the ff_hot column read row 15 inverted in every column with a
+# 190 mV split at the latch (design notes of the control, failure 10).
+SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=1e-3", "option bypass=1"]
 TMAX = "0.25n"
 
 

@@ -96,6 +96,14 @@ column figures in section 3 are the current ones.)
    (4.2 % at 1.14 V), 7.2 % ff_hot; codes 1, 1, 1, 4 (5 at 1.14 V), 1; no flag; cycles excess 0.
    The replica's trial is now as short as the array's write, so the code it locks no longer
    understates the assist the array needs.
+10. **The column at ff_hot read row 15 inverted in every column (15 errors up to 2815 ns, a
+    190 mV split at the sense latch), while the same path alone read it right.** A copy of the
+    column deck cut at 2820 ns (`/tmp/run-lead/ffn`): the isolated column path with a 0.01 ns
+    step resolved the latch the right way. Cause: numerical, not the circuit: at reltol 3e-3
+    the deck's 0.25 ns steps crossed the latch's regeneration (about 60 ps at ff_hot) in one
+    step. The same cut deck with bypass off still gave 15 errors (764 s CPU); with reltol 1e-3,
+    0 errors (714 s against 631 s, +13 %); with trtol 1, 0 errors (797 s). Fix: the generated
+    decks (column, macro, reset) run at ngspice's default reltol 1e-3 (scripts/gen_bench.py).
 
 ## 3. Figures on the column bench
 
