@@ -58,10 +58,11 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 	$(PYTHON) scripts/check_nets.py
 
 # Every configuration in signoff/ (the locked limits are included, not run); the drawn column
-# is built first.
+# is built first.  Six jobs, not eight: a column run holds 2.7 GB and a macro or reset run
+# 3.7 GB, and eight together outgrew the machine's 23 GB (control notes, failure 13)
 signoff: layout
 	@status=0; for c in signoff/column.toml $(CFG); do \
-	    $(SIGNOFF) run $$c -j 8 || status=1; done; exit $$status
+	    $(SIGNOFF) run $$c -j 6 || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending

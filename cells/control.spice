@@ -112,38 +112,47 @@ XGEN EN done_r VSS VSS VDD VDD en_d sky130_fd_sc_hd__and2_1
 * accesses are taken only one cycle after lock, once CODE_MAIN has loaded
 XREN CLK en_d VSS VSS VDD VDD en_r sky130_fd_sc_hd__dfxtp_1
 XRWE CLK WE VSS VSS VDD VDD we_r sky130_fd_sc_hd__dfxtp_1
-XRRP CLK REQP VSS VSS VDD VDD rp_r sky130_fd_sc_hd__dfxtp_1
-XRR0 CLK REQT0 VSS VSS VDD VDD r0_r sky130_fd_sc_hd__dfxtp_1
-XRR1 CLK REQT1 VSS VSS VDD VDD r1_r sky130_fd_sc_hd__dfxtp_1
+* the replica's request and code registers run only until lock: their clock is CLK & !DONE,
+* which cannot glitch, since DONE moves on the FSM's clock while CLK is low; the requests
+* clear at lock (review R7)
+XGRC DONE CLK VSS VSS VDD VDD rclk sky130_fd_sc_hd__and2b_1
+XGND DONE VSS VSS VDD VDD ndone sky130_fd_sc_hd__inv_1
+XRRP rclk REQP ndone VSS VSS VDD VDD rp_r sky130_fd_sc_hd__dfrtp_1
+XRR0 rclk REQT0 ndone VSS VSS VDD VDD r0_r sky130_fd_sc_hd__dfrtp_1
+XRR1 rclk REQT1 ndone VSS VSS VDD VDD r1_r sky130_fd_sc_hd__dfrtp_1
 XRA0 CLK A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
 XRA1 CLK A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
 XRA2 CLK A2 VSS VSS VDD VDD AR2 sky130_fd_sc_hd__dfxtp_1
 XRA3 CLK A3 VSS VSS VDD VDD AR3 sky130_fd_sc_hd__dfxtp_1
-XRD0 CLK D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_1
-XRD1 CLK D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_1
-XRD2 CLK D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_1
-XRD3 CLK D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_1
-XRD4 CLK D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_1
-XRD5 CLK D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_1
-XRD6 CLK D6 VSS VSS VDD VDD DR6 sky130_fd_sc_hd__dfxtp_1
-XRD7 CLK D7 VSS VSS VDD VDD DR7 sky130_fd_sc_hd__dfxtp_1
-XRD8 CLK D8 VSS VSS VDD VDD DR8 sky130_fd_sc_hd__dfxtp_1
-XRD9 CLK D9 VSS VSS VDD VDD DR9 sky130_fd_sc_hd__dfxtp_1
-XRD10 CLK D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
-XRD11 CLK D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
-XRD12 CLK D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
-XRD13 CLK D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
-XRD14 CLK D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
-XRD15 CLK D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
+* the data registers load only in a write: their clock is gated by WE, latched while CLK is
+* low, which saves their clocking in every read (review R7).  D's hold time grows by the
+* gate's delay, about 1 ns at ss_cold
+XGDC CLK WE VSS VSS VDD VDD dclk sky130_fd_sc_hd__dlclkp_2
+XRD0 dclk D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_1
+XRD1 dclk D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_1
+XRD2 dclk D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_1
+XRD3 dclk D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_1
+XRD4 dclk D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_1
+XRD5 dclk D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_1
+XRD6 dclk D6 VSS VSS VDD VDD DR6 sky130_fd_sc_hd__dfxtp_1
+XRD7 dclk D7 VSS VSS VDD VDD DR7 sky130_fd_sc_hd__dfxtp_1
+XRD8 dclk D8 VSS VSS VDD VDD DR8 sky130_fd_sc_hd__dfxtp_1
+XRD9 dclk D9 VSS VSS VDD VDD DR9 sky130_fd_sc_hd__dfxtp_1
+XRD10 dclk D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
+XRD11 dclk D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
+XRD12 dclk D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
+XRD13 dclk D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
+XRD14 dclk D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
+XRD15 dclk D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
 * CODE_MAIN: loads the FSM's code on the first edge after lock, while idle
 XGLD done_r DONE VSS VSS VDD VDD mload sky130_fd_sc_hd__and2b_1
 XRMC0 CLK FC0 mload VSS VSS VDD VDD MC0 sky130_fd_sc_hd__edfxtp_1
 XRMC1 CLK FC1 mload VSS VSS VDD VDD MC1 sky130_fd_sc_hd__edfxtp_1
 XRMC2 CLK FC2 mload VSS VSS VDD VDD MC2 sky130_fd_sc_hd__edfxtp_1
 * the replica's code, held for the whole cycle (the FSM moves it at CLK falling)
-XRFC0 CLK FC0 VSS VSS VDD VDD fc0_r sky130_fd_sc_hd__dfxtp_1
-XRFC1 CLK FC1 VSS VSS VDD VDD fc1_r sky130_fd_sc_hd__dfxtp_1
-XRFC2 CLK FC2 VSS VSS VDD VDD fc2_r sky130_fd_sc_hd__dfxtp_1
+XRFC0 rclk FC0 VSS VSS VDD VDD fc0_r sky130_fd_sc_hd__dfxtp_1
+XRFC1 rclk FC1 VSS VSS VDD VDD fc1_r sky130_fd_sc_hd__dfxtp_1
+XRFC2 rclk FC2 VSS VSS VDD VDD fc2_r sky130_fd_sc_hd__dfxtp_1
 * ----- operation type
 XGWR we_r en_r VSS VSS VDD VDD awr sky130_fd_sc_hd__and2_1
 XGRP rp_r r0_r r1_r VSS VSS VDD VDD rep sky130_fd_sc_hd__or3_1
@@ -201,9 +210,11 @@ XOFTB foot_i VSS VSS VDD VDD FOOT sky130_fd_sc_hd__buf_2
 * WEN until both tap 14 and FOOT on
 XOWE w_wen awr FOOT VSS VSS VDD VDD wen_i sky130_fd_sc_hd__a21bo_1
 XOWEB wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
-* precharge off while RUN (array operations) or WEN is high
-XOPC run en_r WEN VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__a21oi_2
-XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_4
+* precharge off while RUN (array operations) or WEN is high.  PCHB carries the sixteen
+* precharges' 71 um of PMOS gate and the drawn trunk (~150 fF): inv_16 lifts it in 0.8 ns at
+* ss_cold, where inv_4 took 1.9 ns, a fifth of the read access (control notes, failure 12)
+XOPC run en_r WEN VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__a21oi_4
+XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_16
 * ----- replica: the same write, its wordline through the decoder's path, and the same tail
 * the replica's wordline enable is the array's own gate (ctl_wlen, its read term held off) with
 * the array's load, a second decoder input: a kit and2 stretched the pulse 0.45 ns at sf_cold

@@ -104,6 +104,35 @@ column figures in section 3 are the current ones.)
     step. The same cut deck with bypass off still gave 15 errors (764 s CPU); with reltol 1e-3,
     0 errors (714 s against 631 s, +13 %); with trtol 1, 0 errors (797 s). Fix: the generated
     decks (column, macro, reset) run at ngspice's default reltol 1e-3 (scripts/gen_bench.py).
+11. **The column at sf_cold left Q15 at 1 on reads of row 15 (16 errors, 30 reads never
+    crossed), with the early read clear of section 4 and without it.** Runs /tmp/s6/sf_cold and
+    sf_cold_oldctl (column bench, reltol 1e-3, about 1,010 s CPU each); copies cut at 2125 ns
+    that save column 15's sense nodes (/tmp/s6/sfd1, sfd3). At sf_cold the wordline's copy (slow
+    pfet, 32 cells) rose about 2.3 ns after WLEN, after the read window's tap-5 end, so SAE, the
+    copy AND RUN_RD, was a 1 ns runt that peaked at 0.96 V: the latch resolved, but its output
+    was low for about 0.5 ns and the output SR latch did not flip. At reltol 3e-3 the same read
+    happened to set Q: a marginal circuit that the numerics decided. Fix (`ctl_sae`): SAE is set
+    by the copy's rise and held until RUN_RD falls, SB = !((TRK | SAE) & RD); the read's
+    wordline ends on SAE instead of tap 5, so it is as long as the cell needs at every corner
+    and the bitlines stop at the split the latch needs.
+12. **Read access 11.06 ns at ss_cold through the drawn column, with every bit right.** Run
+    /tmp/s7/col (column bench, the control of failure 11); a copy cut at 2095 ns that saves the
+    control's nodes (/tmp/s7/cut_d0) gave, from the CLK pin's 50 % (0.68 ns after the source):
+    RUN 2.46 ns, PCHB off 4.92 ns, WLEN 6.12 ns, the wordline's copy 7.73 ns, SAE 8.95 ns,
+    Q 11.01 ns, with an 805 mV split at SAE. Cause: PCHB's inv_4 took 1.9 ns to lift the
+    sixteen precharges (71 um of PMOS gate and the drawn trunk), and the read wordline waits for
+    PCHB (failure 5). Tried in the same cut copy: a21oi_4 and inv_8 (PCHB 0.56 ns earlier);
+    a21oi_4 and inv_16 (1.08 ns earlier, cut_w1); the RUN flops as dfrtp_4 (0.1 ns later: their
+    delay is their own, not their load); a 20 um SAE driver (no gain: the copy's gate got
+    slower by what the driver won); a wordline copy of 16 cells (0.37 ns earlier, but the split
+    at fs_hot fell from 389 to 300 mV, cut_w2f, and the copy would fall before the wordline it
+    stands for, review R5). Fix: a21oi_4 and inv_16 on PCHB alone (cells/control.spice, XOPC,
+    XOPCB).
+13. **Two macro-size runs beside five column runs were killed by the kernel (out of memory).**
+    dmesg on this machine (23 GB): a column run holds 2.7 GB and a macro or reset run 3.7 GB
+    (resident sizes from /usr/bin/time). Eight sign-off jobs at once can hold three macro-size
+    and five column runs, 24.6 GB. Fix: the sign-off runs six jobs (Makefile, target signoff);
+    at most 3 x 3.7 + 3 x 2.7 = 19.2 GB.
 
 ## 3. Figures on the column bench
 
@@ -120,19 +149,34 @@ The following table gives the column bench at ss_cold through this session (each
 | c5_ss, duty 0.5 | read window to tap 5, FSM clock after the sequence | 12 (rows 0, 2, 4 and 15 of col 15) | code 1, 6 cycles | 60.7 mV | 41.5 uW |
 | c5_ss, duty 0.4 | the same, 40 % duty | 3 (rows 2, 4, 6 of col 15) | code 1, 6 cycles, no flag | 61.9 mV | 41.8 uW |
 
-So the column bench at ss_cold does not pass yet, and no access time could be printed (a read
-that never toggles voids the figure). The dev deck, with the same control but a 0.05 ns time step
-and no replica or FSM, read every bit right at ss_cold, tt and fs_hot. The column deck runs with
-a 2 ns step ceiling, gear and device bypass (chosen for the first cut, whose read had two
-half-units between wordline and SAE); this control's read has about one gate delay of margin
-between PCHB, the wordline and SAE, which the coarse step may not resolve. With a 0.25 ns
-ceiling (run c6_ss, `signoff sim ... --corner ss_cold --at duty=0.5,0.4 -j 2`, 11 min each) the
-column at ss_cold passes: errors 0 at duty 0.5 and 0.4, access 9.90 ns (duty 0.5) and 9.90 ns
-(0.4), code 1 in 6 cycles, no flag, far bitline drop 73.4 / 74.2 mV, column power 41.6 / 41.2 uW.
-The column deck now runs with that ceiling (scripts/gen_bench.py, tmax); the macro and reset decks
-keep 2 ns and were not rerun. 9.90 ns misses the 8.5 ns schematic target (the dev deck gave
-7.13 ns: the rest is the buffered pins, the Q flops and the PCHB wait of failure 5); 60 % duty
-and the other corners were not run with the final control.
+Those runs used the first cut's 2 ns step ceiling, coarse against this control's one gate
+delay of margin between PCHB, the wordline and SAE. With a 0.25 ns ceiling (run c6_ss, duty
+0.5 and 0.4) the bench at ss_cold passed, with 9.90 ns of access on the schematic column; the
+column deck has run with that ceiling since (scripts/gen_bench.py, tmax), and at reltol 1e-3
+since failure 10.
+
+The following table gives the column bench through the drawn column at the five corners with
+the later controls (`signoff sim signoff/erdon.toml column --corner C`, each run one ngspice
+thread; errors over the 1,024 checked bits; CPU time from /usr/bin/time).
+
+| run | control | corner | errors | access | far bitline drop | cal | column power | CPU |
+|---|---|---|---|---|---|---|---|---|
+| /tmp/s6 | early read clear (section 4, attempt 2) | sf_cold | 16 (failure 11) | - | - | code 1 | - | 1001 s |
+| /tmp/s7/col | SAE held (failure 11) | sf_cold | 0 | 10.23 ns | 85.3 mV | code 1, 6 cycles | 38.2 uW | 1203 s |
+| | | ss_cold | 0 | 11.06 ns (failure 12) | 51.2 mV | code 1, 6 cycles | 40.0 uW | 1172 s |
+| | | tt | 0 | 4.98 ns | 53.7 mV | code 1, 6 cycles | 47.2 uW | 1198 s |
+| | | fs_hot | 0 | 3.28 ns | 47.5 mV | code 4, 12 cycles | 75.1 uW | 1299 s |
+| | | ff_hot | 0 | 2.64 ns | 66.8 mV | code 1, 6 cycles | 74.3 uW | 1272 s |
+| /tmp/s7/col2 | + PCHB on inv_16 (failure 12) | sf_cold | 0 | 8.80 ns | 85.7 mV | code 1, 6 cycles | 39.0 uW | 1069 s |
+| | | ss_cold | 0 | 9.74 ns | 50.2 mV | code 1, 6 cycles | 41.0 uW | 1047 s |
+| | | tt | 0 | 4.60 ns | 53.6 mV | code 1, 6 cycles | 48.4 uW | 1068 s |
+| | | fs_hot | 0 | 3.11 ns | 48.1 mV | code 4, 12 cycles | 77.5 uW | 1149 s |
+| | | ff_hot | 0 | 2.47 ns | 66.3 mV | code 1, 6 cycles | 77.3 uW | 1144 s |
+@S8ROWS@
+
+At ss_cold every read of /tmp/s7/col2 lay between 9.65 and 9.74 ns; the last 2 ns of each is
+the sense amplifier's latch, its SR latch and the Q driver into the bench's flop and 20 fF
+(SAE to Q 2.04 ns), which are drawn in the column and were left as drawn.
 
 ## 4. Power (review R7): recorded attempts
 
@@ -149,6 +193,26 @@ tt (pow):
 Attempt 1b keeps the half-unit at every corner within 5 % and saves 9.6 uW of the control's
 37 uW. What is left in the control: the sixteen columns' PCHB, WEN and SAE lines (~270 fF), the
 wordline copy (~140 fF a cycle, the price of R5 and R3), and ~35 clocked flops.
+
+The later attempts were judged on the macro bench at tt (`power_uw`, alternating write and read
+from 1620 to 4820 ns; the bench's pin buffers and Q flops on their own supply), against the
+locked limit of 60 uW and the plan's 30 uW. The following table gives them in order.
+
+| attempt | change | macro power at tt | run |
+|---|---|---|---|
+| 2 | a read clears RUN at tap 8, not 15 (taps 9 to 15 idle in a read) | 60.37 uW | /tmp/s6 macro tt |
+| 3 | the read wordline ends on SAE; SAE held until RUN_RD falls (failure 11) | 60.19 uW | /tmp/s7/mac |
+| 3b | + PCHB on a21oi_4 and inv_16 (failure 12) | 61.25 uW (1620-2420 ns) | /tmp/s7/pw1 |
+| 4 | + the data registers' clock gated by WE; the replica's six registers' clock stopped at lock | @P4@ | /tmp/s8/mac |
+
+A copy of attempt 3b with a zero-volt source in each block's supply (/tmp/s7/pw2, 1620 to
+2420 ns) split the 61.3 uW as follows: control 28.4 uW (RC chain and its rest 6.3, the 33
+registers 7.0, RUN flops 1.6, PCHB 3.6, wordline enable and its copy 4.3, SAE 2.9, the write's
+tail 1.5, windows 0.7, the rest 0.5), the fifteen schematic columns 24.3 uW (1.6 uW each),
+the drawn column 15 with the bank 4.8 uW, the decoder 3.7 uW, the FSM and the replica under
+0.01 uW. So a register costs about 0.21 uW at 20 MHz and 1.2 V, which attempt 4 acts on. The
+plan's 30 uW is below what the columns and the decoder alone draw (32.8 uW): out of reach
+without a smaller array swing or a lower clock, which the specification fixes.
 
 ## 5. Run times
 
