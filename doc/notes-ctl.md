@@ -172,7 +172,21 @@ thread; errors over the 1,024 checked bits; CPU time from /usr/bin/time).
 | | | tt | 0 | 4.60 ns | 53.6 mV | code 1, 6 cycles | 48.4 uW | 1068 s |
 | | | fs_hot | 0 | 3.11 ns | 48.1 mV | code 4, 12 cycles | 77.5 uW | 1149 s |
 | | | ff_hot | 0 | 2.47 ns | 66.3 mV | code 1, 6 cycles | 77.3 uW | 1144 s |
-@S8ROWS@
+| /tmp/s8/col | + data and replica registers' clocks gated (section 4, attempt 4) | sf_cold | 0 | 8.85 ns | 85.6 mV | code 1, 6 cycles | 37.9 uW | 982 s |
+| | | ss_cold | 0 | 9.71 ns | 51.2 mV | code 1, 6 cycles | 39.7 uW | 957 s |
+| | | tt | 0 | 4.53 ns | 53.5 mV | code 1, 6 cycles | 47.5 uW | 1061 s |
+| | | fs_hot | 0 | 3.10 ns | 47.7 mV | code 4, 12 cycles | 77.4 uW | 1085 s |
+| | | ff_hot | 0 | 2.44 ns | 66.2 mV | code 1, 6 cycles | 76.2 uW | 1082 s |
+| | | ss_cold, duty 0.4 | 0 | 9.71 ns | 50.7 mV | code 1, 6 cycles | 39.8 uW | 985 s |
+| | | sf_cold, duty 0.4 | 0 | 8.84 ns | 85.4 mV | code 1, 6 cycles | 37.9 uW | 1034 s |
+| | | sf_cold, duty 0.6 | 0 | 8.85 ns | 85.2 mV | code 1, 7 cycles | 38.3 uW | 1047 s |
+
+The seventh cycle at 60 % duty is the bench's count, not the FSM's: the bench counts whole
+cycles from reset to DONE, and DONE follows CLK's fall, 5 ns later at 60 % duty. The cal bench
+at the same control (/tmp/s8/cal, 50 % duty) printed cycles_excess 0, code 1 and no flag at tt,
+ss_cold, sf_cold and ff_hot and code 4 at fs_hot, with tap_err 1.9-4.2 mV and boost_window
+0.28-5.7 % (sf_cold the widest), 106-160 s CPU a run. The reset bench at tt (/tmp/s8/rst):
+0 torn bits, 0 errors, recalibrated, 862 s CPU.
 
 At ss_cold every read of /tmp/s7/col2 lay between 9.65 and 9.74 ns; the last 2 ns of each is
 the sense amplifier's latch, its SR latch and the Q driver into the bench's flop and 20 fF
@@ -203,7 +217,7 @@ locked limit of 60 uW and the plan's 30 uW. The following table gives them in or
 | 2 | a read clears RUN at tap 8, not 15 (taps 9 to 15 idle in a read) | 60.37 uW | /tmp/s6 macro tt |
 | 3 | the read wordline ends on SAE; SAE held until RUN_RD falls (failure 11) | 60.19 uW | /tmp/s7/mac |
 | 3b | + PCHB on a21oi_4 and inv_16 (failure 12) | 61.25 uW (1620-2420 ns) | /tmp/s7/pw1 |
-| 4 | + the data registers' clock gated by WE; the replica's six registers' clock stopped at lock | @P4@ | /tmp/s8/mac |
+| 4 | + the data registers' clock gated by WE; the replica's six registers' clock stopped at lock | 59.88 uW (errors 0, access 4.57 ns, 1901 s CPU) | /tmp/s8/mac |
 
 A copy of attempt 3b with a zero-volt source in each block's supply (/tmp/s7/pw2, 1620 to
 2420 ns) split the 61.3 uW as follows: control 28.4 uW (RC chain and its rest 6.3, the 33
@@ -214,17 +228,23 @@ the drawn column 15 with the bank 4.8 uW, the decoder 3.7 uW, the FSM and the re
 plan's 30 uW is below what the columns and the decoder alone draw (32.8 uW): out of reach
 without a smaller array swing or a lower clock, which the specification fixes.
 
+Attempt 4 meets the locked 60 uW with 0.12 uW (0.2 %) to spare: a thin margin, which any
+later addition to the control must pay for. Attempt 3b's PCHB driver, which the read access
+needs, cost about 1.1 uW (the column bench at tt went from 47.2 to 48.4 uW).
+
 ## 5. Run times
 
-ngspice printed no CPU time in these logs; the figures are the wall time of each run, one
-ngspice thread a run and one run a core, from the run folder's deck to its log's last write.
+The following table gives the CPU time of one run of each bench on this control (user time
+from /usr/bin/time, one ngspice thread a run, up to six runs at once on the 8 cores), with its
+peak resident memory.
 
-| bench | corner | time |
-|---|---|---|
-| column (committed deck) | ss_cold | 8.6 min (col_ss), 7.1 and 7.5 min (c5_ss, duty 0.5 and 0.4) |
-| column (col2 copy) | ss_cold / fs_hot | 7.0 / 8.1 min (c3) |
-| dev | ss_cold | 3.8 min |
-| pow | tt | about 2-3 min |
+| bench | corner | CPU time | memory | run |
+|---|---|---|---|---|
+| column (drawn column 15) | five corners and three duty runs | 957-1085 s | 2.7 GB | /tmp/s8/col |
+| macro | tt | 1901 s | 3.7 GB | /tmp/s8/mac |
+| reset | tt | 862 s | 3.7 GB | /tmp/s8/rst |
+| cal | eight corner and supply runs | 106-160 s | 1.5 GB | /tmp/s8/cal |
+| column cut at 2095 ns (diagnosis) | ss_cold, fs_hot | 448-662 s | 2.7 GB | /tmp/s7/cut_* |
 
-The clock buffer and the sixteen Q flops of review R4 add about 500 device instances to each
-generated deck; the column bench at ss_cold took 9 min before them (design notes, failure 16).
+At reltol 1e-3 (failure 10) the column bench takes about 1,000 s a corner, against 8 to 11
+minutes a corner in CI-3 at 3e-3 (README, Results); the sign-off's wall time follows its longest runs, the macro's two (tt and 1.0 V).
