@@ -2,6 +2,10 @@
 #   make fsm          verilate rtl/erdon_cal.sv with its bench tb/ and run it; ends with
 #                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure
 #   make fsm-gates    the same bench on the synthesised gates (Icarus, the kit's Verilog models)
+#   make fsm-reset    reset of the synthesised gates from unknown flops (Icarus, the kit's
+#                     Verilog models); prints "unknown_outputs = N" (RESET_NETLIST=... for another)
+#   make flow         erdon_cal through the kit's stock OpenROAD flow (flow/run.sh, work under
+#                     build/flow/); prints violations, slack_slow_ns, slack_fast_ns, cells, area
 #   make cal-netlist  Yosys to sky130_fd_sc_hd (build/logic/erdon_cal.v), then regenerate the
 #                     committed cells/erdon_cal.spice from it
 #   make cal-smoke    erdon_cal on the kit cells' transistors (ngspice, tt, 1.2 V): locks code 3
@@ -19,7 +23,7 @@ HD_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 FSM_VFLAGS := --binary --timing --timescale 1ns/1ps -j 2 -Wall -Wno-DECLFILENAME \
               -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-SYNCASYNCNET -Wno-ZERODLY
 
-.PHONY: fsm fsm-gates cal-netlist cal-smoke
+.PHONY: fsm fsm-gates fsm-reset flow cal-netlist cal-smoke
 
 $(FSM_BIN): $(FSM_RTL) $(FSM_TB)
 	@mkdir -p $(LOGIC_DIR)
@@ -42,6 +46,16 @@ fsm-gates: $(LOGIC_DIR)/erdon_cal.v tb/erdon_cal_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s erdon_cal_tb -o $(LOGIC_DIR)/gates.vvp \
 	    $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(LOGIC_DIR)/erdon_cal.v tb/erdon_cal_tb.sv
 	vvp -n $(LOGIC_DIR)/gates.vvp
+
+RESET_NETLIST ?= $(LOGIC_DIR)/erdon_cal.v
+
+fsm-reset: $(RESET_NETLIST) tb/erdon_cal_reset_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s erdon_cal_reset_tb -o $(LOGIC_DIR)/reset.vvp \
+	    $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(RESET_NETLIST) tb/erdon_cal_reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
+
+flow:
+	bash flow/run.sh build/flow
 
 # The deck includes the committed cells/erdon_cal.spice (relative to itself) and the kit by $PDK_ROOT.
 cal-smoke:
