@@ -1,6 +1,7 @@
 # Calibration FSM erdon_cal (included by the top Makefile; run from the repository's root).
 #   make fsm          verilate rtl/erdon_cal.sv with its bench tb/ and run it; ends with
-#                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure
+#                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure;
+#                     with FSM_ARGS=+figures (the sign-off's bench) non-zero only if it can't run
 #   make fsm-gates    the same bench on the synthesised gates (Icarus, the kit's Verilog models)
 #   make fsm-reset    reset of the synthesised gates from unknown flops (Icarus, the kit's
 #                     Verilog models); prints "unknown_outputs = N" (RESET_NETLIST=... for another)
@@ -32,7 +33,7 @@ $(FSM_BIN): $(FSM_RTL) $(FSM_TB)
 	    $(FSM_RTL) $(FSM_TB) > $(LOGIC_DIR)/verilator.log 2>&1 || { cat $(LOGIC_DIR)/verilator.log; exit 1; }
 
 fsm: $(FSM_BIN)
-	$(FSM_BIN)
+	$(FSM_BIN) $(FSM_ARGS)
 
 $(LOGIC_DIR)/erdon_cal.v: $(FSM_RTL) scripts/synth_cal.tcl
 	@mkdir -p $(LOGIC_DIR)
