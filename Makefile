@@ -8,6 +8,10 @@
 #   make blm          BLM Monte Carlo (200 dies at sf_cold) and its statistics
 #   make cal          start-up calibration on transistors at tt: code and cycle count
 #   make pex          draw the critical column, DRC, LVS, extract, and the pattern through it
+#   make flow         the FSM through the kit's stock OpenROAD flow (flow/, work in build/flow):
+#                     routing violations and slack at the slow and fast corners
+#   make fsm-reset    the FSM's synthesised gates reset from unknown flops (Icarus): outputs
+#                     still unknown after reset
 #   make model-check  (not built yet)
 
 SHELL := /bin/bash

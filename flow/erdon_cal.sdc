@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # erdon_cal.sdc: constraints of the calibration FSM in the flow and in its slack check
 # ----------------------------------------------------------------------------------------------
-# Times in ns. Edge k is a rising edge of clk (the macro clock's falling edge, rtl/erdon_cal.sv).
+# Times in ns. Edge k is a rising edge of clk, the macro clock's falling edge (rtl/erdon_cal.sv)
 
 # FSM clock: the inverted 20 MHz macro clock
 create_clock -name clk -period 50 [get_ports clk]

@@ -1,10 +1,10 @@
 # Calibration FSM erdon_cal (included by the top Makefile; run from the repository's root).
 #   make fsm          verilate rtl/erdon_cal.sv with its bench tb/ and run it; ends with
 #                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure;
-#                     with FSM_ARGS=+figures (the sign-off's bench) non-zero only if it can't run
+#                     with FSM_ARGS=+figures (sign-off's bench) non-zero only if it can't run
 #   make fsm-gates    the same bench on the synthesised gates (Icarus, the kit's Verilog models)
 #   make fsm-reset    reset of the synthesised gates from unknown flops (Icarus, the kit's
-#                     Verilog models); prints "unknown_outputs = N" (RESET_NETLIST=... for another)
+#                     Verilog models); prints "unknown_outputs = N" (RESET_NETLIST=FILE: other)
 #   make flow         erdon_cal through the kit's stock OpenROAD flow (flow/run.sh, work under
 #                     build/flow/); prints violations, slack_slow_ns, slack_fast_ns, cells, area
 #   make cal-netlist  Yosys to sky130_fd_sc_hd (build/logic/erdon_cal.v), then regenerate the
@@ -52,7 +52,8 @@ RESET_NETLIST ?= $(LOGIC_DIR)/erdon_cal.v
 
 fsm-reset: $(RESET_NETLIST) tb/erdon_cal_reset_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s erdon_cal_reset_tb -o $(LOGIC_DIR)/reset.vvp \
-	    $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(RESET_NETLIST) tb/erdon_cal_reset_tb.sv
+	    $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(RESET_NETLIST) \
+	    tb/erdon_cal_reset_tb.sv
 	vvp -n $(LOGIC_DIR)/reset.vvp
 
 flow:

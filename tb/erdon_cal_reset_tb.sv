@@ -78,7 +78,7 @@ module erdon_cal_reset_tb;
     $display("unknown_before = %0d", unknown_before);
     $display("unknown_outputs = %0d", $countones(seen_unknown));
     // A netlist whose outputs are known before any reset proves nothing about the reset.
-    if (unknown_before == 0) $fatal(1, "no output unknown before reset: the models set the flops");
+    if (unknown_before == 0) $fatal(1, "no output unknown before reset: models set the flops");
     $finish(0);
   end
 

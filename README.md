@@ -96,8 +96,9 @@ column's fell within the spread of two runs without it; design notes, failure 16
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of the project's kind (chip: ngspice, Yosys,
-Verilator, the SKY130 kit under `$PDK_ROOT` and the `signoff` tool on PATH); each installs what
-else it needs (pytest) first:
+Verilator, Icarus Verilog, OpenROAD with ORFS under `$FLOW_HOME` (default `/opt/orfs/flow`), the
+SKY130 kit under `$PDK_ROOT` and the `signoff` tool on PATH); each installs what else it needs
+(pytest) first:
 
     make macro     # the main job: calibration, then the pattern through all 256 bits at tt
     make test      # unit tests, FSM bench, netlist checks, the whole sign-off, the pending list
@@ -108,9 +109,12 @@ Other targets: `make blm` (BLM Monte Carlo, 200 dies at sf_cold, and its statist
 (draw every leaf and column_core into `build/layout/`), `make leaves` (the leaves alone through
 `layout/leaves.toml`: DRC, LVS and a bench each on the extracted leaf), `make pex` (draw, then
 `signoff/column.toml`: DRC, LVS, extraction and the core row, then the column bench through the
-extracted column at every corner; prints column_core's area and wiring capacitance), and
+extracted column at every corner; prints column_core's area and wiring capacitance),
 `make crossings` (review R3: the column, cal and nbl benches at the corners where the RC chain and
-the transistors cross, `crossings/crossings.toml`, outside CI).  `make model-check` is not built
+the transistors cross, `crossings/crossings.toml`, outside CI), `make flow` (the FSM through the
+kit's stock OpenROAD flow, `flow/`, work under `build/flow/`: routing violations and worst slack
+at the slow and fast corners; about a minute) and `make fsm-reset` (the FSM's synthesised gates
+reset from unknown flops in Icarus: outputs still unknown).  `make model-check` is not built
 yet and says so.
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy and
