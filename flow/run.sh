@@ -27,7 +27,7 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$work" NUM_
 res=$work/results/sky130hd/erdon_cal/base
 log=$work/logs/sky130hd/erdon_cal/base
 
-# Routing violations left, from the detailed router's own metrics
+# Routing violations left (the detailed router's metrics); instances and area (final report)
 python3 - "$log/5_2_route.json" "$log/6_report.json" <<'PY'
 import json, sys
 route, final = (json.load(open(p)) for p in sys.argv[1:])

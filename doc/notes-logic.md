@@ -94,8 +94,11 @@ The last line is a hand check that the bench sees a flop that reset does not rea
 instead of c + 1. Run by `signoff sim signoff/erdon.toml fsm` in a copy of the worktree with the
 patch applied (/tmp/h1/sim_fault), the RTL bench gives `failures = 15` of 25 cases and the row
 logic_bench misses (the 14 cases that lock a code below 7 with no flag, and 126 of 300 random
-dies); on the clean worktree 0 (/tmp/h1/sim_fsm). The sign-off's own fault check was not run
-here: it also runs the planted ALL0 fault's cal bench at every corner.
+dies); on the clean worktree 0 (/tmp/h1/sim_fsm). The sign-off's own check (`signoff run
+signoff/erdon.toml --only faults -j 2`, /tmp/h1/run_faults) planted the patch in its copy and
+gave the same: logic_bench failed with 15 cases, 14 s (faults/no_guard_step). That check's clean
+run is the whole specification (it began with the macro bench at tt), so it was stopped after
+12 minutes; the clean half of the catch stands on /tmp/h1/sim_fsm until the whole run.
 
 ## 5. Run times
 
