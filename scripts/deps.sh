@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------------------------
 set -euo pipefail
 need_tool() { command -v "$1" >/dev/null 2>&1 || { echo "deps: $1 is not on PATH; it comes with the machine's EDA tools" >&2; exit 1; }; }
-for t in ngspice yosys verilator signoff make; do need_tool "$t"; done
+for t in ngspice yosys verilator iverilog vvp openroad magic signoff make; do need_tool "$t"; done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "deps: PDK_ROOT with sky130A is needed" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "deps: the stock flow (ORFS) is needed under FLOW_HOME" >&2; exit 1; }
 
 # numpy and pytest for the python3 on PATH, which the sign-off's blm bench also runs.
 # A distribution's own Python refuses pip (PEP 668, externally managed), so take its packages.
