@@ -248,3 +248,38 @@ peak resident memory.
 
 At reltol 1e-3 (failure 10) the column bench takes about 1,000 s a corner, against 8 to 11
 minutes a corner in CI-3 at 3e-3 (README, Results); the sign-off's wall time follows its longest runs, the macro's two (tt and 1.0 V).
+
+## 6. Crossing corners (review R3)
+
+`make crossings` ran the column, cal and nbl benches once at each corner of the crossings
+configuration (run build/crossings of 2026-12-25, the drawn column extracted; the cal runs were
+rerun as /tmp/s9/xcal after the configuration's cal bench was given the sign-off's end-of-loop
+measures, `may_fail`: the first run read every figure but the tool refused the runs because the
+loop's last measure found no further RWL edge, failure 14). The following table gives the
+figures; each is a project figure, none a locked limit.
+
+| corner | column errors | read access | far_bl | cal cycles, code, flag | tap_err, tap_step | boost_window | rail, code 7 | disturbed cells |
+|---|---|---|---|---|---|---|---|---|
+| ss_lrc_cold (ss, low R and C, 1.14 V, 0 C) | 0 | 9.705 ns | 66.4 mV | 6, 1, 0 | 2.07, 0.92 mV | 4.17 % | -188.2 mV | 0 |
+| ss_lrc_hot (ss, low R and C, 1.14 V, 70 C) | 0 | 6.696 ns | 47.7 mV | 6, 1, 0 | 2.71, 1.34 mV | 2.10 % | -186.2 mV | 0 |
+| ff_lrc_cold (ff, low R and C, 1.32 V, 0 C) | 0 | 2.637 ns | 67.7 mV | 6, 1, 0 | 3.48, 0.95 mV | 0.33 % | -222.4 mV | 0 |
+| fs_hot_lv (fs, 1.14 V, 70 C) | 0 | 5.018 ns | 38.0 mV | 14, 5, 0 | 3.49, 1.38 mV | 0.81 % | -184.9 mV | 0 |
+| sf_hot_lv (sf, 1.14 V, 70 C) | 0 | 5.365 ns | 62.9 mV | 6, 1, 0 | 1.04, 1.31 mV | 0.71 % | -191.1 mV | 0 |
+
+Every figure meets the limit its row has at the sign-off's corners (errors 0, access at most
+10 ns, far_bl at most 100 mV, cycles_excess 0 and no flag, TAP within 5 mV, windows within
+10 %, the rail above -250 mV, no disturbed cell). The plates' lag after the wordline's fall
+stayed between 0.85 and 4.28 ns (ss_lrc_cold the longest), so no plate rose with a wordline open.
+The read access at ss_lrc_cold equals ss_cold's (9.71 ns, /tmp/s8/col, high R and C) to 5 ps:
+SAE is set by the wordline's copy and PCHB and WLEN by the sequence's own signals (section 1),
+so the chain's resistors and capacitors do not enter the read path. fs_hot_lv locks code 5, one
+above fs_hot at 1.32 V (code 4), and keeps two guard codes.
+
+CPU time: 5,917 s user for the fifteen runs of build/crossings (the five column runs about
+1,000 s each, 2.7 GB each, eight at once), 559 s for the five cal runs of /tmp/s9/xcal.
+
+Failure 14 (crossings configuration). Symptom: every cal run of the first `make crossings` was
+"not measured", though each printed its figures. Cause: the crossings configuration listed only
+`tf` as a measure allowed to find nothing, while the cal deck's loops over RWL's edges end on
+the first edge not found (`tr`, and `tx`, `td` for a cell that does not flip). Fix: the same
+`may_fail` list as the sign-off's configuration.
