@@ -39,7 +39,7 @@ The table below gives the plan review's findings in the project's words.
      - binding
      - the write driver holds the high side at VDD with a 1 um PMOS (``cells/write_driver.spice``)
      - row ``far_bitline``: ``column.far_bl_drop_mv`` at most 100 mV at every corner
-     - @F1@
+     - met: ``far_bl_drop_mv`` 53.5 (tt), 51.2 (ss_cold), 85.6 (sf_cold), 47.7 (fs_hot), 66.2 mV (ff_hot) through the extracted column (/tmp/s8/col); 38.0 to 67.7 mV at the five crossing corners (build/crossings)
    * - F2
      - the floating rail rises as cells flip
      - after FOOT opens, each flipping cell's node charge and pull-up current land on the rail:
@@ -49,7 +49,7 @@ The table below gives the plan review's findings in the project's words.
        low bitline while the wordline is high, in a write that flips all 16 bits
      - row ``rail_rise``: ``column.rail_rise_pct`` at most 25 % at ss_cold and sf_cold; the blm
        bench's V_low
-     - @F2@
+     - **pending** (``rail_rise``): the flipping row lifts the rail by a few mV, but where code 1 locks the figure is that rise over code 1's step of about 2 mV: 2697 % at ss_cold and 10186 % at sf_cold (CI-4); 25 % would need about 30 pF of C_F under the ff_hot limit (write-path notes, section 6)
    * - F3
      - the +100 mV tap used as a current sink
      - with the rail on TAP during the cells' fight, 8 cells draw 80 to 320 uA for up to 2 ns
@@ -57,7 +57,7 @@ The table below gives the plan review's findings in the project's words.
      - the replica bitline is pulled to TAP with RWL low, then FOOTR opens and BOOSTR couples it
        down: TAP absorbs only the bitline's charge
      - row ``tap_error``: ``cal.tap_err_mv`` at most 5 mV at every corner
-     - @F3@
+     - met: ``tap_err_mv`` 1.9 to 4.2 mV at the five corners and their 1.14 V variants (/tmp/s8/cal), 1.0 to 3.5 mV at the crossing corners (/tmp/s9/xcal)
    * - F4
      - no row checks calibration's outcome
      - a stuck detector or a failing replica locks code 7 with the flag and every other row passes
@@ -65,7 +65,7 @@ The table below gives the plan review's findings in the project's words.
      - rows ``cal_flag`` (every corner) and ``cal_code_sf``; the FSM passes a step only when its
        detector is high and the other low; planted fault ``tests/faults/stuck_all0.patch``
      - FSM bench (stuck detectors must flag); the planted fault must fail ``cal_flag``
-     - @F4@
+     - met: the FSM bench's stuck-detector cases flag (``make fsm``: 25 passed, 0 failed, 2026-12-25); the planted fault @CI_F4@
    * - F5
      - a code locked at 1.32 V and 70 C, used at 1.14 V and 0 C
      - the assist shrinks 14 % and V_flip moves with VDD and temperature
@@ -73,7 +73,7 @@ The table below gives the plan review's findings in the project's words.
      - drift bench: calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs;
        sense margin at SAE against the sense amplifier's own offset
      - drift bench (calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs) and the sense-margin rows
-     - @F5@
+     - **pending**: not built (``drift_bench`` and ``sense_margin`` in the pending list); both need the blm bench on the control's own timing first (R2)
    * - F6
      - the replica's trial was not the array's write
      - FSM-timed trials gave 25 to 50 ns boosted windows against a few ns in the array
@@ -81,7 +81,7 @@ The table below gives the plan review's findings in the project's words.
      - the control runs the replica's requests through the array's own write windows; after R5,
        the boosted window (wordline high with the plates down) is compared
      - cal bench: the boosted windows (wordline high with the plates down) of the replica and the critical row, row ``boost_window`` (at most 10 %), every corner
-     - @F6@
+     - met: ``boost_window_err_pct`` 0.28 to 5.67 % at the five corners and their 1.14 V variants (/tmp/s8/cal, sf_cold the widest), 0.33 to 4.17 % at the crossing corners (/tmp/s9/xcal). The first cut's table marked F6 met on a comparison of pulse widths, which did not test this (R5)
    * - F7
      - a reset during a write tears the row
      - RST_N during BOOST changes CODE under the floating rail or aborts out of order
@@ -89,7 +89,7 @@ The table below gives the plan review's findings in the project's words.
      - reset acts at a cycle boundary; CODE_MAIN loads only at lock while idle
      - reset bench: RST_N during BOOST, before WL, after WL and during calibration; rows
        ``reset_rows`` and ``reset_recal`` (tt)
-     - @F7@
+     - met: 0 torn rows, 0 errors, recalibrated at tt (/tmp/s8/rst), with RST_N during BOOST, before WL, after WL has fallen while the plates rise, and during calibration
    * - F8
      - no path for a cell that never flips
      - dropped or clipped samples shrink sigma where the row judges
@@ -97,7 +97,7 @@ The table below gives the plan review's findings in the project's words.
      - the flip sweep runs to -VDD/2; a complete sweep with no flip gives its bound; a truncated
        log fails
      - extractor tests "complete log, no flip" and "truncated log" (``make blm-test``)
-     - met: both pass (@RUN_UNIT@)
+     - met: both pass (``make blm-test``: 53 passed, 2026-12-25)
    * - F9
      - BLM mu/sigma bounded by sigma(V_flip)
      - minimum-size cells give sigma(V_flip) about 55 mV and mu/sigma about 3.5
@@ -106,28 +106,28 @@ The table below gives the plan review's findings in the project's words.
        kit's pfet mismatch is 22 mV at 0.42/0.15, not 107 mV (design notes)
      - rows ``flip_sigma0``, ``flip_sigma1`` (ss_cold, sf_cold) and ``flip_fs_low`` (fs, 1.14 V,
        70 C), 200 dies each
-     - @F9@
+     - met: sigma(V_flip) 14.2 and 15.7 mV at ss_cold, 14.6 and 16.2 mV at sf_cold (write 0, write 1; /tmp/s9/flip), 13.9 and 15.1 mV on fs at 1.14 V, 70 C (/tmp/s9/flipfs), 200 dies each
    * - F10
      - assist window across corners
      - -220 mV at ff_hot left about -140 mV at sf_cold
      - binding
      - dV(c) = VDD c Cu / (C_F + 7 Cu + C_par), C_F mostly MIM so the MIM corner cancels
      - ``nbl_rail`` at ff_hot; row ``nbl_depth_sf`` (code 7 at most -160 mV at sf_cold)
-     - @F10@
+     - met: code 7 reaches -192.7 mV at sf_cold (limit -160) and -233.7 mV at ff_hot (limit -250), no disturbed cell (/tmp/s9/nbl); -184.9 to -222.4 mV at the crossing corners
    * - F11
      - model code against the replica's tolerance
      - a model fed the main rail's assist decides 5 to 15 mV away from the replica's threshold
      - binding
      - the cal bench prints its decision margin; the model's assist per code is the replica's
      - the cal bench prints ``decision_pass_ps`` (the deciding pass's last flip before its wordline fell), ``decision_fail_mv`` (the failing trial's slowest cell from its flip) and ``detector_setup_ps`` (the FSM's sampling edge less the detectors' rise); two identical runs at ss_cold
-     - @F11@
+     - recorded: two identical runs at ss_cold (/tmp/s9/cal, /tmp/s9/cal2) both locked code 1 with ``decision_pass_ps`` 3685.7 and ``detector_setup_ps`` 9783.6, the same to the last digit. The first cut's two codes came from detectors settling at the FSM's edge (write-path notes, section 5); the detectors now settle 9.8 ns before it
    * - F12
      - CI budget
      - large transients and statistics over corners
      - project
      - held unselected cells as instances with ``m``; device bypass in the generated decks; 8 jobs
      - CPU time of each bench; CI's wall time
-     - @F12@
+     - column bench about 1,000 s CPU a corner (957 to 1,085 s, /tmp/s8/col), macro 1,901 s, reset 862 s, cal 106 to 160 s, blm about 11 s a die; @CI_F12@
 
 3. Second reading (cases 1 and 2)
 ---------------------------------
@@ -152,7 +152,7 @@ The table below gives the two cases that the second reading of the plan found.
      - the pattern writes the whole checkerboard first, then reads and inverts every row
        ascending, then descending, then reads every row (``scripts/gen_bench.py``); every
        mismatch counts in ``errors``
-     - held: macro bench 0 errors at tt (@RUN_MACRO@)
+     - held: macro bench 0 errors at tt (/tmp/s8/mac, and the sign-off in @CI@)
    * - 2
      - the worse of two write directions is not Gaussian
      - the minimum of two Gaussian directions has about 0.68 of one direction's variance and a
@@ -161,7 +161,7 @@ The table below gives the two cases that the second reading of the plan found.
      - ``blm_mv`` is direction 0 in every sample; ``blm1_mv`` (direction 1) is held to the same
        limits by the project rows ``blm1_mu_sigma`` and ``blm1_mean``; the lower of the two keeps
        a mean row ``blm_min_mean``
-     - held: @BLM1_RESULT@
+     - held: @CI_BLM1@
 
 4. Review of the landed first cut (R1 to R9)
 --------------------------------------------
@@ -187,7 +187,7 @@ The table below gives the first cut's review findings.
      - the assist bank and C_F doubled in area (units 7.5 um, C_F two 28.28 um squares; the replica keeps half of each), plate drivers doubled so every edge stays as it was: code 7 reaches -235 mV at ff_hot (limit -250)
      - locked rows ``blm_mu_sigma_fs``, ``blm_mean_fs`` (fs, 1.14 V, 0 C, 200 dies); project rows
        at fs, 1.14 V, 70 C: ``cal_flag``, ``pattern_column`` and both BLM directions
-     - @R1@
+     - met on the schematic: fs_hot (1.32 V) locks code 4 and fs at 1.14 V, 70 C code 5, each with guard codes left and no flag (/tmp/s8/cal, /tmp/s9/xcal); the column's pattern at fs_hot 0 errors (/tmp/s8/col); BLM on fs: @CI_BLMFS@
    * - R2
      - BLM was judged with ideal windows
      - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
@@ -195,56 +195,58 @@ The table below gives the first cut's review findings.
      - binding
      - none yet: the control (about 900 kit devices) in each of the 650 dies' blm runs would cost about 30 s of set-up a run against 11 s a die; a light copy of the write sequence comes first
      - the blm bench rerun with the control's own windows
-     - @R2@
+     - **pending** (``blm_control_timing``): not built
    * - R3
      - the RC chain against the transistors
      - no CI corner pairs slow MOS with fast passives
      - project
      - crossing corners in ``crossings/crossings.toml`` (``make crossings``), outside CI
      - column, cal and nbl once at each crossing corner
-     - @R3@
+     - met: every figure within its row's limit at the five crossing corners (control notes, section 6; build/crossings and /tmp/s9/xcal); the read access at ss_lrc_cold 9.705 ns
    * - R4
      - ideal pin drive, light output load
      - pins switched in 0.1 ns from ideal sources; Q carried 5 fF
      - project
      - every pin through a kit ``buf_2`` (CLK through ``clkbuf_16``), each Q into a ``dfxtp_1`` D and 20 fF, access timed from the CLK pin (``scripts/gen_bench.py``)
      - every generated deck
-     - @R4@
+     - met: every generated deck drives its pins through the kit's buffers and loads each Q with a ``dfxtp_1`` and 20 fF; every run named here used them
    * - R5
      - the array's wordline outlasts its boost
      - at fs, 1.14 V, 70 C, code 7 the plates rose while the wordline was above 50 %
      - binding
      - the write's tail chained on its own signals: BOOST falls only after the wordline's copy (``ctl_wlpath``, the decoder's path with a wordline's load) has fallen, FOOT returns after BOOST, WEN after FOOT, precharge after WEN; the replica's RWL runs through the same copy
      - cal bench: boosted windows of the critical row and the replica at every corner (row ``boost_window``), and the plates' lag after each wordline's fall
-     - @R5@
+     - met: the plates rise 0.85 to 4.28 ns after the wordline's fall at the crossing corners (/tmp/s9/xcal) and 1.6 to 4.3 ns at tt and ss_cold (/tmp/s9/cal); the boosted windows of the row and the replica agree within 5.67 % (F6)
    * - R6
      - the FSM leaves reset one edge early
      - the synchroniser released the state flops' asynchronous reset on the edge that clocks them
      - binding
      - the synchronised reset release enters the state flops as a synchronous next-state term (``rtl/erdon_cal.sv``), so no flop leaves reset on the edge that clocks it; ``cells/erdon_cal.spice`` regenerated
      - the cal bench prints ``cycles_excess`` (cycles less 3 + steps); project row at 0, every corner
-     - @R6@
+     - met: ``cycles_excess`` 0 at the five corners (/tmp/s8/cal) and the crossing corners (/tmp/s9/xcal)
    * - R7
      - the plan's 30 uW power budget missed and recorded nowhere
      - 52.6 uW at tt (CI-3); the RC chain alone about 14 uW
      - project
-     - the half-unit as 19 kohm into 9 fF from a 0.42/0.84 um inverter (the control alone at tt: 37.0 to 27.4 uW, development deck of the control notes); the rest of the macro unchanged
+     - four recorded attempts (control notes, section 4): the half-unit as 19 kohm into 9 fF from a
+       0.42/0.84 um inverter; a read clears RUN at tap 8; the read wordline ends on SAE; the data
+       registers' clock gated by WE and the replica's registers stopped at lock
      - project row ``power_budget``: ``macro.power_uw`` at most 30 uW at tt
-     - @R7@
+     - the locked 60 uW met with 59.88 uW at tt (/tmp/s8/mac; 0.2 % margin); the plan's 30 uW **pending** (``power_budget``) after four recorded attempts (control notes, section 4): the columns and the decoder alone draw 32.8 uW
    * - R8
      - TAP is decoupled to VDD
      - a 20 mV droop during a trial lowered TAP by 17 mV
      - binding
      - TAP decoupled to VSS (eight 20 x 10 um PMOS in accumulation under a 48 um MIM, about 10 pF) behind a string of 2.85 x 3 um segments (Thevenin about 0.38 kohm)
      - a 20 mV supply step during a trial in the cal bench: TAP moves at most 5 mV
-     - @R8@
+     - met: TAP moves 0.85 to 1.23 mV at tt and ss_cold (/tmp/s9/cal) and 0.92 to 1.38 mV at the crossing corners (/tmp/s9/xcal) under the 20 mV step
    * - R9
      - the chain follows both clock edges
      - at ss_cold, 40 % duty: no replica trial passed and CAL_FLAG rose
      - binding
      - RUN, a flop set at CLK rising and cleared by the chain's last tap; every tap returns to rest at once while RUN is low and every window is gated by RUN; the FSM's clock is NOR(CLK, RUN, DONE)
      - row ``pattern_duty``: the column bench, calibration included, at 40 % and 60 % duty at ss_cold
-     - @R9@
+     - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` @CI_R9@
 
 5. Runs
 -------
