@@ -102,10 +102,10 @@ The following table gives the calibration at each corner (cal bench, transistors
 |---|---|---|---|---|---|
 | tt | 1 | 6 | 0 | 3.1 mV | /tmp/s9/cal |
 | ss_cold | 1 | 6 | 0 | 1.9 mV | /tmp/s9/cal |
-| sf_cold | 1 | 6 | 0 | @ | /tmp/s8/cal |
-| fs_hot (1.32 V) | 4 | 12 | 0 | @ | /tmp/s8/cal |
-| fs, 1.14 V, 70 C | 5 | 14 | 0 | 3.5 mV | /tmp/s9/xcal |
-| ff_hot | 1 | 6 | 0 | @ | /tmp/s8/cal |
+| sf_cold | 1 | 6 | 0 | 2.1 mV | /tmp/s9/cal3 |
+| fs_hot (1.32 V) | 4 | 12 | 0 | 4.2 mV | /tmp/s9/cal3 |
+| fs, 1.14 V, 70 C | 5 | 14 | 0 | 3.5 mV | /tmp/s9/cal3 |
+| ff_hot | 1 | 6 | 0 | 3.8 mV | /tmp/s9/cal3 |
 
 CAL_FLAG high means the write-worst die needed the top code and no guard step is left: the part
 still writes at the calibration's own corner, but without the margin of one code. No corner of
@@ -132,7 +132,7 @@ The following table gives the margin left on the binding rows that are closest t
 | read_access, ss_cold | at most 10 ns | 9.71 ns | 0.29 ns (2.9 %) | /tmp/s8/col |
 | power, tt | at most 60 uW | 59.88 uW | 0.12 uW (0.2 %) | /tmp/s8/mac |
 | nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | /tmp/s9/nbl |
-| cal_cycles | at most 40 | 14 (fs, 1.14 V, 70 C) | 26 cycles | /tmp/s9/xcal |
+| cal_cycles | at most 40 | 14 (fs, 1.14 V, 70 C) | 26 cycles | /tmp/s9/cal3 |
 
 ![BLM normal-probability plot at the worst corner](img/blm_normprob.png)
 
