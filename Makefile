@@ -8,6 +8,8 @@
 #   make blm          BLM Monte Carlo (200 dies at sf_cold) and its statistics
 #   make cal          start-up calibration on transistors at tt: code and cycle count
 #   make pex          draw the critical column, DRC, LVS, extract, and the pattern through it
+#   make plots        the datasheet's plots (doc/img/*.png) from the runs that RUN names (a
+#                     sign-off run by default) and from nbl_codes and snm, run into PLOT_DIR
 #   make model-check  (not built yet)
 
 SHELL := /bin/bash
@@ -21,7 +23,7 @@ include mk/blm.mk
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending crossings
+.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending crossings plots
 
 # Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
 # signoff); idempotent.
@@ -46,7 +48,7 @@ blm: deps
 # generators, the replica cell against the bitcell.
 unit: deps blm-test fsm netlists
 
-GENERATED_DECKS := macro column nbl leak reset
+GENERATED_DECKS := macro column nbl nbl_codes leak reset
 
 netlists: $(LOGIC_DIR)/erdon_cal.v
 	@mkdir -p build/gen
@@ -75,6 +77,19 @@ test: unit
 
 model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The datasheet's plots.  RUN names the folders of signoff runs (their --out) that hold the blm
+# and column runs; the column run at tt must come from the deck that writes its waveforms.  The
+# assist depth per code (scripts/plots.toml, outside CI) and the butterfly run here.
+RUN ?= build/signoff/erdon
+PLOT_DIR ?= build/plots
+PLOTS ?= blm_normal,butterfly,assist_depth,read_access,cycle_timing
+plots: deps layout
+	$(SIGNOFF) sim scripts/plots.toml nbl_codes --corner tt,ss_cold,sf_cold,fs_hot,ff_hot -j 2 \
+	    --out $(PLOT_DIR)/nbl_codes
+	$(SIGNOFF) sim $(CFG) snm --corner tt --samples 0 --out $(PLOT_DIR)/snm
+	$(PYTHON) scripts/plots.py --out doc/img --only $(PLOTS) \
+	    $(RUN) $(PLOT_DIR)/nbl_codes $(PLOT_DIR)/snm
 
 # The RC chain against the transistors (review R3): column, cal and nbl once at each crossing
 # corner of crossings/crossings.toml, outside CI (about 90 CPU-min; results in the design notes).

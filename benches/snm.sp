@@ -26,7 +26,7 @@
 * a positive margin.)  The number of crossings is printed for information:
 * 3 for a plain bistable cell, 5 when the read-loaded inverters' gain near
 * the middle is below one (seen at tt).  An incomplete sweep prints nothing
-* and exits 1.
+* and exits 1.  Each sweep's q and qb go to butterfly_r.dat and butterfly_l.dat.
 *
 * The same read condition also gives the cell's read current: with the loop
 * closed and the cell holding q = 0 (from .nodeset, checked), iread_ua is the
@@ -75,6 +75,10 @@ if length(vr) lt npts - 1
   echo "snm: sweep R stopped early"
   quit 1
 end
+* the butterfly's two curves, q and qb over u, into the run folder (make plots)
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly_r.dat v(xc.q) v(xc.qb)
 * ---- sweep L: qb forced
 alter rfq = 1e12
 alter rfqb = 1e-3
@@ -85,6 +89,7 @@ if length(vl) lt npts - 1
   echo "snm: sweep L stopped early"
   quit 1
 end
+wrdata butterfly_l.dat v(xc.q) v(xc.qb)
 let d = {$rplot}.vr - vl
 let n = length(d)
 let ia = n - 2

@@ -7,11 +7,13 @@ need_tool() { command -v "$1" >/dev/null 2>&1 || { echo "deps: $1 is not on PATH
 for t in ngspice yosys verilator signoff make; do need_tool "$t"; done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "deps: PDK_ROOT with sky130A is needed" >&2; exit 1; }
 
-# numpy and pytest for the python3 on PATH, which the sign-off's blm bench also runs.
+# numpy and pytest for the python3 on PATH, which the sign-off's blm bench also runs;
+# matplotlib for the datasheet's plots (make plots).
 # A distribution's own Python refuses pip (PEP 668, externally managed), so take its packages.
 missing=()
 python3 -c "import numpy" 2>/dev/null || missing+=(numpy)
 python3 -c "import pytest" 2>/dev/null || missing+=(pytest)
+python3 -c "import matplotlib" 2>/dev/null || missing+=(matplotlib)
 [ ${#missing[@]} -eq 0 ] && exit 0
 if python3 -m pip install --quiet --no-cache-dir "${missing[@]}" 2>/dev/null; then
   :
