@@ -5,6 +5,7 @@ usage: plots.py [--out DIR] [--only NAME,...] [--blm-where WHERE] RUN_FOLDER...
 Each plot names the run folder that its figures came from.  A plot whose runs are missing
 from every folder, or whose figures are missing or unparsed in a run, is an error (exit 1)."""
 import argparse
+import csv
 import math
 import os
 import re
@@ -39,7 +40,7 @@ class PlotError(Exception):
 
 
 def figures(log):
-    """{name: last value} of a run log's `name = number` lines; a non-number is an error."""
+    """{name: last value} of a run log's `name = number` lines (other lines are no figures)."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError as e:
@@ -49,7 +50,7 @@ def figures(log):
         try:
             out[name] = float(value)
         except ValueError:
-            continue  # echoed words, e.g. the corner names ngspice prints
+            continue
     return out
 
 
@@ -101,7 +102,6 @@ def values_csv(run_folder):
     path = Path(run_folder) / "spec" / "values.csv"
     if not path.is_file():
         return {}
-    import csv
     with open(path, newline="") as f:
         return {(r["row"], r["where"]): float(r["value"]) for r in csv.DictReader(f)}
 
@@ -278,7 +278,7 @@ def assist_depth(folders, out):
     ax.set_ylim(lim - 15, 15)
     ax.set_title("Assist depth per code: the NBL rail's lowest level in a 16-bit write",
                  fontsize=8.5)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="upper right")
     ax.grid(lw=0.3)
     fig.tight_layout(rect=(0, 0.035, 1, 1))
     runs = sorted({v[0] for v in found.values()})
@@ -366,15 +366,18 @@ def cycle_timing(folders, out):
         t0 = np.interp(vdd / 2, w["clk"][i:i + 2], w["time_s"][i:i + 2])
         w["t"] = (w["time_s"] - t0) * 1e9
         waves[part] = w
-    nbl_span = max(0.05, -min(waves["write"]["nbl"].min(), waves["read"]["nbl"].min()))
+    # NBL moves by tens of mV about 0 V: drawn over its own range, its 0 V dotted
+    lo = min(waves[p]["nbl"].min() for p in waves)
+    hi = max(waves[p]["nbl"].max() for p in waves)
+    span = max(hi - lo, 0.01)
     fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for ax, part in zip(axes, ("write", "read")):
         w = waves[part]
         for k, (name, label) in enumerate(LANES):
             base = len(LANES) - 1 - k
             if name == "nbl":
-                # NBL sits at 0 V and dips below it: drawn to its own scale, 0 at the lane's top
-                y = base + 0.8 + 0.8 * w[name] / nbl_span
+                y = base + 0.8 * (w[name] - lo) / span
+                ax.axhline(base + 0.8 * -lo / span, color="0.5", lw=0.5, ls=":")
             else:
                 y = base + 0.8 * w[name] / vdd
             ax.plot(w["t"], y, lw=0.9, color="#1f77b4" if name != "nbl" else "#d62728")
@@ -384,11 +387,11 @@ def cycle_timing(folders, out):
         ax.set_title(f"{part} of row 15", fontsize=8.5)
         ax.grid(axis="x", lw=0.3)
     axes[0].set_yticks([len(LANES) - 1 - k + 0.4 for k in range(len(LANES))])
-    axes[0].set_yticklabels([f"NBL\n0 to {-nbl_span * 1e3:.0f} mV" if n == "nbl" else lab
+    axes[0].set_yticklabels([f"NBL\n{lo * 1e3:.0f} to {hi * 1e3:+.0f} mV" if n == "nbl" else lab
                              for n, lab in LANES], fontsize=7)
     axes[0].set_ylim(-0.2, len(LANES))
-    fig.suptitle(f"One write and one read of the critical row after calibration, tt, {vdd:g} V "
-                 f"(levels 0 to VDD)", fontsize=8.5)
+    fig.suptitle(f"One write and one read of the critical row after calibration, tt, {vdd:g} V\n"
+                 f"levels 0 to VDD; NBL over its own range, its 0 V dotted", fontsize=8.5)
     fig.tight_layout(rect=(0, 0.035, 1, 1))
     footer(fig, f"run {run}: spec/column/tt, wave_write.dat and wave_read.dat")
     save(fig, out, "cycle_timing")
