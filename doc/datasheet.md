@@ -69,7 +69,7 @@ RC chain until the chain's last tap clears RUN, so neither clock phase has to ou
 The following drawing gives CLK, PCHB, the critical wordline, BOOST, SAE and Q for one write and
 one read after calibration at tt.
 
-![One write and one read at tt](img/timing_tt.png)
+![One write and one read at tt](img/cycle_timing.png)
 
 The following table gives the read access (CLK pin to Q, the far column, every Q loaded by a
 flip-flop's D and 20 fF) through the extracted critical column.
@@ -83,7 +83,7 @@ flip-flop's D and 20 fF) through the extracted critical column.
 | ff_hot | 2.44 ns | /tmp/s8/col |
 | ss_cold, CLK high 40 % | 9.71 ns | /tmp/s8/col |
 
-![Read access against supply](img/access_vdd.png)
+![Read access against supply](img/read_access.png)
 
 ## 5. Start-up calibration
 
@@ -111,7 +111,7 @@ CAL_FLAG high means the write-worst die needed the top code and no guard step is
 still writes at the calibration's own corner, but without the margin of one code. No corner of
 section 3 raised it.
 
-![Assist depth per code at every corner](img/nbl_codes.png)
+![Assist depth per code at every corner](img/assist_depth.png)
 
 ## 6. Electrical characteristics
 
@@ -134,9 +134,9 @@ The following table gives the margin left on the binding rows that are closest t
 | nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | /tmp/s9/nbl |
 | cal_cycles | at most 40 | 14 (fs, 1.14 V, 70 C) | 26 cycles | /tmp/s9/cal3 |
 
-![BLM normal-probability plot at the worst corner](img/blm_normprob.png)
+![BLM normal-probability plot at the worst corner](img/blm_normal.png)
 
-![Read butterfly at tt](img/butterfly_tt.png)
+![Read butterfly at tt](img/butterfly.png)
 
 ## 8. Not met
 
