@@ -332,6 +332,24 @@ def column_dut():
     return L, q
 
 
+def write_windows(starts):
+    """The nbl decks' write of row 15 from ideal sources (1 ns half-unit), at each start."""
+    def win(a, b, active_low=False):
+        pts = [f"0 {{{1 if active_low else 0}*vdd}}"]
+        for s0 in starts:
+            lo, hi = (1, 0) if active_low else (0, 1)
+            pts.append(f"{ns(s0 + a)} {{{lo}*vdd}} {ns(s0 + a + TR)} {{{hi}*vdd}} "
+                       f"{ns(s0 + b)} {{{hi}*vdd}} {ns(s0 + b + TR)} {{{lo}*vdd}}")
+        return "PWL(" + " ".join(pts) + ")"
+    u = 1e-9
+    return ["VPCHB PCHB 0 " + win(0, 15 * u),
+            "VWEN WEN 0 " + win(1 * u, 14 * u),
+            "VFOOT FOOT 0 " + win(4 * u, 13 * u, active_low=True),
+            "VBOOST BOOST 0 " + win(5 * u, 12 * u),
+            "VWL15 WL15 0 " + win(7 * u, 11 * u),
+            "VWLOFF WLOFF 0 0", "VD D 0 0", "VSAE SAE 0 0"]
+
+
 def nbl_deck(path):
     """benches/nbl.sp: the deepest assist and its disturb, on transistors."""
     wl = " ".join(f"WL{i}" for i in range(16))
@@ -348,22 +366,7 @@ def nbl_deck(path):
          ".include $ROOT/cells/column_core.spice",
          "VDD VDD 0 {vdd}"]
     starts = [20e-9, 70e-9, 120e-9]
-    def win(a, b, active_low=False):
-        pts = [f"0 {{{1 if active_low else 0}*vdd}}"]
-        for s0 in starts:
-            lo, hi = (1, 0) if active_low else (0, 1)
-            pts.append(f"{ns(s0 + a)} {{{lo}*vdd}} {ns(s0 + a + TR)} {{{hi}*vdd}} "
-                       f"{ns(s0 + b)} {{{hi}*vdd}} {ns(s0 + b + TR)} {{{lo}*vdd}}")
-        return "PWL(" + " ".join(pts) + ")"
-    u = 1e-9
-    L.append("VPCHB PCHB 0 " + win(0, 15 * u))
-    L.append("VWEN WEN 0 " + win(1 * u, 14 * u))
-    L.append("VFOOT FOOT 0 " + win(4 * u, 13 * u, active_low=True))
-    L.append("VBOOST BOOST 0 " + win(5 * u, 12 * u))
-    L.append("VWL15 WL15 0 " + win(7 * u, 11 * u))
-    L.append("VWLOFF WLOFF 0 0")
-    L.append("VD D 0 0")
-    L.append("VSAE SAE 0 0")
+    L += write_windows(starts)
     L.append("VC C 0 {vdd}")
     wls = " ".join(["WLOFF"] * 15 + ["WL15"])
     for k in range(15):
@@ -423,21 +426,7 @@ def nbl_codes_deck(path):
          "VDD VDD 0 {vdd}"]
     starts = [20e-9 + 50e-9 * c for c in range(8)]
     u = 1e-9
-    def win(a, b, active_low=False):
-        pts = [f"0 {{{1 if active_low else 0}*vdd}}"]
-        for s0 in starts:
-            lo, hi = (1, 0) if active_low else (0, 1)
-            pts.append(f"{ns(s0 + a)} {{{lo}*vdd}} {ns(s0 + a + TR)} {{{hi}*vdd}} "
-                       f"{ns(s0 + b)} {{{hi}*vdd}} {ns(s0 + b + TR)} {{{lo}*vdd}}")
-        return "PWL(" + " ".join(pts) + ")"
-    L.append("VPCHB PCHB 0 " + win(0, 15 * u))
-    L.append("VWEN WEN 0 " + win(1 * u, 14 * u))
-    L.append("VFOOT FOOT 0 " + win(4 * u, 13 * u, active_low=True))
-    L.append("VBOOST BOOST 0 " + win(5 * u, 12 * u))
-    L.append("VWL15 WL15 0 " + win(7 * u, 11 * u))
-    L.append("VWLOFF WLOFF 0 0")
-    L.append("VD D 0 0")
-    L.append("VSAE SAE 0 0")
+    L += write_windows(starts)
     # code bit i, stepped 10 ns before each write
     for i in range(3):
         ev = [(0, 0)] + [(s0 - 10e-9, (c >> i) & 1) for c, s0 in enumerate(starts)]
