@@ -8,9 +8,12 @@
 #   make blm          BLM Monte Carlo (200 dies at sf_cold) and its statistics
 #   make cal          start-up calibration on transistors at tt: code and cycle count
 #   make pex          draw the critical column, DRC, LVS, extract, and the pattern through it
-#   make model-check  (not built yet)
+#   make model-check  the real-number model (rtl/erdon_model.sv) against the transistors at the
+#                     five corners: code_error and access_error_pct a corner, with both sides'
+#                     codes, access times and decision margins
 
 SHELL := /bin/bash
+comma := ,
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CFG := signoff/erdon.toml
@@ -73,8 +76,20 @@ test: unit
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$status
 
-model-check:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model bench's figures are printed at each corner whatever the sign-off's verdict; a
+# corner whose run left no figure fails the target.
+MODEL_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
+MODEL_FIGURES := ref_code model_code code_error ref_decision_pass_ps ref_decision_fail_mv \
+                 model_margin_pass_mv ref_access_ns model_access_ns access_error_pct bank_fit_mv
+model-check: deps layout
+	@status=0; $(SIGNOFF) sim $(CFG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
+	    -j 2 --out build/model || status=1; \
+	for c in $(MODEL_CORNERS); do echo "== model, $$c"; \
+	    $(PYTHON) scripts/figures.py build/model/spec/model/$$c/command.log code_error \
+	        access_error_pct || status=1; \
+	    grep -E "^($(subst $(eval) ,|,$(MODEL_FIGURES))) = " build/model/spec/model/$$c/command.log \
+	        | grep -vE "^(code_error|access_error_pct) =" ; \
+	done; exit $$status
 
 # The RC chain against the transistors (review R3): column, cal and nbl once at each crossing
 # corner of crossings/crossings.toml, outside CI (about 90 CPU-min; results in the design notes).
