@@ -26,8 +26,10 @@ def fail(msg):
     sys.exit(f"error: model: {msg}")
 
 
-def run(name, lines, work, title=None, header=None):
-    """One ngspice run of a deck on the sign-off tool's header and cell netlist."""
+def run(name, lines, work, title=None, header=None, may_fail=()):
+    """One ngspice run of a deck on the sign-off tool's header and cell netlist.  Any error
+    line fails it, but for a failed measure named in may_fail (a search that ends on the
+    first edge not found, as the cal bench's may_fail in signoff/erdon.toml)."""
     deck = os.path.join(work, name + ".sp")
     log = os.path.join(work, name + ".log")
     head = [f"* model bench, {title or name}", f".include {header or os.environ['SIGNOFF_HEADER']}",
@@ -37,7 +39,10 @@ def run(name, lines, work, title=None, header=None):
     with open(log, "w") as out:
         r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
-    if r.returncode != 0 or re.search(r"^(Error|error)", text, re.M):
+    errors = [ln for ln in re.findall(r"^(?:Error|error).*$", text, re.M)
+              if not re.match(r"Error: measure\s+(" + "|".join(may_fail) + r")\s", ln)
+              or not may_fail]
+    if r.returncode != 0 or errors:
         fail(f"ngspice {name} failed (exit {r.returncode}); see {log}")
     return text
 
@@ -414,7 +419,7 @@ def column_read(work, e):
 # ---------------------------------------------------------------- the transistors' figures
 def access_reference(work):
     """The transistors' read access, timed as the column bench times it (CLK at the macro's
-    pin after its clock buffer to Q15 at VDD/2, Q loaded by a kit flop and 20 fF, the same
+    pin after its clock buffer to Q15 at VDD/2, Q15 loaded by a kit flop and 20 fF, the same
     transient settings) on the column bench's device with calibration done: DONE is a source
     and the FSM and the replica column are left out (none of their lines moves in a read
     after lock).  Reads of row 14 (column 15 holds 0), row 15 (holds 1) and row 14 again at
@@ -436,8 +441,9 @@ def access_reference(work):
           "VA0 A0 0 PWL(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0)",
           "VA1 A1 0 {vdd}", "VA2 A2 0 {vdd}", "VA3 A3 0 {vdd}"]
     L += [f"VD{i} D{i} 0 0" for i in range(16)]
-    for b in range(16):
-        L += [f"XQF{b} CLK Q{b} 0 0 VDDX VDDX QF{b} sky130_fd_sc_hd__dfxtp_1", f"CQ{b} Q{b} 0 20f"]
+    L += ["XQF15 CLK Q15 0 0 VDDX VDDX QF15 sky130_fd_sc_hd__dfxtp_1", "CQ15 Q15 0 20f",
+          "* the other fifteen Q flops as their pins' load: clock (~1.8 fF each) and D (~1.7 fF)",
+          "CQCLK CLK 0 27f"] + [f"CQ{b} Q{b} 0 21.7f" for b in range(15)]
     L += kit_cells(["sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfxtp_1"],
                    os.environ["SIGNOFF_NETLIST"])
     ic = [f"v(xdut.xcol15.{col_node('xc15', 'q')})={{vdd}}",
@@ -449,7 +455,8 @@ def access_reference(work):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     names = ["acc_rise_ns", "acc_fall_ns", "ref_access_ns"]
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1",
-          "save v(clk) v(q15)"] + opts + [f"tran {tmax} 215n", "let vh = vddc / 2"]
+          "save v(clk) v(q15)"] + opts + [f"tran {tmax} 215n", "rusage totiter traniter",
+                                           "let vh = vddc / 2"]
     for k, (lo, exp) in enumerate(((68, 0), (118, 1), (168, 0)), 1):
         L += [f"meas tran c{k} when v(clk)=$&vh rise=1 from={lo}n to={lo + 10}n",
               f"meas tran s{k} find v(q15) at={lo + 47}n",
@@ -475,7 +482,8 @@ def cal_reference(work):
     body, n = re.subn(r"^option klu$", "option klu\noption trtol=1", body, flags=re.M)
     if n != 1:
         fail("benches/cal.sp has no single 'option klu' line to set trtol beside")
-    text = run("cal", [body], work, "the cal deck, the transistors' calibration")
+    text = run("cal", [body], work, "the cal deck, the transistors' calibration",
+               may_fail=("tf", "tr", "tx", "td"))
     log = os.path.join(work, "cal.log")
     r = {n: figure(text, n, log) for n in ("code", "flag", "cycles")}
     for n in ("decision_pass_ps", "decision_fail_mv"):
