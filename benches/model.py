@@ -8,6 +8,7 @@ import importlib.util
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -20,6 +21,12 @@ KIT_HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 FLIP_SEEDS = 16          # dies of the flip-point statistics (fixed seeds 1..16)
 SIM = ["option method=gear", "option reltol=1e-3"]
+CPU = {}                 # CPU seconds of the ngspice runs, by deck
+
+
+def child_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def fail(msg):
@@ -36,8 +43,10 @@ def run(name, lines, work, title=None, header=None, may_fail=()):
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     with open(deck, "w") as f:
         f.write("\n".join(head + lines) + "\n")
+    t0 = child_cpu()
     with open(log, "w") as out:
         r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+    CPU[name] = child_cpu() - t0
     text = open(log).read()
     errors = [ln for ln in re.findall(r"^(?:Error|error).*$", text, re.M)
               if not re.match(r"Error: measure\s+(" + "|".join(may_fail) + r")\s", ln)
@@ -603,6 +612,10 @@ def main():
     print(f"code_error = {abs(m['model_code'] - ref['code']):.0f}")
     err = abs(m["model_access_ns"] - acc["ref_access_ns"]) / acc["ref_access_ns"] * 100
     print(f"access_error_pct = {err:.2f}")
+    blocks = sum(v for k, v in CPU.items() if k not in ("cal", "access"))
+    print(f"cpu_blocks_s = {blocks:.1f}")
+    print(f"cpu_cal_s = {CPU['cal']:.1f}")
+    print(f"cpu_access_s = {CPU['access']:.1f}")
     with open(os.path.join(work, "model_parameters.txt"), "w") as f:
         f.write("\n".join(f"{k} = {v!r}" for k, v in p.items()) + "\n")
     return 0
