@@ -79,16 +79,17 @@ test: unit
 # The model bench's figures are printed at each corner whatever the sign-off's verdict; a
 # corner whose run left no figure fails the target.
 MODEL_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
-MODEL_FIGURES := ref_code model_code code_error ref_decision_pass_ps ref_decision_fail_mv \
-                 model_margin_pass_mv ref_access_ns model_access_ns access_error_pct bank_fit_mv
+MODEL_FIGURES := ref_code model_code ref_cycles model_cycles ref_decision_pass_ps \
+                 ref_decision_fail_mv model_margin_pass_mv model_margin_fail_mv ref_access_ns \
+                 model_access_ns bank_fit_mv
 model-check: deps layout
 	@status=0; $(SIGNOFF) sim $(CFG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
 	    -j 2 --out build/model || status=1; \
 	for c in $(MODEL_CORNERS); do echo "== model, $$c"; \
 	    $(PYTHON) scripts/figures.py build/model/spec/model/$$c/command.log code_error \
 	        access_error_pct || status=1; \
-	    grep -E "^($(subst $(eval) ,|,$(MODEL_FIGURES))) = " build/model/spec/model/$$c/command.log \
-	        | grep -vE "^(code_error|access_error_pct) =" ; \
+	    grep -E "^($(subst $(eval) ,|,$(MODEL_FIGURES))) = " \
+	        build/model/spec/model/$$c/command.log; \
 	done; exit $$status
 
 # The RC chain against the transistors (review R3): column, cal and nbl once at each crossing

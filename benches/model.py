@@ -39,13 +39,15 @@ def run(name, lines, work, title=None, header=None, may_fail=()):
     first edge not found, as the cal bench's may_fail in signoff/erdon.toml)."""
     deck = os.path.join(work, name + ".sp")
     log = os.path.join(work, name + ".log")
-    head = [f"* model bench, {title or name}", f".include {header or os.environ['SIGNOFF_HEADER']}",
+    head = [f"* model bench, {title or name}",
+            f".include {header or os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     with open(deck, "w") as f:
         f.write("\n".join(head + lines) + "\n")
     t0 = child_cpu()
     with open(log, "w") as out:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out,
+                           stderr=subprocess.STDOUT)
     CPU[name] = child_cpu() - t0
     text = open(log).read()
     errors = [ln for ln in re.findall(r"^(?:Error|error).*$", text, re.M)
@@ -95,9 +97,9 @@ CTL_PORTS = ("CLK EN WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) +
              " PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL"
              " DIVEN MC0 MC1 MC2 FCLK VDD 0")
 ARRAY_LOADS = [
-    "* the sixteen columns' gates on the control's lines, as devices with m (a load, no mismatch)",
-    "XLPC1 VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
-    "mult=32 m=32",
+    "* the sixteen columns' gates on the control's lines, devices with m (a load, no mismatch)",
+    "XLPC1 VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 "
+    "ps=4.58 mult=32 m=32",
     "XLPC2 VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 "
     "ps=1.42 mult=16 m=16",
     "XLSA1 VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 "
@@ -148,9 +150,10 @@ def control_edges(work):
           step("DONE", "DONE", 96.0, up=False), "VREQP REQP 0 0",
           step("REQT0", "REQT0", 96.0), "VREQT1 REQT1 0 0", "VFC0 FC0 0 0", "VFC1 FC1 0 0",
           "VFC2 FC2 0 0"]
-    L.append("XCTL " + CTL_PORTS.replace(" D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15",
-                                         " D0" * 16) + " control")
-    L.append("XDEC AR0 AR1 AR2 AR3 WLEN " + " ".join(f"WL{i}" for i in range(16)) + " VDD 0 row_decoder")
+    data = " " + " ".join(f"D{i}" for i in range(16))
+    L.append("XCTL " + CTL_PORTS.replace(data, " D0" * 16) + " control")
+    L.append("XDEC AR0 AR1 AR2 AR3 WLEN " + " ".join(f"WL{i}" for i in range(16))
+             + " VDD 0 row_decoder")
     L.append("XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
              "replica_column")
     L += ARRAY_LOADS
@@ -172,7 +175,8 @@ def control_edges(work):
             M.append(f"meas tran {n}a when v({sig})=$&vh {d}=1 from={lo}n to={hi}n")
             M.append(f"let {n} = ({n}a - {ref}) * 1e9")
             names.append(n)
-    for node, sig, ref, lo, hi in (("rwl", "rwl", "c1", 115, 160), ("wl", "wl15", "c3", 65, 100),
+    for node, sig, ref, lo, hi in (("rwl", "rwl", "c1", 115, 160),
+                                   ("wl", "wl15", "c3", 65, 100),
                                    ("sae", "sae", "c3", 65, 100)):
         for d in ("rise", "fall"):
             for p, lv in (("20", "vl"), ("80", "vu")):
@@ -200,7 +204,8 @@ def window_pwl(name, node, e, slots, first, second, active_low=False, shape=None
             r20, r80, f80, f20 = (s + e[k] for k in shape)
             dr, df = (r80 - r20) / 0.6 / 2, (f20 - f80) / 0.6 / 2
             a, b = (r20 + r80) / 2, (f20 + f80) / 2
-            pts.append(f"{a - dr:.4f}n {lo} {a + dr:.4f}n {hi} {b - df:.4f}n {hi} {b + df:.4f}n {lo}")
+            pts.append(f"{a - dr:.4f}n {lo} {a + dr:.4f}n {hi} "
+                       f"{b - df:.4f}n {hi} {b + df:.4f}n {lo}")
         else:
             a, b = s + e[first], s + e[second]
             pts.append(f"{a - 0.05:.4f}n {lo} {a + 0.05:.4f}n {hi} {b - 0.05:.4f}n {hi} "
@@ -222,8 +227,10 @@ def replica_levels(work, e):
     at code 7, trial 0 from TAP at code c, a preset to 0, trial 1 from TAP at code c (each
     trial starts from the cells it must flip).  TAPSEL rises half a cycle before each trial, as
     the FSM's request does.  Per trial: TAP, the low bitline at the wordline's rise (pre), its
-    highest level while the wordline is high (level, the plan's assisted level) and the
-    detector after it (the block's own outcome, printed beside the model's)."""
+    mean level while the wordline is high (lvl, the level the cells are written from), its
+    highest level there (top: the plan's V_low, which comes after the flip, from the flipping
+    cells' own charge; model notes, failure 7) and the detector after it (the block's own
+    outcome, printed beside the model's)."""
     w = e["rpchb_2"] + 3.0
     t, slots, kinds = 5.0, [], []
     ev_d, ev_t, ev_c = [(0, "{vdd}")], [(0, "0")], [[(0, "{vdd}")] for _ in range(3)]
@@ -252,8 +259,8 @@ def replica_levels(work, e):
                     shape=("rwl_rise20", "rwl_rise80", "rwl_fall80", "rwl_fall20")),
          levels_pwl("RD", "RD", ev_d), levels_pwl("TS", "TAPSEL", ev_t)]
     L += [levels_pwl(f"C{i}", f"C{i}", ev_c[i]) for i in range(3)]
-    L.append("X1 RWL RWEN RD TAPSEL RFOOT BOOSTR C0 C1 C2 ALL0 ALL1 RPCHB DIVEN VDD 0 replica_column"
-             .replace("RFOOT", "FOOTR"))
+    L.append("X1 RWL RWEN RD TAPSEL FOOTR BOOSTR C0 C1 C2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
+             "replica_column")
     L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1"] + SIM + [
         "save v(all0) v(all1) v(x1.rbl) v(x1.rblb) v(x1.tap) v(x1.nblr)",
@@ -266,17 +273,18 @@ def replica_levels(work, e):
         tag = f"{kind}_{c}"
         L += [f"meas tran tap_{tag} find v(x1.tap) at={s:.4f}n",
               f"meas tran pre_{tag} find v({bl}) at={a:.4f}n",
-              f"meas tran lvl_{tag} max v({bl}) from={a:.4f}n to={b:.4f}n",
+              f"meas tran lvl_{tag} avg v({bl}) from={a:.4f}n to={b:.4f}n",
+              f"meas tran top_{tag} max v({bl}) from={a:.4f}n to={b:.4f}n",
               f"meas tran d_{tag} find v({det}) at={s + w - 0.5:.4f}n",
               f"let ok_{tag} = d_{tag} gt vh"]
-        names += [f"tap_{tag}", f"pre_{tag}", f"lvl_{tag}", f"ok_{tag}"]
+        names += [f"tap_{tag}", f"pre_{tag}", f"lvl_{tag}", f"top_{tag}", f"ok_{tag}"]
     L += echo(names) + [".endc", ".end"]
     text = run("replica", L, work, "the replica's levels per code")
     log = os.path.join(work, "replica.log")
     return {n: figure(text, n, log) for n in names}
 
 
-# ---------------------------------------------------------------- the bank's capacitors and depth
+# ---------------------------------------------------------------- the bank's units and depth
 def bank(work):
     """The MIM units and C_F of the main bank and the replica's half bank (each charged by a
     1 V ramp: C = I / (dV/dt)), and the main bank's depth per code on the array's rail load
@@ -294,16 +302,19 @@ def bank(work):
     for c in range(8):
         s = 5.0 + c * slot
         foot.append(f"{s:.2f}n {{vdd}} {s + 0.1:.2f}n 0 {s + 6:.2f}n 0 {s + 6.1:.2f}n {{vdd}}")
-        boost.append(f"{s + 1:.2f}n 0 {s + 1.1:.2f}n {{vdd}} {s + 5:.2f}n {{vdd}} {s + 5.1:.2f}n 0")
+        boost.append(f"{s + 1:.2f}n 0 {s + 1.1:.2f}n {{vdd}} {s + 5:.2f}n {{vdd}} "
+                     f"{s + 5.1:.2f}n 0")
         for i in range(3):
             v = "{vdd}" if (c >> i) & 1 else "0"
             code[i].append(f"{s - 1:.2f}n {code[i][-1].split()[-1]} {s - 0.9:.2f}n {v}")
-    L += ["VFOOT FOOT 0 PWL(" + " ".join(foot) + ")", "VBOOST BOOST 0 PWL(" + " ".join(boost) + ")"]
+    L += ["VFOOT FOOT 0 PWL(" + " ".join(foot) + ")",
+          "VBOOST BOOST 0 PWL(" + " ".join(boost) + ")"]
     L += [f"VC{i} C{i} 0 PWL(" + " ".join(code[i]) + ")" for i in range(3)]
     names = [f"cap_{n}" for n in caps] + [f"dv_{c}" for c in range(8)]
     L += [".control", "set num_threads=1"] + SIM + ["tran 0.02n 90n"]
     for n in caps:
-        L += [f"meas tran i_{n} avg i(vi{n}) from=1.2n to=1.8n", f"let cap_{n} = abs(i_{n}) * 1e-9 * 1e15"]
+        L += [f"meas tran i_{n} avg i(vi{n}) from=1.2n to=1.8n",
+              f"let cap_{n} = abs(i_{n}) * 1e-9 * 1e15"]
     for c in range(8):
         s = 5.0 + c * slot
         L += [f"meas tran n_{c} find v(nbl) at={s + 3:.2f}n", f"let dv_{c} = -n_{c}"]
@@ -389,7 +400,8 @@ def column_read(work, e):
         r20, r80 = s + ek["sae_rise20"], s + ek["sae_rise80"]
         dr = (r80 - r20) / 0.6 / 2
         a, b = (r20 + r80) / 2, s + e["sae_2"]
-        sae_pts.append(f"{a - dr:.4f}n 0 {a + dr:.4f}n {{vdd}} {b - 0.1:.4f}n {{vdd}} {b + 0.1:.4f}n 0")
+        sae_pts.append(f"{a - dr:.4f}n 0 {a + dr:.4f}n {{vdd}} {b - 0.1:.4f}n {{vdd}} "
+                       f"{b + 0.1:.4f}n 0")
     wls = " ".join(f"WL{i}" if i in (14, 15) else "0" for i in range(16))
     L = ["VDD VDD 0 {vdd}", "VDDX VDDX 0 {vdd}",
          window_pwl("PC", "PCHB", e, slots, "pchb_1", "pchb_2"), wl_pwl(14), wl_pwl(15),
@@ -451,7 +463,7 @@ def access_reference(work):
           "VA1 A1 0 {vdd}", "VA2 A2 0 {vdd}", "VA3 A3 0 {vdd}"]
     L += [f"VD{i} D{i} 0 0" for i in range(16)]
     L += ["XQF15 CLK Q15 0 0 VDDX VDDX QF15 sky130_fd_sc_hd__dfxtp_1", "CQ15 Q15 0 20f",
-          "* the other fifteen Q flops as their pins' load: clock (~1.8 fF each) and D (~1.7 fF)",
+          "* the other fifteen Q flops as their pins' load: clock ~1.8 fF each, D ~1.7 fF",
           "CQCLK CLK 0 27f"] + [f"CQ{b} Q{b} 0 21.7f" for b in range(15)]
     L += kit_cells(["sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfxtp_1"],
                    os.environ["SIGNOFF_NETLIST"])
@@ -469,7 +481,8 @@ def access_reference(work):
     for k, (lo, exp) in enumerate(((68, 0), (118, 1), (168, 0)), 1):
         L += [f"meas tran c{k} when v(clk)=$&vh rise=1 from={lo}n to={lo + 10}n",
               f"meas tran s{k} find v(q15) at={lo + 47}n",
-              f"if (s{k} gt vh) ne {exp}", f'  echo "error: read {k} of column 15 gave {1 - exp}"',
+              f"if (s{k} gt vh) ne {exp}",
+              f'  echo "error: read {k} of column 15 gave {1 - exp}"',
               "  quit 1", "end"]
     L += ["meas tran a2 when v(q15)=$&vh rise=1 from=118n to=165n",
           "meas tran a3 when v(q15)=$&vh fall=1 from=168n to=215n",
@@ -501,7 +514,7 @@ def cal_reference(work):
     return r
 
 
-# ---------------------------------------------------------------- the model's parameters and run
+# ---------------------------------------------------------------- the model's parameters
 def lsq_slope(xs, ys):
     return sum(x * y for x, y in zip(xs, ys)) / sum(x * x for x in xs)
 
@@ -554,7 +567,8 @@ def parameters(vdd, bank_f, rep, e, flip, stats, col):
 def run_model(work, vdd, p):
     """rtl/erdon_model.sv with the real rtl/erdon_cal.sv under tb/erdon_model_tb.sv (Icarus)."""
     with open(os.path.join(work, "erdon_model_params.svh"), "w") as f:
-        f.write(f"// parameters of rtl/erdon_model.sv at corner {os.environ.get('SIGNOFF_CORNER')}"
+        corner = os.environ.get("SIGNOFF_CORNER")
+        f.write(f"// parameters of rtl/erdon_model.sv at corner {corner}"
                 " (written by benches/model.py)\n")
         f.write(f"localparam real VDD_V = {vdd!r};\n")
         f.write("`define ERDON_MODEL_PARAMS " +
@@ -601,13 +615,15 @@ def main():
     acc = access_reference(work)
     print(f"ref_code = {ref['code']:.0f}")
     print(f"ref_flag = {ref['flag']:.0f}")
+    print(f"ref_cycles = {ref['cycles']:.0f}")
     for n in ("decision_pass_ps", "decision_fail_mv"):
         if n in ref:
             print(f"ref_{n} = {ref[n]:.1f}")
     print(f"ref_access_ns = {acc['ref_access_ns']:.4f}")
     for k, v in m.items():
         print(f"{k} = {v:.4g}")
-    print(f"block_first_pass = {min([c for c in range(8) if rep[f'ok_t0_{c}'] and rep[f'ok_t1_{c}']] + [8])}")
+    first = min([c for c in range(8) if rep[f"ok_t0_{c}"] and rep[f"ok_t1_{c}"]] + [8])
+    print(f"block_first_pass = {first}")
     print(f"bank_fit_mv = {bank_fit_mv(bank_f, rep):.2f}")
     print(f"code_error = {abs(m['model_code'] - ref['code']):.0f}")
     err = abs(m["model_access_ns"] - acc["ref_access_ns"]) / acc["ref_access_ns"] * 100

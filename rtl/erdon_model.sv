@@ -20,11 +20,11 @@ module erdon_model #(
     // TAP = K_TAP VDD; the replica rail starts TAP_INJ above it when FOOTR opens
     parameter real K_TAP = 0.1,
     parameter real TAP_INJ = 0.010,
-    // the replica cell's flip points (write 0, write 1) and the preset's level (from VSS, code 7)
+    // the replica cell's flip points (writing 0, writing 1), the preset's level (VSS, code 7)
     parameter real VF0_R = 0.236,
     parameter real VF1_R = 0.236,
     parameter real LVL_PRESET = -0.09,
-    // the replica rail's rise while its wordline is high, per code, trial 0 and trial 1
+    // the replica rail's mean rise while its wordline is high, per code, trial 0 and trial 1
     parameter real RISE0_0 = 0.0, RISE0_1 = 0.0, RISE0_2 = 0.0, RISE0_3 = 0.0,
     parameter real RISE0_4 = 0.0, RISE0_5 = 0.0, RISE0_6 = 0.0, RISE0_7 = 0.0,
     parameter real RISE1_0 = 0.0, RISE1_1 = 0.0, RISE1_2 = 0.0, RISE1_3 = 0.0,

@@ -22,6 +22,7 @@ module erdon_model_tb;
   real vdd = VDD_V, vss = 0.0;
   real t_clk, t_rise = -1.0, t_fall = -1.0;
   int cycles = 0, errors = 0, c_pass;
+  real m_pass, m_fail;
 
   erdon_model #(`ERDON_MODEL_PARAMS) dut (
       .CLK(clk), .EN(en), .WE(we), .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]),
@@ -44,6 +45,10 @@ module erdon_model_tb;
       #25;
     end
   end
+
+  // cycles as the cal deck counts them: whole cycles from RST_N's release to CAL_DONE
+  real t_done = -1.0;
+  always @(posedge done) t_done = $realtime;
 
   always @(posedge q[15]) if (t_rise < 0.0 && done) t_rise = $realtime - t_clk;
   always @(negedge q[15]) if (t_fall < 0.0 && t_rise > 0.0) t_fall = $realtime - t_clk;
@@ -85,16 +90,17 @@ module erdon_model_tb;
     end
     $display("model_code = %0d", code);
     $display("model_flag = %0d", flag);
-    $display("model_cycles = %0d", cycles);
+    $display("model_cycles = %0d", $rtoi($ceil((t_done - 105.0) / 50.0)));
     $display("model_access_ns = %.4f", t_rise > t_fall ? t_rise : t_fall);
     // decision margins: the passing code's smaller trial margin, the code below's failing one
     if (!flag && code >= 1) begin
       c_pass = code - 1;
-      $display("model_margin_pass_mv = %.2f", 1e3 * (dut.m0[c_pass] < dut.m1[c_pass] ?
-                                                   dut.m0[c_pass] : dut.m1[c_pass]));
-      if (c_pass >= 1)
-        $display("model_margin_fail_mv = %.2f", -1e3 * (dut.m0[c_pass - 1] < 0.0 ?
-                                                       dut.m0[c_pass - 1] : dut.m1[c_pass - 1]));
+      m_pass = dut.m0[c_pass] < dut.m1[c_pass] ? dut.m0[c_pass] : dut.m1[c_pass];
+      $display("model_margin_pass_mv = %.2f", 1e3 * m_pass);
+      if (c_pass >= 1) begin
+        m_fail = dut.m0[c_pass-1] < 0.0 ? dut.m0[c_pass-1] : dut.m1[c_pass-1];
+        $display("model_margin_fail_mv = %.2f", -1e3 * m_fail);
+      end
     end
     $display("model_split_mv = %.2f", 1e3 * dut.split_at_sae());
     $display("model_blm_mean_mv = %.2f", 1e3 * dut.blm_mean(code));

@@ -1,0 +1,154 @@
+# ERDON design notes: the real-number model
+<!-- ------------------------------------------------------------------------------------------ -->
+<!-- notes-model: rtl/erdon_model.sv, its command bench benches/model.py (rows model_code,        -->
+<!-- model_access, model_bank_fit), make model-check and the planted half-size bank unit         -->
+<!-- ------------------------------------------------------------------------------------------ -->
+
+Every figure names its run: `signoff sim signoff/erdon.toml model --corner C --out
+/tmp/h2/m_C`, one corner at a time, each wrapped in `/usr/bin/time -v`.  The model runs in
+Icarus Verilog 13 (`iverilog -g2012`): it takes real ports, real variables and real delays, and
+the bench needs nothing more.  Verilator was not used.
+
+## 1. The model's equations
+
+`rtl/erdon_model.sv` has the pins of `cells/erdon.spice`; VDD and VSS are real ports, every
+other pin is logic.  Its parameters are module parameters; the bench writes them per corner into
+`erdon_model_params.svh` in the run folder, which `tb/erdon_model_tb.sv` includes.
+
+1. Assist depth of the main rail and of the replica's half bank:
+   dV(c) = (VDD - VSS) c Cu / (C_F + 7 Cu + C_par), and the same with Cu_r, C_F,r, C_par,r.
+2. The replica's assisted level in a trial from TAP, direction d (0: writes 0, 1: writes 1):
+   L_d(c) = K_TAP VDD + TAP_INJ - dV_r(c) + R_d(c), where TAP_INJ is the step the rail takes
+   above TAP when FOOTR opens and R_d(c) the rail's rise while the wordline is high.
+3. A replica write passes when the replica cell's flip point lies above that level:
+   V_f,d - L_d(c) > 0.  The preset (to 1, from VSS at code 7) passes when V_f,1 is above its
+   own level.  The eight replica cells are equal (a corner run is the nominal die), so they all
+   pass or all fail, and ALL0 and ALL1 follow T_REP after CLK rising (the replica's wordline
+   fall).
+4. The search is the FSM itself: `rtl/erdon_cal.sv` is instantiated, clocked by !CLK & !DONE,
+   so it locks the first passing code plus one guard step, or 7 with the flag.
+5. Read access, CLK rising to Q: t = T_WL + T_TRK + T_SENSE + TAU ln(SPLIT_REF / S) + T_OUT,
+   with the bitline split at SAE S = SLEW T_TRK (T_TRK: the wordline's copy from the wordline
+   to SAE) and T_OUT the latch-to-Q delay of a rising or a falling Q.  A split below 50 mV reads
+   X.
+6. Bit-line margin at the locked code: BLM = mu_f - (-dV(c) + R_0(c)), mu/sigma = BLM / sigma_f.
+   The replica copies one main column's write path per cell (the plan), so the main rail's rise
+   per flipping cell is taken as the replica's.  This figure is printed, not judged.
+
+## 2. Where each parameter comes from
+
+Every parameter comes from a block simulation that the bench runs at the corner, on the sign-off
+tool's header and cell netlist (the drawn column_core extracted).  The table below names each
+deck; the decks and logs stay in the run folder under these names.
+
+| parameters | deck | block and stimulus |
+|---|---|---|
+| Cu, C_F, Cu_r, C_F,r | bank | the MIM units at their drawn sizes, each charged by a 1 V ramp |
+| C_par (main) | bank | nbl_bank on the cal deck's 500 fF rail load: FOOT off, BOOST, the rail 2 ns later, codes 0 to 7; C_par from the least-squares slope |
+| all edges of the replica and the read | ctl | control, row decoder, replica column and the sixteen columns' gates on the control's lines (devices with m), no FSM: a read of row 15, then a trial from TAP |
+| K_TAP, TAP_INJ, C_par,r, R_d(c), the preset's level | replica | replica_column on the control's measured edges (the wordline with its measured 20-80 % ramps): preset, trial 0, a preset to 0, trial 1 at every code; per trial TAP, the low bitline at the wordline's rise and its highest level while the wordline is high |
+| V_f,0, V_f,1 | flip | the flip bench's deck (benches/flip.sp) on the nominal die |
+| mu_f, sigma_f | flip_seed1..16 | the same deck on sixteen headers with mismatch on and seeds 1 to 16 |
+| SLEW, T_SENSE, TAU, SPLIT_REF, T_OUT | column | column_core (extracted) on the control's read edges, Q loaded by a kit flop and 20 fF: reads of row 14 and row 15 in turn, the last with SAE at half its delay after the wordline (TAU from the two splits) |
+| T_WL, T_TRK, T_REP | ctl | as above |
+
+The transistors' figures come from two more decks in the same run.  The code is the cal deck
+(`benches/cal.sp`, with `option trtol=1` added beside `option klu`; section 5); the access is a
+deck of the column bench's device with DONE a source and the FSM and the replica left out (none
+of their lines moves in a read after lock), timed as the column bench times it: CLK at the
+macro's pin after its clkbuf_16 to Q15 at VDD/2, the slower of a rising and a falling Q15, at
+the column bench's transient settings.
+
+## 3. Figures at each corner
+
+The following table gives the model bench's figures at the five corners of CI (code_error and
+access_error_pct are the rows' figures, at most 0 codes and at most 15 %).
+
+| corner | run | code (transistors / model) | decision margin (transistors) | decision margin (model) | access ns (transistors / model) | access error | bank fit |
+|---|---|---|---|---|---|---|---|
+| tt | /tmp/h2/m_tt | 1 / 1 | code 0 passes, last cell 1694 ps before its wordline falls | code 0 passes by 61.7 mV | 4.513 / 4.376 | 3.04 % | 0.46 mV |
+| ss_cold | /tmp/h2/m_ss_cold | 1 / 1 | code 0 passes, 3818 ps | code 0 passes by 95.6 mV | 9.775 / 9.526 | 2.54 % | 0.83 mV |
+| sf_cold | /tmp/h2/m_sf_cold | SF_CODE | SF_DEC | SF_MDEC | SF_ACC | SF_ERR | SF_FIT |
+| fs_hot | /tmp/h2/m_fs_hot | 5 / 5 | code 4 passes, 934 ps; code 3 fails, 740 mV from its flip | code 4 passes by 17.8 mV; code 3 fails by 89.4 mV | 3.083 / 3.058 | 0.79 % | 0.59 mV |
+| ff_hot | /tmp/h2/m_ff_hot | FF_CODE | FF_DEC | FF_MDEC | FF_ACC | FF_ERR | FF_FIT |
+
+The model's other figures at the same runs: bitline split at SAE 446 mV tt, 582 mV ss_cold,
+305 mV fs_hot; BLM mean at the locked code 216.5 mV (mu/sigma 12.3) tt, 239.3 mV (13.4)
+ss_cold, 205.7 mV (11.5) fs_hot, each from sixteen dies.  The transistors' one-read access
+agrees with the column bench's, which times every toggling read of the whole pattern: 9.71 ns
+at ss_cold and 3.10 ns at fs_hot in its run /tmp/s8/col (control notes, section 3).
+
+CPU time of one run (user and system time of the sign-off tool and every ngspice and Icarus run
+under it): 372 s tt, 333 s ss_cold, 448 s fs_hot, CPU_SF sf_cold, CPU_FF ff_hot.  Of the
+CPU_SPLIT.  Each run's largest ngspice process held 1.9 GB (the one-read deck).
+
+## 4. The planted fault
+
+`tests/faults/bank_half_unit.patch` draws unit 0 of `cells/nbl_bank.spice` at 5.3 um square in
+place of 7.5 um (half its area), a slip of one instance's size.  The bank's depth per code then
+leaves the straight line that the model's equation 1 assumes: the bench prints bank_fit_mv, the
+largest departure of either bank's depth from its fitted line, and the project row
+model_bank_fit holds it to 3 mV (0.46 to 0.83 mV unfaulted, table above).  With the patch the
+bank deck alone at fs_hot gave 14.6 mV (development copy of the bench's bank block on a
+patched netlist, /tmp/h2/dev/fault).  FAULT_RESULT
+
+The row is judged at tt only: a drawn size sets the weighting at every corner alike, and the
+sign-off reruns a fault's row at each of its corners, so one corner keeps the fault's price to
+one run of the model bench.  A fault that moves model_code or model_access while the rows still
+see it is not possible with this bench: every parameter comes from the same netlist as the
+transistors' decks, so a circuit slip moves both sides alike; what the model can miss is a
+departure from its own equations, which is what the bank fit reads.
+
+## 5. A decision within the simulator's noise
+
+The comparison is decided only if the transistors' decision is.  Two things keep it so.
+
+1. **The cal deck's decision at fs_hot moved with the time step.**  The committed cal deck
+   (1 ns step ceiling, gear, ngspice's trtol of 7) locked code 4 at fs_hot (its trial at code 3
+   passed, run /tmp/h2/dev/cal_fs_hot, 197 s CPU), while the replica block on the control's
+   measured edges failed code 3 and locked 5.  The control's own block with the replica and a
+   trial at code 3 (`/tmp/h2/dev/w_fs_hot/ctl3*.sp`) decided it by the step: code 3 passed at
+   1, 0.5 and 0.25 ns ceilings and failed at 0.1, 0.05 and 0.02 ns, and at 1 ns with trtol 1
+   or reltol 1e-4.  So the converged answer is a failure, and code 5 is the transistors' code at
+   fs_hot.  The bench runs the cal deck with `option trtol=1`, which gave code 5, a passing
+   slack of 934 ps at code 4 and a failing trial 740 mV from its flip at code 3 (runs
+   /tmp/h2/dev/calt_fs_hot, 308 s CPU, and /tmp/h2/m_fs_hot); reltol 1e-4 gave the same code at
+   402 s.  The committed cal bench itself still runs at trtol 7, so its fs_hot code (4 in the
+   control notes' run /tmp/s8/cal) is the step's, not the circuit's; that deck belongs to the
+   write path and is left to its owner.
+2. **Both sides print their margins.**  The transistors' margins are the cal deck's own
+   (decision_pass_ps: the last replica cell's flip before its wordline falls, at the passing
+   code; decision_fail_mv: how far the slowest cell stayed from its flip, at the code below);
+   the model's are V_f - L(c) at the same two codes.  At ss_cold, where two runs of an earlier
+   cal deck locked codes 1 and 2, code 0 now passes with 3818 ps of slack and the model's level
+   lies 95.6 mV under the flip point (run /tmp/h2/m_ss_cold): the earlier spread came from the
+   FSM's sampling race of the first control (write-path notes, failure 4), which the control's
+   FCLK = !(CLK | RUN | DONE) removed (control notes, failure 8).  A margin under about 20 ps
+   or 5 mV on either side at the deciding codes would again put the comparison within the
+   noise, and the figures would have to be read before the row.
+
+## 6. Failures met (symptom, cause, fix)
+
+1. **The cal deck's code at fs_hot followed its step ceiling.**  Section 5, item 1.  Fix: the
+   bench's copy of the cal deck runs at trtol 1 (about 1.5 times the deck's CPU time at
+   fs_hot).
+2. **Many mismatched cells in one run gave a few repeated flip points.**  Eight bitcells on one
+   swept bitline, with the header's mismatch switch set to 1 after it, flipped at only four
+   distinct points (241.6 mV five times), and thirty-two cells at one (development deck
+   /tmp/h2/dev/mc).  Cause: not found in the time; the kit's per-instance mismatch does not draw
+   independently that way in ngspice.  Fix: one cell a run, as the flip bench does, on sixteen
+   header copies that differ from the corner's only in the mismatch switch and the seed.
+3. **A seed set after the header was ignored** ("Multiple 'option seed=val|random' found!",
+   seeds 7 and 8 gave equal draws).  Fix: the seed is set in the header copies of failure 2.
+4. **The cal deck's expected measure failures voided its run** ("Error: measure tf ... out of
+   interval", the loop's end over FOOTR's edges).  Cause: the bench failed on any error line.
+   Fix: a failed measure named in the same may_fail list as the cal bench's
+   (`signoff/erdon.toml`) is let through; every other error line still fails the run.
+5. **Icarus 13 refused the first model**: "unpacked array parameters are not supported yet"
+   and "Overriding the default variable lifetime is not yet supported".  Fix: the rise per code
+   is sixteen scalar parameters gathered by a function; the replica's variables are module
+   variables.
+6. **The one-read deck took 178 s and 2.5 GB at fs_hot.**  Cause: the set-up of about 2,000 kit
+   device instances (each copies its model's bins).  Fix: the fifteen Q flops that no figure
+   reads are their pins' capacitance (27 fF of clock, 21.7 fF on each Q): 153 s; the largest
+   process of a whole run then held 1.9 GB.
