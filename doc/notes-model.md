@@ -19,7 +19,8 @@ other pin is logic.  Its parameters are module parameters; the bench writes them
    dV(c) = (VDD - VSS) c Cu / (C_F + 7 Cu + C_par), and the same with Cu_r, C_F,r, C_par,r.
 2. The replica's assisted level in a trial from TAP, direction d (0: writes 0, 1: writes 1):
    L_d(c) = K_TAP VDD + TAP_INJ - dV_r(c) + R_d(c), where TAP_INJ is the step the rail takes
-   above TAP when FOOTR opens and R_d(c) the rail's rise while the wordline is high.
+   above TAP when FOOTR opens and R_d(c) the rail's mean rise while the wordline is high (the
+   level is the low bitline's mean over the wordline's window; failure 7).
 3. A replica write passes when the replica cell's flip point lies above that level:
    V_f,d - L_d(c) > 0.  The preset (to 1, from VSS at code 7) passes when V_f,1 is above its
    own level.  The eight replica cells are equal (a corner run is the nominal die), so they all
@@ -33,7 +34,9 @@ other pin is logic.  Its parameters are module parameters; the bench writes them
    X.
 6. Bit-line margin at the locked code: BLM = mu_f - (-dV(c) + R_0(c)), mu/sigma = BLM / sigma_f.
    The replica copies one main column's write path per cell (the plan), so the main rail's rise
-   per flipping cell is taken as the replica's.  This figure is printed, not judged.
+   per flipping cell is taken as the replica's.  R_0 is the mean rise, not the highest level
+   that the plan's V_low takes, so this figure reads high against the blm bench's; it is
+   printed, not judged.
 
 ## 2. Where each parameter comes from
 
@@ -46,7 +49,7 @@ deck; the decks and logs stay in the run folder under these names.
 | Cu, C_F, Cu_r, C_F,r | bank | the MIM units at their drawn sizes, each charged by a 1 V ramp |
 | C_par (main) | bank | nbl_bank on the cal deck's 500 fF rail load: FOOT off, BOOST, the rail 2 ns later, codes 0 to 7; C_par from the least-squares slope |
 | all edges of the replica and the read | ctl | control, row decoder, replica column and the sixteen columns' gates on the control's lines (devices with m), no FSM: a read of row 15, then a trial from TAP |
-| K_TAP, TAP_INJ, C_par,r, R_d(c), the preset's level | replica | replica_column on the control's measured edges (the wordline with its measured 20-80 % ramps): preset, trial 0, a preset to 0, trial 1 at every code; per trial TAP, the low bitline at the wordline's rise and its highest level while the wordline is high |
+| K_TAP, TAP_INJ, C_par,r, R_d(c), the preset's level | replica | replica_column on the control's measured edges (the wordline with its measured 20-80 % ramps): preset, trial 0, a preset to 0, trial 1 at every code; per trial TAP, the low bitline at the wordline's rise, its mean and its highest level while the wordline is high |
 | V_f,0, V_f,1 | flip | the flip bench's deck (benches/flip.sp) on the nominal die |
 | mu_f, sigma_f | flip_seed1..16 | the same deck on sixteen headers with mismatch on and seeds 1 to 16 |
 | SLEW, T_SENSE, TAU, SPLIT_REF, T_OUT | column | column_core (extracted) on the control's read edges, Q loaded by a kit flop and 20 fF: reads of row 14 and row 15 in turn, the last with SAE at half its delay after the wordline (TAU from the two splits) |
@@ -152,3 +155,13 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    device instances (each copies its model's bins).  Fix: the fifteen Q flops that no figure
    reads are their pins' capacitance (27 fF of clock, 21.7 fF on each Q): 153 s; the largest
    process of a whole run then held 1.9 GB.
+7. **ff_hot: the model locked code 2, the transistors code 1** (first runs of the bench, /tmp/h2/
+   m_ff_hot before this fix).  The level was the plan's V_low, the low bitline's highest level
+   while the wordline is high: 228.0 mV at code 0, 9.3 mV above the flip point (218.6 mV), yet
+   the replica block's cells flipped and the cal deck passed code 0.  Cause: that highest level
+   comes after the cells have flipped, from their own charge on the floating rail; it is not the
+   level they were written from.  The same replica decks with more measures
+   (/tmp/h2/dev/lv) gave, at each corner's deciding codes, the window's mean level 180 mV at
+   ff_hot code 0 (pass, 38 mV under the flip point) and 148 and 80 mV at fs_hot codes 3 (fail,
+   21 mV over) and 4 (pass, 47 mV under); the level at the window's middle decided the same,
+   with 25 to 31 mV.  Fix: the level is the window's mean.

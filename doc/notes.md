@@ -5,8 +5,8 @@ figure names the command that made it; "schematic" means the netlists in `cells/
 the time of the run.
 
 The notes of each area stand beside this file, in the same form: the control's timing
-(`notes-ctl.md`), the write path and calibration (`notes-wpath.md`) and the drawn leaves
-(`notes-layout.md`).  This file keeps the first cut's failures, the bitcell's sizing, the
+(`notes-ctl.md`), the write path and calibration (`notes-wpath.md`), the drawn leaves
+(`notes-layout.md`) and the real-number model (`notes-model.md`).  This file keeps the first cut's failures, the bitcell's sizing, the
 assembled column and the open questions.
 
 ## Design failures (symptom, cause, fix)
