@@ -10,41 +10,41 @@
 
 module erdon_model #(
     // assist bank, main rail: dV(c) = VDD c CU / (CF + 7 CU + CPAR)
-    parameter real CU = 112.0,
-    parameter real CF = 3150.0,
-    parameter real CPAR = 560.0,
+    parameter real CU = 117.0,
+    parameter real CF = 3233.1,
+    parameter real CPAR = 524.7,
     // replica's half bank and its rail
-    parameter real CU_R = 56.0,
-    parameter real CF_R = 1575.0,
-    parameter real CPAR_R = 380.0,
+    parameter real CU_R = 59.4,
+    parameter real CF_R = 1616.5,
+    parameter real CPAR_R = 368.8,
     // TAP = K_TAP VDD; the replica rail starts TAP_INJ above it when FOOTR opens
-    parameter real K_TAP = 0.1,
-    parameter real TAP_INJ = 0.010,
+    parameter real K_TAP = 0.0987,
+    parameter real TAP_INJ = 0.0088,
     // the replica cell's flip points (writing 0, writing 1), the preset's level (VSS, code 7)
-    parameter real VF0_R = 0.236,
-    parameter real VF1_R = 0.236,
-    parameter real LVL_PRESET = -0.09,
+    parameter real VF0_R = 0.2356,
+    parameter real VF1_R = 0.2356,
+    parameter real LVL_PRESET = -0.1089,
     // the replica rail's mean rise while its wordline is high, per code, trial 0 and trial 1
-    parameter real RISE0_0 = 0.0, RISE0_1 = 0.0, RISE0_2 = 0.0, RISE0_3 = 0.0,
-    parameter real RISE0_4 = 0.0, RISE0_5 = 0.0, RISE0_6 = 0.0, RISE0_7 = 0.0,
-    parameter real RISE1_0 = 0.0, RISE1_1 = 0.0, RISE1_2 = 0.0, RISE1_3 = 0.0,
-    parameter real RISE1_4 = 0.0, RISE1_5 = 0.0, RISE1_6 = 0.0, RISE1_7 = 0.0,
+    parameter real RISE0_0 = 0.0102, RISE0_1 = 0.0109, RISE0_2 = 0.0143, RISE0_3 = 0.0195,
+    parameter real RISE0_4 = 0.0259, RISE0_5 = 0.0332, RISE0_6 = 0.0414, RISE0_7 = 0.0502,
+    parameter real RISE1_0 = 0.0102, RISE1_1 = 0.0109, RISE1_2 = 0.0143, RISE1_3 = 0.0195,
+    parameter real RISE1_4 = 0.0259, RISE1_5 = 0.0332, RISE1_6 = 0.0414, RISE1_7 = 0.0502,
     // the array's flip points over dies (BLM statistics), direction 0
-    parameter real FLIP_MU = 0.234,
-    parameter real FLIP_SD = 0.014,
+    parameter real FLIP_MU = 0.2310,
+    parameter real FLIP_SD = 0.0177,
     // read path: CLK to wordline, wordline to SAE (the wordline's copy), bitline slew (V/ns),
     // latch delay t = T_SENSE + TAU ln(SPLIT_REF / split), latch to Q (rising, falling Q)
-    parameter real T_WL = 1.9,
-    parameter real T_TRK = 0.45,
-    parameter real SLEW = 0.70,
-    parameter real T_SENSE = 0.20,
-    parameter real TAU = 0.06,
-    parameter real SPLIT_REF = 0.30,
-    parameter real T_OUT_R = 0.55,
-    parameter real T_OUT_F = 0.58,
+    parameter real T_WL = 2.682,
+    parameter real T_TRK = 0.632,
+    parameter real SLEW = 0.7052,
+    parameter real T_SENSE = 0.243,
+    parameter real TAU = 0.079,
+    parameter real SPLIT_REF = 0.4377,
+    parameter real T_OUT_R = 0.821,
+    parameter real T_OUT_F = 0.814,
     parameter real SPLIT_MIN = 0.05,
     // replica detectors settle this long after CLK rising (its wordline's fall)
-    parameter real T_REP = 7.0
+    parameter real T_REP = 10.524
 ) (
     input  logic CLK,
     input  logic EN,
@@ -133,7 +133,7 @@ module erdon_model #(
   always @(posedge CLK) begin
     if (!done && (req_preset || req_trial0 || req_trial1)) begin
       dir = req_trial0 ? 0 : 1;
-      lvl = req_preset ? LVL_PRESET : rep_level(dir, code);
+      lvl = req_preset ? LVL_PRESET : rep_level(dir, int'(code));
       margin_v = (dir == 0 ? VF0_R : VF1_R) - lvl;
       if (req_trial0) m0[code] = margin_v;
       if (req_trial1) m1[code] = margin_v;

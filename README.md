@@ -75,7 +75,9 @@ fail; design notes, failure 16).
 | FSM RTL bench | 0 failures | 25 passed, 0 failed | - | CI-3 |
 | pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 14.1 ns, 45.2 uW | tt, 1.0 V | CI-3 |
 | standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | CI-3 |
-| model_code, model_access | - | not built yet | - | - |
+| model_code: the model's code against the transistors' | 0 codes | **0** (codes 1, 1, 1, 5, 1) | every | sim, /tmp/h2/m_C |
+| model_access: the model's read access against the transistors' | at most 15 % | **3.04, 2.54, 1.18, 0.79, 0.40 %** | every | sim, /tmp/h2/m_C |
+| model_bank_fit (project row): bank depth off the model's line | at most 5 mV | 0.46 mV | tt | sim, /tmp/h2/m_tt |
 
 The ss_cold calibration's decision is within the simulator's noise: the same cal deck run twice
 locked code 1 and then code 2 (design notes, open questions), so figures at ss_cold that depend on

@@ -64,26 +64,44 @@ the column bench's transient settings.
 
 ## 3. Figures at each corner
 
-The following table gives the model bench's figures at the five corners of CI (code_error and
-access_error_pct are the rows' figures, at most 0 codes and at most 15 %).
+The following table gives the model bench's figures at the five corners of CI, one run each
+(code_error and access_error_pct are the rows' figures: at most 0 codes and at most 15 %).  The
+transistors' decision margin is the cal deck's: the last replica cell's flip before its
+wordline falls at the passing code, and how far the slowest cell stayed from its flip at the
+code below; the model's is V_f - L(c) at the same codes.
 
-| corner | run | code (transistors / model) | decision margin (transistors) | decision margin (model) | access ns (transistors / model) | access error | bank fit |
-|---|---|---|---|---|---|---|---|
-| tt | /tmp/h2/m_tt | 1 / 1 | code 0 passes, last cell 1694 ps before its wordline falls | code 0 passes by 61.7 mV | 4.513 / 4.376 | 3.04 % | 0.46 mV |
-| ss_cold | /tmp/h2/m_ss_cold | 1 / 1 | code 0 passes, 3818 ps | code 0 passes by 95.6 mV | 9.775 / 9.526 | 2.54 % | 0.83 mV |
-| sf_cold | /tmp/h2/m_sf_cold | SF_CODE | SF_DEC | SF_MDEC | SF_ACC | SF_ERR | SF_FIT |
-| fs_hot | /tmp/h2/m_fs_hot | 5 / 5 | code 4 passes, 934 ps; code 3 fails, 740 mV from its flip | code 4 passes by 17.8 mV; code 3 fails by 89.4 mV | 3.083 / 3.058 | 0.79 % | 0.59 mV |
-| ff_hot | /tmp/h2/m_ff_hot | FF_CODE | FF_DEC | FF_MDEC | FF_ACC | FF_ERR | FF_FIT |
+| corner | run | code (transistors / model) | cycles | decision (transistors) | decision (model) | access ns (transistors / model) | access error | bank fit |
+|---|---|---|---|---|---|---|---|---|
+| tt | /tmp/h2/m_tt | 1 / 1 | 6 / 6 | code 0 passes, 1694 ps | code 0 passes by 98.1 mV | 4.513 / 4.376 | 3.04 % | 0.46 mV |
+| ss_cold | /tmp/h2/m_ss_cold | 1 / 1 | 6 / 6 | code 0 passes, 3818 ps | code 0 passes by 138.6 mV | 9.774 / 9.526 | 2.54 % | 0.83 mV |
+| sf_cold | /tmp/h2/m_sf_cold | 1 / 1 | 6 / 6 | code 0 passes, 1916 ps | code 0 passes by 216.9 mV | 8.826 / 8.722 | 1.18 % | 1.98 mV |
+| fs_hot | /tmp/h2/m_fs_hot | 5 / 5 | 14 / 14 | code 4 passes, 934 ps; code 3 fails, 740 mV from its flip | code 4 passes by 47.7 mV; code 3 fails by 20.7 mV | 3.083 / 3.058 | 0.79 % | 0.59 mV |
+| ff_hot | /tmp/h2/m_ff_hot | 1 / 1 | 6 / 6 | code 0 passes, 1315 ps | code 0 passes by 35.6 mV | 2.437 / 2.427 | 0.40 % | 0.53 mV |
 
 The model's other figures at the same runs: bitline split at SAE 446 mV tt, 582 mV ss_cold,
-305 mV fs_hot; BLM mean at the locked code 216.5 mV (mu/sigma 12.3) tt, 239.3 mV (13.4)
-ss_cold, 205.7 mV (11.5) fs_hot, each from sixteen dies.  The transistors' one-read access
-agrees with the column bench's, which times every toggling read of the whole pattern: 9.71 ns
-at ss_cold and 3.10 ns at fs_hot in its run /tmp/s8/col (control notes, section 3).
+808 mV sf_cold, 305 mV fs_hot, 390 mV ff_hot; BLM mean at the locked code (section 1, item 6)
+250.8 mV tt, 278.6 mV ss_cold, 372.4 mV sf_cold, 229.3 mV fs_hot, 226.9 mV ff_hot, with
+mu/sigma 12.8 to 20.4 from sixteen dies (sigma_f 17.7 mV at tt against the flip bench's 14.1 mV
+over 200 dies: sixteen dies give sigma within about 18 %).  The transistors' one-read access
+agrees with the column bench's, which times every toggling read of its whole pattern: 9.71 ns
+at ss_cold, 8.85 ns at sf_cold, 3.10 ns at fs_hot in its run /tmp/s8/col (control notes,
+section 3).  The model is fastest where it errs most (tt, ss_cold, 2.5 to 3 %): its control
+block carries the sixteen columns as gate loads with m, without their wiring.
 
-CPU time of one run (user and system time of the sign-off tool and every ngspice and Icarus run
-under it): 372 s tt, 333 s ss_cold, 448 s fs_hot, CPU_SF sf_cold, CPU_FF ff_hot.  Of the
-CPU_SPLIT.  Each run's largest ngspice process held 1.9 GB (the one-read deck).
+The following table gives the CPU time of each run (user and system time of the sign-off tool
+and all its runs, from /usr/bin/time) and its three parts as the bench prints them.
+
+| corner | whole run | block simulations | cal deck (trtol 1) | one-read deck |
+|---|---|---|---|---|
+| tt | 365 s | 152 s | 166 s | 44 s |
+| ss_cold | 351 s | 146 s | 161 s | 41 s |
+| sf_cold | 343 s | 142 s | 158 s | 40 s |
+| fs_hot | 448 s | 133 s | 266 s | 46 s |
+| ff_hot | 291 s | 111 s | 134 s | 44 s |
+
+The largest process of each run held 1.9 GB (the cal deck and the one-read deck alike).  The
+control block (deck ctl) is about 90 s of the block simulations, most of it ngspice's set-up of
+the control's kit cells.
 
 ## 4. The planted fault
 
@@ -91,9 +109,12 @@ CPU_SPLIT.  Each run's largest ngspice process held 1.9 GB (the one-read deck).
 place of 7.5 um (half its area), a slip of one instance's size.  The bank's depth per code then
 leaves the straight line that the model's equation 1 assumes: the bench prints bank_fit_mv, the
 largest departure of either bank's depth from its fitted line, and the project row
-model_bank_fit holds it to 3 mV (0.46 to 0.83 mV unfaulted, table above).  With the patch the
+model_bank_fit holds it to 5 mV (0.46 to 1.98 mV unfaulted, table above; the replica's rail
+bends by up to 2 mV at code 7 on the cold dies).  With the patch the
 bank deck alone at fs_hot gave 14.6 mV (development copy of the bench's bank block on a
-patched netlist, /tmp/h2/dev/fault).  FAULT_RESULT
+patched netlist, /tmp/h2/dev/fault), and the sign-off's own fault check (`signoff run
+signoff/erdon.toml --only faults -j 1 --out /tmp/h2/faults`) planted it and read 13.55 mV at
+tt: row model_bank_fit failed, as it must.  FAULT_VERDICT
 
 The row is judged at tt only: a drawn size sets the weighting at every corner alike, and the
 sign-off reruns a fault's row at each of its corners, so one corner keeps the fault's price to
@@ -128,7 +149,8 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    FSM's sampling race of the first control (write-path notes, failure 4), which the control's
    FCLK = !(CLK | RUN | DONE) removed (control notes, failure 8).  A margin under about 20 ps
    or 5 mV on either side at the deciding codes would again put the comparison within the
-   noise, and the figures would have to be read before the row.
+   noise, and the figures would have to be read before the row.  The narrowest of this
+   section's runs is the model's failing trial at fs_hot, 20.7 mV over the flip point.
 
 ## 6. Failures met (symptom, cause, fix)
 
@@ -155,8 +177,8 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    device instances (each copies its model's bins).  Fix: the fifteen Q flops that no figure
    reads are their pins' capacitance (27 fF of clock, 21.7 fF on each Q): 153 s; the largest
    process of a whole run then held 1.9 GB.
-7. **ff_hot: the model locked code 2, the transistors code 1** (first runs of the bench, /tmp/h2/
-   m_ff_hot before this fix).  The level was the plan's V_low, the low bitline's highest level
+7. **ff_hot: the model locked code 2, the transistors code 1** (the bench's first run at
+   ff_hot, in the folder /tmp/h2/m_ff_hot that the run of section 3 later reused).  The level was the plan's V_low, the low bitline's highest level
    while the wordline is high: 228.0 mV at code 0, 9.3 mV above the flip point (218.6 mV), yet
    the replica block's cells flipped and the cal deck passed code 0.  Cause: that highest level
    comes after the cells have flipped, from their own charge on the floating rail; it is not the
