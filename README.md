@@ -112,10 +112,10 @@ Other targets: `make blm` (BLM Monte Carlo, 200 dies at sf_cold, and its statist
 `signoff/column.toml`: DRC, LVS, extraction and the core row, then the column bench through the
 extracted column at every corner; prints column_core's area and wiring capacitance), and
 `make crossings` (review R3: the column, cal and nbl benches at the corners where the RC chain and
-the transistors cross, `crossings/crossings.toml`, outside CI).  `make model-check` runs the model
-bench at the five corners (two at a time, about 6 to 8 CPU-min a corner) and prints, at each, the
-real-number model's code and access against the transistors' (`rtl/erdon_model.sv`, Icarus;
-design notes of the model).
+the transistors cross, `crossings/crossings.toml`, outside CI). `make model-check` runs the
+model bench at the five corners (two at a time, about 6 to 8 CPU-min a corner) and prints, at
+each, the real-number model's code and access against the transistors' (`rtl/erdon_model.sv`,
+Icarus; design notes of the model).
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy and
 pytest from the distribution (python3-numpy, python3-pytest), since that Python refuses `pip

@@ -177,13 +177,13 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    device instances (each copies its model's bins).  Fix: the fifteen Q flops that no figure
    reads are their pins' capacitance (27 fF of clock, 21.7 fF on each Q): 153 s; the largest
    process of a whole run then held 1.9 GB.
-7. **ff_hot: the model locked code 2, the transistors code 1** (the bench's first run at
-   ff_hot, in the folder /tmp/h2/m_ff_hot that the run of section 3 later reused).  The level was the plan's V_low, the low bitline's highest level
-   while the wordline is high: 228.0 mV at code 0, 9.3 mV above the flip point (218.6 mV), yet
-   the replica block's cells flipped and the cal deck passed code 0.  Cause: that highest level
-   comes after the cells have flipped, from their own charge on the floating rail; it is not the
-   level they were written from.  The same replica decks with more measures
-   (/tmp/h2/dev/lv) gave, at each corner's deciding codes, the window's mean level 180 mV at
-   ff_hot code 0 (pass, 38 mV under the flip point) and 148 and 80 mV at fs_hot codes 3 (fail,
-   21 mV over) and 4 (pass, 47 mV under); the level at the window's middle decided the same,
-   with 25 to 31 mV.  Fix: the level is the window's mean.
+7. **ff_hot: the model locked code 2, the transistors code 1** (the bench's first run at ff_hot,
+   in the folder /tmp/h2/m_ff_hot that the run of section 3 later reused). The level was the
+   plan's V_low, the low bitline's highest level while the wordline is high: 228.0 mV at code 0,
+   9.3 mV above the flip point (218.6 mV), yet the replica block's cells flipped and the cal
+   deck passed code 0. Cause: that highest level comes after the cells have flipped, from their
+   own charge on the floating rail; it is not the level they were written from. The same replica
+   decks with more measures (/tmp/h2/dev/lv) gave, at each corner's deciding codes, the window's
+   mean level 180 mV at ff_hot code 0 (pass, 38 mV under the flip point) and 148 and 80 mV at
+   fs_hot codes 3 (fail, 21 mV over) and 4 (pass, 47 mV under); the level at the window's middle
+   decided the same, with 25 to 31 mV. Fix: the level is the window's mean.
