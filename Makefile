@@ -14,9 +14,12 @@
 #                     still unknown after reset
 #   make plots        the datasheet's plots (doc/img/*.png) from the runs that RUN names (a
 #                     sign-off run by default) and from nbl_codes and snm, run into PLOT_DIR
-#   make model-check  (not built yet)
+#   make model-check  the real-number model (rtl/erdon_model.sv) against the transistors at the
+#                     five corners: code_error and access_error_pct a corner, with both sides'
+#                     codes, access times and decision margins
 
 SHELL := /bin/bash
+comma := ,
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CFG := signoff/erdon.toml
@@ -79,8 +82,21 @@ test: unit
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$status
 
-model-check:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model bench's figures are printed at each corner whatever the sign-off's verdict; a
+# corner whose run left no figure fails the target.
+MODEL_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
+MODEL_FIGURES := ref_code model_code ref_cycles model_cycles ref_decision_pass_ps \
+                 ref_decision_fail_mv model_margin_pass_mv model_margin_fail_mv ref_access_ns \
+                 model_access_ns bank_fit_mv
+model-check: deps layout
+	@status=0; $(SIGNOFF) sim $(CFG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
+	    -j 2 --out build/model || status=1; \
+	for c in $(MODEL_CORNERS); do echo "== model, $$c"; \
+	    $(PYTHON) scripts/figures.py build/model/spec/model/$$c/command.log code_error \
+	        access_error_pct || status=1; \
+	    grep -E "^($(subst $(eval) ,|,$(MODEL_FIGURES))) = " \
+	        build/model/spec/model/$$c/command.log; \
+	done; exit $$status
 
 # The datasheet's plots.  RUN names the folders of signoff runs (their --out) that hold the blm
 # and column runs; the column run at tt must come from the deck that writes its waveforms.  The

@@ -39,6 +39,9 @@ CNBL NBL 0 500f
 set num_threads=1
 option method=gear
 option klu
+* truncation-error tolerance 1, not ngspice's 7: at 7 the 1 ns step ceiling passed fs_hot's
+* replica trial at code 3, which finer steps fail (model notes, section 5)
+option trtol=1
 save v(clk) v(rst_n) v(done) v(flag) v(code0) v(code1) v(code2) v(footr) v(tapsel) v(xrep.tap)
 + v(fclk) v(all0) v(all1) v(rwl) v(rwen) v(wl15) v(boostr) v(boost) v(reqp) v(reqt0) v(reqt1) v(mc0) v(mc1) v(mc2)
 + v(xrep.pp0) v(xrep.pp1) v(xrep.pp2) v(xbank.p0) v(xbank.p1) v(xbank.p2)

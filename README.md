@@ -75,7 +75,9 @@ fail; design notes, failure 16).
 | FSM RTL bench | 0 failures | 25 passed, 0 failed | - | CI-3 |
 | pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 14.1 ns, 45.2 uW | tt, 1.0 V | CI-3 |
 | standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | CI-3 |
-| model_code, model_access | - | not built yet | - | - |
+| model_code: the model's code against the transistors' | 0 codes | **0** (codes 1, 1, 1, 5, 1) | every | sim, /tmp/h2/m_C |
+| model_access: the model's read access against the transistors' | at most 15 % | **3.04, 2.54, 1.18, 0.79, 0.40 %** | every | sim, /tmp/h2/m_C |
+| model_bank_fit (project row): bank depth off the model's line | at most 5 mV | 0.46 mV | tt | sim, /tmp/h2/m_tt |
 
 The ss_cold calibration's decision is within the simulator's noise: the same cal deck run twice
 locked code 1 and then code 2 (design notes, open questions), so figures at ss_cold that depend on
@@ -117,7 +119,9 @@ at the slow and fast corners; about a minute), `make fsm-reset` (the FSM's synth
 reset from unknown flops in Icarus: outputs still unknown); and `make plots RUN=FOLDERS` draws
 the datasheet's plots into `doc/img/` from the blm and column runs of the signoff runs in FOLDERS
 (the sign-off's by default), after running nbl_codes at every corner and snm at tt itself.
-`make model-check` is not built yet and says so.
+`make model-check` runs the model bench at the five corners (two at a time, about 6 to 8 CPU-min
+a corner) and prints, at each, the real-number model's code and access against the
+transistors' (`rtl/erdon_model.sv`, Icarus; design notes of the model).
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy,
 pytest and matplotlib from the distribution (python3-numpy, python3-pytest, python3-matplotlib),
@@ -141,6 +145,8 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
   `scripts/gen_bench.py`, which unrolls their stimulus and checks), cal, snm, flip, and the blm
   command bench (`blm.py`); nbl_codes serves the plots only (`scripts/plots.toml`).
 - `rtl/erdon_cal.sv`, `tb/`: the calibration FSM and its Verilator bench.
+- `rtl/erdon_model.sv`, `tb/erdon_model_tb.sv`, `benches/model.py`: the real-number model of the
+  macro, its run and the command bench that sets its parameters from block simulations.
 - `blm/`: the BLM extractor (`python3 -m blm RUN_DIR`) and its statistics
   (`python3 -m blm.stats DIR`); tests in `tests/test_blm.py`.
 - `signoff/`: the configuration, the locked limits' copy and the pending list.

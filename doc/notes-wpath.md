@@ -47,6 +47,15 @@ user time.
    sequence must end earlier in CLK's high phase (the control's CLK-to-PCHB delay and review R9,
    Helper A's items).  The cal bench now prints detector_setup_ps (the FSM's sampling edge less
    the detector's rise, smallest over the requests) so the race shows as a figure.
+5. **The cal deck's code at fs_hot was the solver's step's (found by the model bench).**  Symptom:
+   the cal deck locked code 4 at fs_hot (12 cycles, /tmp/s8/cal and /tmp/s9/cal3) while the model
+   bench's replica block on the control's own edges failed code 3 and locked 5.  Cause: at
+   ngspice's truncation-error tolerance (trtol 7) the deck's 1 ns step ceiling let the replica
+   trial at code 3 pass; it fails at 0.1 ns and finer ceilings and at 1 ns with trtol 1 or
+   reltol 1e-4 (model notes, section 5).  Fix: the cal deck runs at `option trtol=1`; its fs_hot
+   code is 5 (14 cycles, flag 0; the model bench's run /tmp/h2/m_fs_hot at the same setting).
+   The column, macro and reset decks calibrate at ngspice's default still: their own
+   calibration at fs_hot may lock 4, and their pattern passes at either code.
 
 ## 2. Figures of the cal bench after the changes
 
