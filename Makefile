@@ -14,6 +14,8 @@
 #                     still unknown after reset
 #   make plots        the datasheet's plots (doc/img/*.png) from the runs that RUN names (a
 #                     sign-off run by default) and from nbl_codes and snm, run into PLOT_DIR
+#   make model-mc     the model's locked code over 1,000 dies a corner (after make model-check)
+#   make write-yield  the write yield from a sign-off run's BLM samples, where Gaussian
 #   make model-check  the real-number model (rtl/erdon_model.sv) against the transistors at the
 #                     five corners: code_error and access_error_pct a corner, with both sides'
 #                     codes, access times and decision margins
@@ -30,7 +32,8 @@ include mk/blm.mk
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: deps macro cal blm test unit netlists signoff pex model-check pending crossings plots
+.PHONY: deps macro cal blm test unit netlists signoff pex model-check model-mc write-yield pending \
+        crossings plots
 
 # Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
 # signoff); idempotent.
@@ -97,6 +100,26 @@ model-check: deps layout
 	    grep -E "^($(subst $(eval) ,|,$(MODEL_FIGURES))) = " \
 	        build/model/spec/model/$$c/command.log; \
 	done; exit $$status
+
+# Uses of the model that CI can't afford on transistors.  model-mc: the locked code over DIES
+# dies a corner (each replica cell's flip points drawn from the model's sigma, fixed seed), on the
+# parameters of a model bench run (MODEL_RUN, make model-check's by default).  write-yield: the
+# write yield extrapolated from a sign-off run's BLM samples where their normal-probability
+# correlation supports it (blm/extrapolate.py).
+MODEL_RUN ?= build/model
+DIES ?= 1000
+model-mc:
+	@for c in $(MODEL_CORNERS); do d=$(MODEL_RUN)/spec/model/$$c; \
+	    test -f $$d/erdon_model_params.svh || { echo "model-mc: no $$d/erdon_model_params.svh" \
+	        "(make model-check first)"; exit 1; }; \
+	    (cd $$d && iverilog -g2012 -I . -o erdon_model_mc.vvp $(CURDIR)/rtl/erdon_model.sv \
+	        $(CURDIR)/rtl/erdon_cal.sv $(CURDIR)/tb/erdon_model_mc_tb.sv && \
+	        vvp -n erdon_model_mc.vvp +dies=$(DIES) +seed=1 > model_mc.log) || exit 1; \
+	    echo "== model over $(DIES) dies, $$c"; grep -E " = " $$d/model_mc.log | grep -v "^code[0-7]_dies = 0$$"; \
+	done
+
+write-yield: deps
+	$(PYTHON) -m blm.extrapolate $(RUN)/spec/blm
 
 # The datasheet's plots.  RUN names the folders of signoff runs (their --out) that hold the blm
 # and column runs; the column run at tt must come from the deck that writes its waveforms.  The

@@ -115,17 +115,22 @@ module erdon_model #(
   assign {CODE2, CODE1, CODE0} = code;
 
   // ------------------------------------------------------------- replica column
-  // Eight equal cells (a corner's nominal die).  A write passes when the cell's flip point
-  // lies above the assisted level of its bitline: preset to 1 from VSS at code 7, trial 0
-  // and trial 1 from TAP at the trial code.  The detectors follow after the wordline.
+  // Eight cells, each with its own flip points: the corner's nominal ones plus an offset that
+  // a bench may set per die (vf_off0, vf_off1; zero by default).  A cell's write passes when
+  // its flip point lies above the assisted level of its bitline: preset to 1 from VSS at code
+  // 7, trial 0 and trial 1 from TAP at the trial code.  The detectors follow the wordline.
   logic [7:0] rep = 8'h00;
-  real margin_v;  // flip point less level of the last replica write (V)
-  real lvl;
+  logic [7:0] rep_next;
+  real vf_off0[8], vf_off1[8];  // per-cell flip-point offsets (V), writing 0 and writing 1
+  real margin_v;  // the smallest flip point less level over the eight cells, last write (V)
+  real lvl, m_cell;
   int dir;
   real m0[8], m1[8];  // each code's trial margins (V), for the bench's decision margin
   initial for (int c = 0; c < 8; c++) begin
     m0[c] = 0.0;
     m1[c] = 0.0;
+    vf_off0[c] = 0.0;
+    vf_off1[c] = 0.0;
   end
   assign all1 = &rep;
   assign all0 = ~|rep;
@@ -134,10 +139,16 @@ module erdon_model #(
     if (!done && (req_preset || req_trial0 || req_trial1)) begin
       dir = req_trial0 ? 0 : 1;
       lvl = req_preset ? LVL_PRESET : rep_level(dir, int'(code));
-      margin_v = (dir == 0 ? VF0_R : VF1_R) - lvl;
+      margin_v = 1.0;
+      rep_next = rep;
+      for (int i = 0; i < 8; i++) begin
+        m_cell = (dir == 0 ? VF0_R + vf_off0[i] : VF1_R + vf_off1[i]) - lvl;
+        if (m_cell < margin_v) margin_v = m_cell;
+        if (m_cell > 0.0) rep_next[i] = (dir == 1);
+      end
       if (req_trial0) m0[code] = margin_v;
       if (req_trial1) m1[code] = margin_v;
-      if (margin_v > 0.0) rep <= #(T_REP) (dir == 0 ? 8'h00 : 8'hFF);
+      rep <= #(T_REP) rep_next;
     end
   end
 

@@ -5,6 +5,7 @@ when the worst is picked, and a truncated log that must fail; design review F8 a
 with no flip. The rest hold every other way a sample can be doubtful to an error.
 """
 
+import math
 import os
 import statistics
 import subprocess
@@ -431,3 +432,33 @@ def test_stats_command_line(tmp_path):
                           capture_output=True, text=True, check=True)
     assert "blm_mu_sigma = 6.0000" in done.stdout
     assert done.stderr == ""
+
+
+# ---------------------------------------------------------------- write-yield extrapolation
+def sample_folders(root, values, where="ss_cold"):
+    for i, v in enumerate(values, start=1):
+        d = root / f"{where}_sample_{i}"
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"blm_mv = {v:.6f}\n")
+    return root
+
+
+def test_extrapolates_a_gaussian_sample(tmp_path, capsys):
+    """200 Gaussian BLM values, mu/sigma about 10: a bit fails with Phi(-mu/sigma)."""
+    from blm.extrapolate import main as extrapolate
+    x = 200.0 + 20.0 * stats.inverse_normal(stats.filliben_medians(200))
+    assert extrapolate([str(sample_folders(tmp_path, x))]) == 0
+    out = capsys.readouterr().out
+    mu_sigma = float(out.split("blm_mu_sigma = ")[1].split()[0])
+    bit = float(out.split("blm_log10_bit_fail = ")[1].split()[0])
+    assert mu_sigma == pytest.approx(10.0, abs=0.2)
+    assert bit == pytest.approx(math.log10(0.5 * math.erfc(mu_sigma / math.sqrt(2))), abs=0.01)
+
+
+def test_no_extrapolation_from_a_skewed_sample(tmp_path, capsys):
+    """A sample whose normal-probability plot bends (exponential tail) gets no number."""
+    from blm.extrapolate import main as extrapolate
+    x = 150.0 + 30.0 * np.random.default_rng(7).exponential(size=200)
+    assert extrapolate([str(sample_folders(tmp_path, x))]) == 0
+    out = capsys.readouterr().out
+    assert "no extrapolation (ppcc below" in out and "log10_bit_fail" not in out

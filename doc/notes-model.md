@@ -156,8 +156,8 @@ The comparison is decided only if the transistors' decision is.  Two things keep
 ## 6. Failures met (symptom, cause, fix)
 
 1. **The cal deck's code at fs_hot followed its step ceiling.**  Section 5, item 1.  Fix: the
-   bench's copy of the cal deck runs at trtol 1 (about 1.5 times the deck's CPU time at
-   fs_hot).
+   cal deck runs at trtol 1 (about 1.5 times its CPU time at fs_hot), and the bench reads it as
+   committed.
 2. **Many mismatched cells in one run gave a few repeated flip points.**  Eight bitcells on one
    swept bitline, with the header's mismatch switch set to 1 after it, flipped at only four
    distinct points (241.6 mV five times), and thirty-two cells at one (development deck
@@ -188,3 +188,37 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    mean level 180 mV at ff_hot code 0 (pass, 38 mV under the flip point) and 148 and 80 mV at
    fs_hot codes 3 (fail, 21 mV over) and 4 (pass, 47 mV under); the level at the window's middle
    decided the same, with 25 to 31 mV. Fix: the level is the window's mean.
+
+## 7. Uses of the model beyond CI
+
+Two make targets use the model where transistors cost too much.  `make model-mc` runs the
+model's calibration over 1,000 dies a corner (`tb/erdon_model_mc_tb.sv`, Icarus): each die
+draws the eight replica cells' flip points for both write directions from the corner's nominal
+ones and the model's sigma (FLIP_SD, the sixteen-die figure of section 2), with a fixed seed,
+resets the macro and records the locked code.  The TAP divider's, the bank's and the rail's
+own mismatch stay at the corner's nominal values.  The following table gives the codes on the
+parameters of the model bench's runs of section 3 (copied into /tmp/s9/mrun; 1,000 dies a
+corner, seed 1, 0.95 s of CPU for all five).
+
+| corner | sigma of the flip point | codes locked (dies) | mean, sigma | flagged | most cycles |
+|---|---|---|---|---|---|
+| tt | 17.7 mV | 1 (1,000) | 1.00, 0 | 0 | 6 |
+| ss_cold | 17.9 mV | 1 (1,000) | 1.00, 0 | 0 | 6 |
+| sf_cold | 18.2 mV | 1 (1,000) | 1.00, 0 | 0 | 6 |
+| fs_hot | 18.0 mV | 5 (930), 6 (70) | 5.07, 0.26 | 0 | 17 |
+| ff_hot | 17.5 mV | 1 (698), 2 (302) | 1.30, 0.46 | 0 | 9 |
+
+Where code 0 passes with a wide margin (tt, ss_cold, sf_cold: 98 to 217 mV, section 3) no die
+of the thousand moves.  At ff_hot code 0 passes the nominal die by 35.6 mV, about two sigma of
+one cell, so the weakest of eight cells fails it on 30 % of the dies and they lock code 2; at
+fs_hot 7 % of the dies lock code 6.  No die reaches code 7 or the flag: the guard code holds
+over the thousand dies at every corner.  The per-cell draw needed the model's replica as eight
+cells with their own offsets (`vf_off0`, `vf_off1`, zero unless a bench sets them); the model
+bench's figures at tt are unchanged by it (code 1, 6 cycles, margin 98.11 mV, /tmp/s9/mt/tt).
+
+`make write-yield` (`blm/extrapolate.py`) takes a sign-off run's BLM samples and, for each
+corner and write direction, extrapolates one bit's failing probability Phi(-mu/sigma) and the
+256-bit macro's, but only where the normal-probability plot correlation of the sample reaches
+the 95 % point of Gaussian samples of its size (0.993 for 200); elsewhere it prints no number.
+Its figures on CI-5's 200-die samples: @YIELD@
+
