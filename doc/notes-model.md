@@ -214,7 +214,8 @@ one cell, so the weakest of eight cells fails it on 30 % of the dies and they lo
 fs_hot 7 % of the dies lock code 6.  No die reaches code 7 or the flag: the guard code holds
 over the thousand dies at every corner.  The per-cell draw needed the model's replica as eight
 cells with their own offsets (`vf_off0`, `vf_off1`, zero unless a bench sets them); the model
-bench's figures at tt are unchanged by it (code 1, 6 cycles, margin 98.11 mV, /tmp/s9/mt/tt).
+bench's figures at the five corners are unchanged by it (code, cycles, access and margins
+to the printed digits, the parameters of section 3 rerun in /tmp/s9/mt).
 
 `make write-yield` (`blm/extrapolate.py`) takes a sign-off run's BLM samples and, for each
 corner and write direction, extrapolates one bit's failing probability Phi(-mu/sigma) and the
