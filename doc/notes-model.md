@@ -114,7 +114,7 @@ bends by up to 2 mV at code 7 on the cold dies).  With the patch the
 bank deck alone at fs_hot gave 14.6 mV (development copy of the bench's bank block on a
 patched netlist, /tmp/h2/dev/fault), and the sign-off's own fault check (`signoff run
 signoff/erdon.toml --only faults -j 1 --out /tmp/h2/faults`) planted it and read 13.55 mV at
-tt: row model_bank_fit failed, as it must (its log /tmp/h2/faults/faults/bank_half_unit/run.log).
+tt: row model_bank_fit failed, as it must (log: /tmp/h2/faults/faults/bank_half_unit/run.log).
 That check's clean pass reruns the whole specification, not the one row, and its process ended
 without a verdict while a whole sign-off of the lead ran beside it, so the verdict of the
 faults check is CI's; the unfaulted figure is 0.46 mV at tt (/tmp/h2/m_tt).
