@@ -121,10 +121,10 @@ faults check is CI's; the unfaulted figure is 0.46 mV at tt (/tmp/h2/m_tt).
 
 The row is judged at tt only: a drawn size sets the weighting at every corner alike, and the
 sign-off reruns a fault's row at each of its corners, so one corner keeps the fault's price to
-one run of the model bench.  A fault that moves model_code or model_access while the rows still
-see it is not possible with this bench: every parameter comes from the same netlist as the
-transistors' decks, so a circuit slip moves both sides alike; what the model can miss is a
-departure from its own equations, which is what the bank fit reads.
+one run of the model bench.  A circuit slip cannot fail model_code or model_access with this
+bench: every parameter comes from the same netlist as the transistors' decks, so a slip moves
+both sides alike.  What the model can miss is a departure from its own equations, and the bank
+fit reads that.
 
 ## 5. A decision within the simulator's noise
 
