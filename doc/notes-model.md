@@ -114,15 +114,17 @@ bends by up to 2 mV at code 7 on the cold dies).  With the patch the
 bank deck alone at fs_hot gave 14.6 mV (development copy of the bench's bank block on a
 patched netlist, /tmp/h2/dev/fault), and the sign-off's own fault check (`signoff run
 signoff/erdon.toml --only faults -j 1 --out /tmp/h2/faults`) planted it and read 13.55 mV at
-tt: row model_bank_fit failed, as it must.  The check's clean half (the whole specification
-without the patch) was stopped before its end; the sign-off run of CI-5 runs the check whole.
+tt: row model_bank_fit failed, as it must (log: /tmp/h2/faults/faults/bank_half_unit/run.log).
+That check's clean pass reruns the whole specification, not the one row, and its process ended
+without a verdict while a whole sign-off of the lead ran beside it, so the verdict of the
+faults check is CI-5's; the unfaulted figure is 0.46 mV at tt (/tmp/h2/m_tt).
 
 The row is judged at tt only: a drawn size sets the weighting at every corner alike, and the
 sign-off reruns a fault's row at each of its corners, so one corner keeps the fault's price to
-one run of the model bench.  A fault that moves model_code or model_access while the rows still
-see it is not possible with this bench: every parameter comes from the same netlist as the
-transistors' decks, so a circuit slip moves both sides alike; what the model can miss is a
-departure from its own equations, which is what the bank fit reads.
+one run of the model bench.  A circuit slip cannot fail model_code or model_access with this
+bench: every parameter comes from the same netlist as the transistors' decks, so a slip moves
+both sides alike.  What the model can miss is a departure from its own equations, and the bank
+fit reads that.
 
 ## 5. A decision within the simulator's noise
 
