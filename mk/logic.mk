@@ -1,7 +1,9 @@
 # Calibration FSM erdon_cal (included by the top Makefile; run from the repository's root).
-#   make fsm          verilate rtl/erdon_cal.sv with its bench tb/ and run it; ends with
-#                     "fsm: N passed, M failed" (and "failures = M"), non-zero on any failure;
-#                     with FSM_ARGS=+figures (sign-off's bench) non-zero only if it can't run
+#   make fsm          verilate rtl/erdon_cal.sv with its bench tb/erdon_cal_tb.sv and run it, then
+#                     the FSM around the real-number model (tb/erdon_cal_model_tb.sv, Icarus);
+#                     ends with the totals "failures = M" and "fsm: N passed, M failed",
+#                     non-zero on any failure; with FSM_ARGS=+figures (the sign-off's bench)
+#                     non-zero only if a bench can't run
 #   make fsm-gates    the same bench on the synthesised gates (Icarus, the kit's Verilog models)
 #   make fsm-reset    reset of the synthesised gates from unknown flops (Icarus, the kit's
 #                     Verilog models); prints "unknown_outputs = N" (RESET_NETLIST=FILE: other)
@@ -32,8 +34,24 @@ $(FSM_BIN): $(FSM_RTL) $(FSM_TB)
 	verilator $(FSM_VFLAGS) --top-module erdon_cal_tb -Mdir $(LOGIC_DIR)/obj_fsm \
 	    $(FSM_RTL) $(FSM_TB) > $(LOGIC_DIR)/verilator.log 2>&1 || { cat $(LOGIC_DIR)/verilator.log; exit 1; }
 
-fsm: $(FSM_BIN)
-	$(FSM_BIN) $(FSM_ARGS)
+FSM_MODEL := $(LOGIC_DIR)/fsm_model.vvp
+$(FSM_MODEL): rtl/erdon_model.sv $(FSM_RTL) tb/erdon_cal_model_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ rtl/erdon_model.sv $(FSM_RTL) tb/erdon_cal_model_tb.sv
+
+# Both benches run whatever the first gives; a bench that prints no count fails the target.
+fsm: $(FSM_BIN) $(FSM_MODEL)
+	@$(FSM_BIN) $(FSM_ARGS) | tee $(LOGIC_DIR)/fsm_cases.log; rc1=$${PIPESTATUS[0]}; \
+	vvp -n $(FSM_MODEL) $(FSM_ARGS) | tee $(LOGIC_DIR)/fsm_model.log; rc2=$${PIPESTATUS[0]}; \
+	f1=$$(sed -n 's/^case_failures = \([0-9]*\)$$/\1/p' $(LOGIC_DIR)/fsm_cases.log); \
+	f2=$$(sed -n 's/^model_failures = \([0-9]*\)$$/\1/p' $(LOGIC_DIR)/fsm_model.log); \
+	p1=$$(sed -n 's/^fsm_cases: \([0-9]*\) passed.*/\1/p' $(LOGIC_DIR)/fsm_cases.log); \
+	p2=$$(sed -n 's/^fsm_model: \([0-9]*\) passed.*/\1/p' $(LOGIC_DIR)/fsm_model.log); \
+	if [ -z "$$f1" ] || [ -z "$$f2" ] || [ -z "$$p1" ] || [ -z "$$p2" ]; then \
+	    echo "error: an FSM bench printed no count"; exit 1; fi; \
+	echo "failures = $$((f1 + f2))"; \
+	echo "fsm: $$((p1 + p2)) passed, $$((f1 + f2)) failed"; \
+	[ $$rc1 -eq 0 ] && [ $$rc2 -eq 0 ]
 
 $(LOGIC_DIR)/erdon_cal.v: $(FSM_RTL) scripts/synth_cal.tcl
 	@mkdir -p $(LOGIC_DIR)

@@ -11,7 +11,8 @@
 // checks every request against it, that nothing is requested during reset or after lock, that the
 // outputs hold after lock, and that reset clears the outputs at once.
 //
-// Ends with "failures = M" and "fsm: N passed, M failed"; exits non-zero on any failure.
+// Ends with "case_failures = M" and "fsm_cases: N passed, M failed" (`make fsm` adds the model
+// bench's and prints the totals); exits non-zero on any failure.
 
 `timescale 1ns / 1ps
 
@@ -380,8 +381,8 @@ module erdon_cal_tb;
     $display("case %-28s %0d dies, %0d wrong  %s", "random dies", 300, bad_dies,
              errors == 0 ? "ok" : "FAILED");
 
-    $display("failures = %0d", n_fail);
-    $display("fsm: %0d passed, %0d failed", n_pass, n_fail);
+    $display("case_failures = %0d", n_fail);
+    $display("fsm_cases: %0d passed, %0d failed", n_pass, n_fail);
     // Under the sign-off (+figures) the count printed above is the verdict, and only a bench
     // that could not run to this line exits non-zero.
     fail_exit = n_fail != 0 && !$test$plusargs("figures");

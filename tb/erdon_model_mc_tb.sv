@@ -61,8 +61,7 @@ module erdon_model_mc_tb;
         cycles++;
       end
       if (!done) begin
-        $display("error: die %0d never locked", n);
-        $finish(1);
+        $fatal(1, "error: die %0d never locked", n);
       end
       count[code]++;
       flagged += flag;

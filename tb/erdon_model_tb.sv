@@ -71,8 +71,7 @@ module erdon_model_tb;
       cycles++;
     end
     if (!done) begin
-      $display("error: the model's calibration never locked");
-      $finish(1);
+      $fatal(1, "error: the model's calibration never locked");
     end
     @(posedge clk);
     access(1'b1, 14, 16'h0000);
@@ -86,7 +85,7 @@ module erdon_model_tb;
     if (errors != 0 || t_rise < 0.0 || t_fall < 0.0) begin
       $display("error: the model's reads gave %0d wrong words (Q15 rise %f, fall %f ns)",
                errors, t_rise, t_fall);
-      $finish(1);
+      $fatal(1, "error: wrong reads");
     end
     $display("model_code = %0d", code);
     $display("model_flag = %0d", flag);

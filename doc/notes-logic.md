@@ -100,6 +100,30 @@ gave the same: logic_bench failed with 15 cases, 14 s (faults/no_guard_step). Th
 run is the whole specification (it began with the macro bench at tt), so it was stopped after
 12 minutes; the clean half of the catch stands on /tmp/h1/sim_fsm until the whole run.
 
+### 4.1 The FSM around the real-number model
+
+`make fsm` (the sign-off's bench fsm, row logic_bench) runs a second bench after the RTL
+bench's 25 cases: `tb/erdon_cal_model_tb.sv` (Icarus), where the FSM inside the real-number
+model (`rtl/erdon_model.sv`, its default tt parameters) drives the model's replica.  Each case
+sets the eight replica cells' flip points or forces a detector on the model's net, resets the
+macro and checks the code, the flag, the cycle count and the contract cycles = 3 + steps
+(steps counted from the requests).  The following table gives its cases.
+
+| case | code, flag | cycles |
+|---|---|---|
+| dies needing code k = 0 to 6 (flip points midway between the levels of k-1 and k) | k + 1, 0 | 6 + 2k |
+| a die needing code 7 | 7, 1 | 20 |
+| a die that no code writes | 7, 1 | 19 |
+| ALL0 stuck at 0, ALL1 stuck at 1 | 7, 1 | 19 |
+| ALL0 stuck at 1, ALL1 stuck at 0 (every preset fails) | 7, 1 | 11 |
+| the die needing code 0 again after the stuck cases | 1, 0 | 6 |
+
+On the clean tree all 14 pass (`make fsm`: `fsm: 39 passed, 0 failed`, and `signoff sim
+signoff/erdon.toml fsm --out /tmp/s9/fsm`: logic_bench met).  With no_guard_step applied to a
+clone (/tmp/s9/fcopy) the model bench fails 8 of 14 and the RTL bench 15 of 25: `failures =
+23`.  The two benches print `case_failures` and `model_failures`; the make target prints their
+sum as `failures` and exits non-zero on a bench that printed no count.
+
 ## 5. Run times
 
 The following table gives CPU time (/usr/bin/time, children included), two cores at most.
