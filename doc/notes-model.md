@@ -166,6 +166,11 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    /tmp/h2/dev/mc).  Cause: not found in the time; the kit's per-instance mismatch does not draw
    independently that way in ngspice.  Fix: one cell a run, as the flip bench does, on sixteen
    header copies that differ from the corner's only in the mismatch switch and the seed.
+   A later check (/tmp/s9/mm, the seed-1 header of /tmp/h2/m_tt) found the kit's devices do
+   draw independently in one run: four equal nfets at the top level, and two in each of three
+   instances of one subcircuit, gave six different drain currents (248 to 452 nA at 0.6 V).
+   So the repeated flip points more likely come from the swept bitline's step than from the
+   draws; the sixteen-header method stands, and the cause stays open.
 3. **A seed set after the header was ignored** ("Multiple 'option seed=val|random' found!",
    seeds 7 and 8 gave equal draws).  Fix: the seed is set in the header copies of failure 2.
 4. **The cal deck's expected measure failures voided its run** ("Error: measure tf ... out of
