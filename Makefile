@@ -19,6 +19,8 @@
 #   make model-check  the real-number model (rtl/erdon_model.sv) against the transistors at the
 #                     five corners: code_error and access_error_pct a corner, with both sides'
 #                     codes, access times and decision margins
+#   make sense        the sense margin over 200 dies at ss_cold and sf_cold (outside CI)
+#   make crossings    the RC chain against the transistors at the crossing corners (outside CI)
 
 SHELL := /bin/bash
 comma := ,
@@ -32,7 +34,7 @@ include mk/blm.mk
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: deps macro cal blm test unit netlists signoff pex model-check model-mc write-yield pending \
+.PHONY: deps macro cal blm test unit netlists signoff pex model-check model-mc write-yield sense pending \
         crossings plots
 
 # Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
@@ -139,3 +141,8 @@ plots: deps layout
 crossings: deps layout
 	$(SIGNOFF) sim crossings/crossings.toml column cal nbl \
 	    --corner ss_lrc_cold,ss_lrc_hot,ff_lrc_cold,fs_hot_lv,sf_hot_lv -j 8 --out build/crossings
+
+# The sense margin (issue item 11, review F5): 200 dies at ss_cold and sf_cold through
+# margins/sense.toml, outside CI (about 27 CPU-min a corner; results in the control notes).
+sense: deps layout
+	$(SIGNOFF) sim margins/sense.toml sense --corner ss_cold,sf_cold -j 2 --out build/sense
