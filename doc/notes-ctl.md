@@ -283,3 +283,32 @@ Failure 14 (crossings configuration). Symptom: every cal run of the first `make 
 `tf` as a measure allowed to find nothing, while the cal deck's loops over RWL's edges end on
 the first edge not found (`tr`, and `tx`, `td` for a cell that does not flip). Fix: the same
 `may_fail` list as the sign-off's configuration.
+
+## 7. Sense margin over dies (issue item 11, review F5)
+
+`make sense` runs `benches/sense.py` through `margins/sense.toml` at ss_cold and sf_cold.  It
+takes the control's read edges from one run of the control on the array's loads at the corner
+(the model bench's deck), then runs 200 dies, one ngspice run each with the header's mismatch
+on and seeds 1 to 200: the drawn column 15 (extracted) reads row 15 on those edges, and the same
+run then holds SAE high, ties the latch nodes through a swept source and finds the latch's
+metastable differential, its own offset.  Room is the split on the latch nodes at SAE's 50 %
+point less the offset's size.  The following table gives the figures (row sense_margin: room's
+mean over sigma at least 6).
+
+| corner | run | split on sa/sab at SAE | offset | room (min) | room mu/sigma | wrong reads | CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | /tmp/s9/sense/ss | 147.9 mV, sigma 7.1 | 0.4 mV, sigma 12.8 | 137.9 mV, sigma 11.0 (101.1) | 12.6 | 0 | 1,630 s |
+| sf_cold | /tmp/s9/sense/sf | @SFROW@ |
+
+The split the latch sees is a quarter of the bitlines' (570 mV at ss_cold on the same dies):
+the isolation PMOS, whose gate is SAE, stop passing the falling side once SAE is a threshold
+below it, so at SAE's 50 % point sab sits near 1.0 V while BLB is at 0.57 V.  The room is still
+twelve sigma of the latch's offset.  The offset is static (the metastable point with the tail
+on), so it leaves out the isolation devices' charge injection and SAE's slope; the reads
+themselves, with every die's own mismatch, all resolved right.
+
+A run of twenty dies as twenty copies of the column in one ngspice run (the kit's draws are
+independent within a run, design notes of the model) took longer than twenty single runs: its
+sweep, with twenty latches tied at once, needed gmin stepping (stopped after 5.7 CPU-min).  At
+about 27 CPU-min a corner under CI's load the bench stays outside CI, and its row is not
+judged by the sign-off; the runs above are its record.
