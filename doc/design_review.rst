@@ -73,7 +73,10 @@ The table below gives the plan review's findings in the project's words.
      - drift bench: calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs;
        sense margin at SAE against the sense amplifier's own offset
      - drift bench (calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs) and the sense-margin rows
-     - **pending**: not built (``drift_bench`` and ``sense_margin`` in the pending list); both need the blm bench on the control's own timing first (R2)
+     - sense margin met outside CI: room at SAE over the latch's own offset, mean over sigma 12.6
+       at ss_cold and 10.6 at sf_cold, 200 dies each, no wrong read (``make sense``, runs
+       /tmp/s9/sense/ss and /tmp/s9/sense/sf; control notes, section 7); the drift bench
+       **pending** (``drift_bench``): it needs the blm bench on the control's own timing (R2)
    * - F6
      - the replica's trial was not the array's write
      - FSM-timed trials gave 25 to 50 ns boosted windows against a few ns in the array

@@ -298,12 +298,12 @@ mean over sigma at least 6).
 | corner | run | split on sa/sab at SAE | offset | room (min) | room mu/sigma | wrong reads | CPU |
 |---|---|---|---|---|---|---|---|
 | ss_cold | /tmp/s9/sense/ss | 147.9 mV, sigma 7.1 | 0.4 mV, sigma 12.8 | 137.9 mV, sigma 11.0 (101.1) | 12.6 | 0 | 1,630 s |
-| sf_cold | /tmp/s9/sense/sf | @SFROW@ |
+| sf_cold | /tmp/s9/sense/sf | 124.9 mV, sigma 7.0 | 0.4 mV, sigma 12.8 | 114.9 mV, sigma 10.9 (78.8) | 10.6 | 0 | 1,841 s |
 
 The split the latch sees is a quarter of the bitlines' (570 mV at ss_cold on the same dies):
 the isolation PMOS, whose gate is SAE, stop passing the falling side once SAE is a threshold
 below it, so at SAE's 50 % point sab sits near 1.0 V while BLB is at 0.57 V.  The room is still
-twelve sigma of the latch's offset.  The offset is static (the metastable point with the tail
+ten to twelve sigma of its spread; sf_cold, the read-worst die, has the smaller split.  The offset is static (the metastable point with the tail
 on), so it leaves out the isolation devices' charge injection and SAE's slope; the reads
 themselves, with every die's own mismatch, all resolved right.
 
