@@ -303,9 +303,10 @@ mean over sigma at least 6).
 The split the latch sees is a quarter of the bitlines' (570 mV at ss_cold on the same dies):
 the isolation PMOS, whose gate is SAE, stop passing the falling side once SAE is a threshold
 below it, so at SAE's 50 % point sab sits near 1.0 V while BLB is at 0.57 V.  The room is still
-ten to twelve sigma of its spread; sf_cold, the read-worst die, has the smaller split.  The offset is static (the metastable point with the tail
-on), so it leaves out the isolation devices' charge injection and SAE's slope; the reads
-themselves, with every die's own mismatch, all resolved right.
+ten to twelve sigma of its spread; sf_cold, the read-worst die, has the smaller split.  The
+offset is static (the metastable point with the tail on), so it leaves out the isolation
+devices' charge injection and SAE's slope; the reads themselves, with every die's own
+mismatch, all resolved right.
 
 A run of twenty dies as twenty copies of the column in one ngspice run (the kit's draws are
 independent within a run, design notes of the model) took longer than twenty single runs: its
