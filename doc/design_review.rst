@@ -64,8 +64,8 @@ The table below gives the plan review's findings in the project's words.
      - binding
      - rows ``cal_flag`` (every corner) and ``cal_code_sf``; the FSM passes a step only when its
        detector is high and the other low; planted fault ``tests/faults/stuck_all0.patch``
-     - FSM bench (stuck detectors must flag); the planted fault must fail ``cal_flag``
-     - met: the FSM bench's stuck-detector cases flag (``make fsm``: 25 passed, 0 failed, 2026-12-25); the planted fault @CI_F4@
+     - FSM bench (stuck detectors must flag); the planted fault must fail ``cal_flag_fs``
+     - met: the FSM bench's stuck-detector cases flag (``make fsm``: 25 passed, 0 failed, 2026-12-25); the planted fault was caught by ``cal_flag`` at all five corners in CI-5 (1 flag at each); the check now plants it against ``cal_flag_fs``, one corner, since the five calibrations with a stuck detector made the fault stage 24 min of CI-5
    * - F5
      - a code locked at 1.32 V and 70 C, used at 1.14 V and 0 C
      - the assist shrinks 14 % and V_flip moves with VDD and temperature
@@ -130,7 +130,7 @@ The table below gives the plan review's findings in the project's words.
      - project
      - held unselected cells as instances with ``m``; device bypass in the generated decks; 8 jobs
      - CPU time of each bench; CI's wall time
-     - column bench about 1,000 s CPU a corner (957 to 1,085 s, /tmp/s8/col), macro 1,901 s, reset 862 s, cal 106 to 160 s, blm about 11 s a die; @CI_F12@
+     - column bench about 1,000 s CPU a corner (957 to 1,085 s, /tmp/s8/col), macro 1,901 s, reset 862 s, cal 106 to 160 s, blm about 11 s a die; CI-5 took 112.5 min on 8 cores at six jobs (553 CPU-min; the sign-off's spec stage 88 min, its fault stage 24 min, cut since to one corner for the stuck detector), over the 45 min the issue asks: **missed**
 
 3. Second reading (cases 1 and 2)
 ---------------------------------
@@ -155,7 +155,7 @@ The table below gives the two cases that the second reading of the plan found.
      - the pattern writes the whole checkerboard first, then reads and inverts every row
        ascending, then descending, then reads every row (``scripts/gen_bench.py``); every
        mismatch counts in ``errors``
-     - held: macro bench 0 errors at tt (/tmp/s8/mac, and the sign-off in @CI@)
+     - held: macro bench 0 errors at tt (/tmp/s8/mac, and the sign-off in CI-5)
    * - 2
      - the worse of two write directions is not Gaussian
      - the minimum of two Gaussian directions has about 0.68 of one direction's variance and a
@@ -164,7 +164,7 @@ The table below gives the two cases that the second reading of the plan found.
      - ``blm_mv`` is direction 0 in every sample; ``blm1_mv`` (direction 1) is held to the same
        limits by the project rows ``blm1_mu_sigma`` and ``blm1_mean``; the lower of the two keeps
        a mean row ``blm_min_mean``
-     - held: @CI_BLM1@
+     - held: write 1 mu/sigma 15.2 (mean 239.2 mV) at ss_cold, 20.9 (338.9 mV) at sf_cold, 200 dies each; the lower of the two directions' mean 233.0 and 332.2 mV (CI-5)
 
 4. Review of the landed first cut (R1 to R9)
 --------------------------------------------
@@ -190,7 +190,7 @@ The table below gives the first cut's review findings.
      - the assist bank and C_F doubled in area (units 7.5 um, C_F two 28.28 um squares; the replica keeps half of each), plate drivers doubled so every edge stays as it was: code 7 reaches -235 mV at ff_hot (limit -250)
      - locked rows ``blm_mu_sigma_fs``, ``blm_mean_fs`` (fs, 1.14 V, 0 C, 200 dies); project rows
        at fs, 1.14 V, 70 C: ``cal_flag``, ``pattern_column`` and both BLM directions
-     - met on the schematic: fs_hot (1.32 V) locks code 4 and fs at 1.14 V, 70 C code 5, each with guard codes left and no flag (/tmp/s8/cal, /tmp/s9/xcal); the column's pattern at fs_hot 0 errors (/tmp/s8/col); BLM on fs: @CI_BLMFS@
+     - met on the schematic: fs_hot (1.32 V) and fs at 1.14 V, 70 C both lock code 5 in 14 cycles with two guard codes left and no flag (CI-5, the cal deck at trtol 1; write-path notes, failure 5); the column's pattern at fs_hot and at fs, 1.14 V, 70 C 0 errors (CI-5); BLM on fs: mu/sigma 11.6 (mean 168.1 mV) at 1.14 V, 0 C, 200 dies (locked rows); 10.3 and 10.5 (157.7 and 157.6 mV, both directions) at 1.14 V, 70 C, 50 dies (project rows; CI-5)
    * - R2
      - BLM was judged with ideal windows
      - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
@@ -249,11 +249,29 @@ The table below gives the first cut's review findings.
      - binding
      - RUN, a flop set at CLK rising and cleared by the chain's last tap; every tap returns to rest at once while RUN is low and every window is gated by RUN; the FSM's clock is NOR(CLK, RUN, DONE)
      - row ``pattern_duty``: the column bench, calibration included, at 40 % and 60 % duty at ss_cold
-     - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` @CI_R9@
+     - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` 0 errors at 40 % and 60 % duty (CI-5, access 9.707 and 9.730 ns)
 
 5. Runs
 -------
 
 The runs that the results name are these.
 
-@RUNS@
+- **CI-5**: the whole of ``.ci/run`` on a clean clone with an empty HOME, 08:40 to 10:33 UTC on
+  2026-12-25, on the commit "Merge the real-number model (branch model) ..."; verdict SIGNOFF
+  OPEN (45 of 47 rows met; power_budget and rail_rise open, both in the pending list), exit 0.
+  The commits after it change the fault check's corner, the model's replica (eight cells, the
+  same figures at every corner), the FSM bench (a second bench around the model), the sense
+  bench outside CI and the documents.
+- **CI-4**: the same on 2026-12-24, 54 min, before the pin buffers of R4 and the read path's
+  changes; its report is gone with the machine's restart, so only the figures the pending list
+  and the notes quote from it remain.
+- **CI-3**: 2026-12-24, 47 min, the first cut's corners (README of that commit).
+- **/tmp/s8/col, /tmp/s8/mac, /tmp/s8/rst, /tmp/s8/cal**: ``signoff sim signoff/erdon.toml
+  BENCH --corner C`` on 2026-12-24 on the sources of commit "Control: PCHB on a21oi_4 and
+  inv_16 ..." (the control of CI-5).
+- **/tmp/s9/...**: single benches on 2026-12-25 on the sources of CI-5: cal (tt, ss_cold, and a
+  repeat of ss_cold as cal2), cal3 (sf_cold, fs_hot, ff_hot), flip and flipfs (200 dies), nbl
+  (sf_cold, ff_hot), xcal (the crossing corners' cal), sense/ss and sense/sf (the sense margin);
+  build/crossings is ``make crossings`` of the same day.
+- **/tmp/h1, /tmp/h2, /tmp/h3**: the logic, model and plot benches' development runs of the same
+  day, named in their own notes.

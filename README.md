@@ -37,63 +37,54 @@ table (`doc/design_review.rst`) answers each review finding with its test or run
 
 ## Results
 
-Every figure names its run.  "sim" means `signoff sim signoff/erdon.toml BENCH --corner C` on the
-schematic on 2026-12-24; "CI" means the sign-off run of `.ci/run`, whose report
-(build/signoff/erdon/report.json) holds every figure.  Unmet rows are listed in `signoff/pending`.
+Every figure names its run.  The datasheet (`doc/datasheet.md`, section 6) gives every row of
+the specification and of the project with its limit, worst result, corner, view and run; the
+review table (`doc/design_review.rst`) gives each review finding's test and result; unmet rows
+stand in `signoff/pending` with their best figures.
 
-Runs: **CI-3** is the whole of `.ci/run` on a clean clone with `../shared` beside it and an empty
-HOME, 10:55-11:43 UTC on 2026-12-24, on commit "CI time: held unselected cells as 4 instances with
-m, ..." (the sources of this commit; only this README, the design notes and the pending list's
-reason texts changed after it): 47 min on 8 cores (238 CPU-min), verdict **SIGNOFF OPEN** (every
-failed item is on the pending list; exit 0).  Earlier: CI-1 (83 min, SIGNOFF FAIL: its decks timed
-bits that need not toggle) and CI-2, the post-session CI of the first session's last commit (69
-min, SIGNOFF FAIL: a pending row for the stretch row standby_leakage, under which nothing can
-fail; design notes, failure 16).
+Runs: **CI-5** is the whole of `.ci/run` on a clean clone with an empty HOME, 08:40 to 10:33
+UTC on 2026-12-25, on commit "Merge the real-number model (branch model) ..."; after it came
+the stuck detector's fault check at one corner, the model's replica as eight cells, the FSM
+bench around the model, the sense bench outside CI and the documents.  Verdict **SIGNOFF
+OPEN**: every failed row (power_budget, rail_rise) is on the pending list; exit 0.  It ran
+beside this session's own benches on one core and took 112.5 of CI's 120 minutes: the
+sign-off's spec stage 88 min, its fault stage 24 min (since cut to one corner for the stuck
+detector, about 9 min).  The /tmp runs are single benches, `signoff sim signoff/erdon.toml BENCH
+--corner C`, named in the design notes.  Earlier: CI-4 (2026-12-24, 54 min, before the pin
+buffers of review R4 and the read path's changes), CI-3 (47 min, the first cut's corners), CI-1
+and CI-2.
 
-| row (specification or project) | limit | result | corner(s) | run |
-|---|---|---|---|---|
-| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors**; calibration on transistors first | tt | CI-3 |
-| power, alternating write and read | at most 60 uW | **52.6 uW** | tt | CI-3 |
-| read access (whole macro, schematic) | - | 5.56 ns | tt | CI-3 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | CI-3 |
-| read_access | at most 10 ns | 13.44 ns: **missed** (0 errors) | ss_cold | CI-3 |
-| blm_mu_sigma, blm_mean (write 0, 200 dies) | mu/sigma at least 6 | **15.1** (mean 215.3 mV); **21.4** (mean 311.7 mV) | ss_cold; sf_cold | CI-3 |
-| blm1 (write 1, project rows) | mu/sigma at least 6 | 13.6 (mean 215.4 mV); 19.2 (312.0 mV) | ss_cold; sf_cold | CI-3 |
-| blm_min mean (the lower, project row) | above 0 | 209.2 mV; 305.3 mV | ss_cold; sf_cold | CI-3 |
-| rsnm_mu_sigma, rsnm_mean (200 dies) | mu/sigma at least 6 | worst **41.4** (mean 253.1 mV) at sf_cold 1.14 V; all between 41 and 66 | every, 1.14 and 1.32 V | CI-3 |
-| nbl_rail | at least -250 mV | **-194.9 mV** | ff_hot | CI-3 |
-| nbl_disturb | 0 cells | **0** | ff_hot | CI-3 |
-| cal_cycles | at most 40 | 6 tt, 6 ss_cold, 5 sf_cold, 18 fs_hot, 11 ff_hot | every | CI-3 |
-| cal code, flag (project rows) | flag 0; code at most 6 at sf_cold | code 1, 1, 1, 7, 3 (tt, ss_cold, sf_cold, fs_hot, ff_hot); flag 0 everywhere | every | CI-3 |
-| tap_error (F3, project row) | at most 5 mV | 8.4, 8.1, 9.5, 9.4, 8.6 mV: **missed** | every | CI-3 |
-| wl_window (F6, project row) | at most 10 % | 3.5, 0.7, 6.4, 1.9, 0.7 % | every | CI-3 |
-| far_bitline (F1, project row) | at most 100 mV | 85.1, 63.5, 68.6, 113.3, 107.2 mV: **missed** at fs_hot and ff_hot | every | CI-3 |
-| rail_rise (F2, project row) | at most 25 % | 260 % ss_cold, 409 % sf_cold (50.5, 66.7 mV): **missed** | ss_cold, sf_cold | CI-3 |
-| nbl_depth_sf (F10, project row) | at most -160 mV | -154.1 mV: **missed** | sf_cold | CI-3 |
-| reset (F7, project rows) | 0 torn rows; recalibrates | 0 torn rows, recalibrated | tt | CI-3 |
-| flip-point sigma (F9, project rows, 200 dies) | at most 22 mV | 14.2/15.7 mV ss_cold, 14.6/16.2 mV sf_cold, 13.9 mV fs at 1.14 V | as listed | CI-3 |
-| FSM RTL bench | 0 failures | 25 passed, 0 failed | - | CI-3 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 14.1 ns, 45.2 uW | tt, 1.0 V | CI-3 |
-| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | CI-3 |
-| model_code: the model's code against the transistors' | 0 codes | **0** (codes 1, 1, 1, 5, 1) | every | sim, /tmp/h2/m_C |
-| model_access: the model's read access against the transistors' | at most 15 % | **3.04, 2.54, 1.18, 0.79, 0.40 %** | every | sim, /tmp/h2/m_C |
-| model_bank_fit (project row): bank depth off the model's line | at most 5 mV | 0.46 mV | tt | sim, /tmp/h2/m_tt |
+The following table gives the binding rows of the specification.
 
-The ss_cold calibration's decision is within the simulator's noise: the same cal deck run twice
-locked code 1 and then code 2 (design notes, open questions), so figures at ss_cold that depend on
-the code (rail_rise) move between runs.
+| row | limit | result | corner(s) | view | run |
+|---|---|---|---|---|---|
+| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.569 ns, code 1, 6 cycles) | tt | schematic | CI-5 |
+| power, alternating write and read | at most 60 uW | **59.88 uW** | tt | schematic | CI-5 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | extracted column 15 | CI-5 |
+| read_access | at most 10 ns | **9.706 ns** | ss_cold | extracted column 15 | CI-5 |
+| blm_mu_sigma, blm_mean (write 0, 200 dies) | at least 6, above 0 | **16.8** (239.1 mV); **23.2** (338.5 mV) | ss_cold; sf_cold | schematic | CI-5 |
+| blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **11.6** (168.1 mV) | fs, 1.14 V, 0 C | schematic | CI-5 |
+| rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-5 |
+| nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-5 |
+| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot) | every | transistors | CI-5 |
+| model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.4 to 3.04 %** | every | model | CI-5 |
+| logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-5 |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-5 |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.1 ns | tt, 1.0 V | schematic | CI-5 |
+| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-5 |
 
-In this kit the process corner `sf` has the fast nfet and the slow pfet (measured; design notes), so
-`sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs, 1.14 V.
-Every die of the 400 BLM samples locked code 1; the assisted low bitline sits above ground
-(+30 mV ss_cold, +39 mV sf_cold) because the flipping cells lift the floating rail (F2).
+The read access at ss_cold is met through the extracted column with 0.29 ns to spare and the
+power at tt with 0.12 uW (0.2 %): both margins are thin, and any later addition to the read path
+or the control must pay for itself (control notes, sections 3 and 4).
 
-Bench CPU time (one run, one core, within CI-3's 8 jobs): macro 18 min at tt (22 min at 1.0 V),
-column 8-11 min a corner, reset 8 min, cal 3-6 min a corner, nbl 3-4 min, leak 11 s, blm 11 s a
-die (17 s at most), snm and flip 0.8 s a die, faults 271 s (cal at five corners); the whole
-sign-off 238 CPU-min.  The generated decks run with device bypass (it halved the macro's and the
-column's time; the macro's figures matched its run without bypass to the printed digits, the
-column's fell within the spread of two runs without it; design notes, failure 16).
+In this kit the process corner `sf` has the fast nfet and the slow pfet (measured; design notes),
+so `sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs,
+1.14 V.
+
+Bench CPU time (one run, one ngspice thread, up to six runs at once): column about 1,000 to 1,100 s a corner,
+macro 1,901 s at tt, reset 862 s, cal 106 to 266 s (trtol 1), blm about 11 s a die, snm and flip
+0.8 s a die, model 291 to 448 s a corner, flow about 60 s, fsm 22 s; the whole of CI-5 553
+CPU-min (control notes, section 5; model notes, section 3; logic notes, section 5).
 
 ## Set-up and use
 
@@ -152,7 +143,7 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
 - `layout/`: the Magic Tcl scripts of the drawn leaves (bitcell, precharge, sense_amp,
   write_driver, nbl_bank), their helpers (`lib.tcl`), the column's assembly (`column_core.tcl`),
-  `leaves.toml` and the leaves' own benches; `scripts/layout_png.py` draws the layout plots.
+  `leaves.toml` and the leaves' own benches; `layout/png.py` draws the layout plots.
 - `crossings/`: the configuration of the crossing corners (review R3), run by `make crossings`.
 - `doc/`: the design notes (`notes.md` and the notes of each area, `notes-*.md`), the review table
   (`design_review.rst`) and the plots (`img/`).

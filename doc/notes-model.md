@@ -228,5 +228,16 @@ to the printed digits, the parameters of section 3 rerun in /tmp/s9/mt).
 corner and write direction, extrapolates one bit's failing probability Phi(-mu/sigma) and the
 256-bit macro's, but only where the normal-probability plot correlation of the sample reaches
 the 95 % point of Gaussian samples of its size (0.993 for 200); elsewhere it prints no number.
-Its figures on CI-5's 200-die samples: @YIELD@
+Its figures on CI-5's 200-die samples are the following, from `python3 -m blm.extrapolate` on CI-5's blm folder.
+
+| die | write | dies | mu/sigma | ppcc (95 % point) | log10 P(bit fails) | log10 P(macro fails) |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 / 1 | 200 | 16.8 / 15.2 | 0.9956 / 0.9946 (0.993) | -63.0 / -51.5 | -60.6 / -49.1 |
+| sf_cold | 0 / 1 | 200 | 23.2 / 20.9 | 0.9961 / 0.9947 | -118.9 / -96.1 | -116.5 / -93.7 |
+| fs, 1.14 V, 0 C | 0 / 1 | 200 | 11.6 / 11.0 | 0.9941 / 0.9900 | -30.7 / none | -28.3 / none |
+| fs, 1.14 V, 70 C | 0 / 1 | 50 | 10.3 / 10.5 | 0.990 / 0.992 (no point below 100 dies) | none | none |
+
+Write 1 on the fs die at 0 C is not shown Gaussian at 200 dies (0.9900 against 0.993), so no
+number stands for it; its mu/sigma of 11.0 is the row's figure, not a yield.  The extrapolated
+figures assume the Gaussian tail holds many sigma out, which 200 dies cannot show.
 
