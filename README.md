@@ -112,7 +112,11 @@ the datasheet's plots into `doc/img/` from the blm and column runs of the signof
 (the sign-off's by default), after running nbl_codes at every corner and snm at tt itself.
 `make model-check` runs the model bench at the five corners (two at a time, about 6 to 8 CPU-min
 a corner) and prints, at each, the real-number model's code and access against the
-transistors' (`rtl/erdon_model.sv`, Icarus; design notes of the model).
+transistors' (`rtl/erdon_model.sv`, Icarus; design notes of the model).  `make model-mc` runs the
+model's calibration over 1,000 dies a corner on a model-check run's parameters, `make
+write-yield RUN=DIR` extrapolates the write yield from a sign-off run's BLM samples where they
+are Gaussian, and `make sense` runs the sense margin over 200 dies at ss_cold and sf_cold
+(outside CI, about half an hour a corner).
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy,
 pytest and matplotlib from the distribution (python3-numpy, python3-pytest, python3-matplotlib),
