@@ -17,7 +17,9 @@ bitline low level.
 
 The figures below name the run that made them. CI-5 is the whole sign-off (`.ci/run`, `signoff
 run` over every configuration) on a clean clone at the end of 2026-12-25; the /tmp runs are
-single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in the design notes.
+single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in the design notes. The
+plots are drawn by `scripts/plots.py` (`make plots`) from CI-5's runs, and each names its run
+folder in its footer.
 
 ## 2. Pins
 
