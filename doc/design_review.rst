@@ -65,7 +65,7 @@ The table below gives the plan review's findings in the project's words.
      - rows ``cal_flag`` (every corner) and ``cal_code_sf``; the FSM passes a step only when its
        detector is high and the other low; planted fault ``tests/faults/stuck_all0.patch``
      - FSM bench (stuck detectors must flag); the planted fault must fail ``cal_flag_fs``
-     - met: the FSM bench's stuck-detector cases flag (``make fsm``: 25 passed, 0 failed, 2026-12-25); the planted fault was caught by ``cal_flag`` at all five corners in CI-5 (1 flag at each); the check now plants it against ``cal_flag_fs``, one corner, since the five calibrations with a stuck detector made the fault stage 24 min of CI-5
+     - met: the FSM bench's stuck-detector cases flag (``make fsm``: 25 passed, 0 failed, 2026-12-25); the planted fault was caught by ``cal_flag`` at all five corners in CI-5 (1 flag at each); the check now plants it against ``cal_flag_fs``, one corner, since the five calibrations with a stuck detector made the fault stage 24 min of CI-5; a patched clone's cal run at fs, 1.14 V, 70 C flagged in 19 cycles (/tmp/s9/fc2run)
    * - F5
      - a code locked at 1.32 V and 70 C, used at 1.14 V and 0 C
      - the assist shrinks 14 % and V_flip moves with VDD and temperature
