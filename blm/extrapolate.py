@@ -4,7 +4,8 @@ BLM_RUN_DIR is a sign-off run's blm folder (RUN/spec/blm), one folder a sample n
 WHERE_sample_N. For each WHERE and each write direction (blm_mv, blm1_mv) it prints the
 statistics of blm.stats and, where the normal-probability plot correlation (ppcc) is at least
 the 95 % point of Gaussian samples of that size, the extrapolated failing probability of one
-bit's write, P = Phi(-mu/sigma), and the macro's write yield over its 256 bits, (1 - P)^256.
+bit's write, P = Phi(-mu/sigma), and the macro's over its 256 bits, 256 P (the union bound,
+equal to 1 - (1 - P)^256 at these P), both as log10.
 Where the ppcc is lower, the sample is not shown Gaussian, and it prints that no extrapolation
 is made for that direction rather than a number. Exit 1 on any sample that blm.stats refuses.
 """
