@@ -196,6 +196,14 @@ The comparison is decided only if the transistors' decision is.  Two things keep
    fs_hot codes 3 (fail, 21 mV over) and 4 (pass, 47 mV under); the level at the window's middle
    decided the same, with 25 to 31 mV. Fix: the level is the window's mean.
 
+8. **The first 1,000-die runs locked code 1 at every corner.**  Cause: each corner's folder
+   was compiled from the parent folder, where tt's parameter file also lay, and Icarus took the
+   include from there.  Fix: `make model-mc` compiles inside each corner's run folder with `-I .`.
+9. **The same runs printed a code sigma of nan at fs_hot.**  Cause: `code * code` on the 3-bit
+   code wrapped (25 became 1).  Fix: the sums take the code as a real.
+10. **A failing Icarus bench exited 0.**  Cause: `$finish(1)` sets the message level, not the
+   exit status.  Fix: the model's benches end a failure with `$fatal(1, ...)`, which exits 1.
+
 ## 7. Uses of the model beyond CI
 
 Two make targets use the model where transistors cost too much.  `make model-mc` runs the
