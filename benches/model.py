@@ -337,23 +337,30 @@ def flip_nominal(work):
     return {"vf0": f["vflip0_mv"] / 1e3, "vf1": f["vflip1_mv"] / 1e3}
 
 
+def mismatch_header(work, seed):
+    """The corner's header with mismatch on and this seed, written as header_seedN.spice in
+    work; the path."""
+    base = open(os.environ["SIGNOFF_HEADER"]).read()
+    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", base, re.M) or \
+            not re.search(r"^\.option seed=\d+\s*$", base, re.M):
+        fail("the corner's header has no mismatch switch or seed line to set")
+    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", base, flags=re.M)
+    text = re.sub(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
+    path = os.path.join(work, f"header_seed{seed}.spice")
+    open(path, "w").write(text)
+    return path
+
+
 def flip_statistics(work, n=FLIP_SEEDS):
     """The array's flip points over n dies, both directions: the flip bench's deck on n
     headers that differ from this corner's only in mismatch (on) and seed (1..n), since a
     corner run is the nominal die.  (Many cells in one run do not draw independently in the
     kit's models: eight cells gave four distinct flip points; model notes.)  Returns the mean
     and sigma of each direction (V)."""
-    base = open(os.environ["SIGNOFF_HEADER"]).read()
-    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", base, re.M) or \
-            not re.search(r"^\.option seed=\d+\s*$", base, re.M):
-        fail("the corner's header has no mismatch switch or seed line to set")
     deck = open(os.path.join(ROOT, "benches", "flip.sp")).read().split("\n", 1)[1]
     vals = {0: [], 1: []}
     for seed in range(1, n + 1):
-        h = os.path.join(work, f"header_seed{seed}.spice")
-        text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", base, flags=re.M)
-        text = re.sub(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
-        open(h, "w").write(text)
+        h = mismatch_header(work, seed)
         out = run(f"flip_seed{seed}", [deck], work, f"flip point, die {seed}", header=h)
         log = os.path.join(work, f"flip_seed{seed}.log")
         for d in (0, 1):

@@ -14,7 +14,6 @@
 # least 6.
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -25,19 +24,6 @@ DIES = 200              # one die a run (a run of twenty copies took longer: its
 
 def fail(msg):
     sys.exit(f"error: sense: {msg}")
-
-
-def die_header(work, seed):
-    """The corner's header with mismatch on and this die's seed (the model bench's method)."""
-    base = open(os.environ["SIGNOFF_HEADER"]).read()
-    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", base, re.M) or \
-            not re.search(r"^\.option seed=\d+\s*$", base, re.M):
-        fail("the corner's header has no mismatch switch or seed line to set")
-    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", base, flags=re.M)
-    text = re.sub(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
-    path = os.path.join(work, f"header_seed{seed}.spice")
-    open(path, "w").write(text)
-    return path
 
 
 def die_deck(e):
@@ -88,7 +74,7 @@ def main():
     for seed in range(1, DIES + 1):
         name = f"die{seed}"
         text = mb.run(name, deck, work, f"sense margin, die {seed}",
-                      header=die_header(work, seed))
+                      header=mb.mismatch_header(work, seed))
         log = os.path.join(work, name + ".log")
         f = {n: mb.figure(text, n, log) for n in ("split_mv", "q_ok", "offset_mv")}
         wrong += f["q_ok"] < 0.5
