@@ -1,22 +1,30 @@
 #!/usr/bin/env python3
-"""blm: one die's bit-line margin (a command bench: one run per corner and sample).
-
-Three ngspice runs share the sign-off tool's header (models, corner, this sample's seed) and
-its cell netlist, so they see one die's mismatch:
-  A. the replica column calibrates: for code c = 0, 1, ..., the preset (all 8 replica cells to 1
-     at code 7 from VSS), trial 0 (write 0 from TAP at code c) and trial 1 (write 1) run with the
-     array's write windows; the first c whose three steps pass locks c + 1 (7 and a flag if none
-     or only c = 7 passes): the FSM's rule (rtl/erdon_cal.sv), applied by this script.  The
-     netlist is the same for every c, so every c sees the same replica cells.
-  B. the array writes its critical row (row 15, all 16 columns, so all 16 bits flip) at the
-     locked code, both directions: V_low(d) is the highest level of column 15's low bitline
-     while the wordline is high after BOOST (plan, write assist).
-  C. one array cell's flip point, both directions: benches/flip.sp, a DC sweep of its low
-     bitline from VDD down to -VDD/2.
-The BLM extractor (python3 -m blm) then reads C's sweeps and B's V_low and prints the figures.
-The write windows are the control's (cells/control.spice) with a half-unit taken from the cal
-bench's replica wordline window at the corner.  Any failed run or measure exits non-zero.
-"""
+# ==============================================================================================
+# blm.py: one die's bit-line margin, on the control's own windows (a command bench of the
+# sign-off: one run per corner and sample)
+# ==============================================================================================
+# Every deck shares the sign-off's header (models, corner, this sample's seed) and its cell
+# netlist.  The windows come from the control's transistors (review R2):
+#   timing  the sequence deck (below) on the corner's nominal die, once for every sample of a
+#           corner: the control, the row decoder, the replica column and row 15 of the sixteen
+#           columns, at 20 MHz: a preset, trial 0 and trial 1 of the replica, CAL_DONE, then a
+#           write of 0 and a write of 1 into row 15.  The control's lines to the replica and to
+#           the array are written out whole (timing/waves.txt in the bench's folder).
+#   replica the die's replica column on those lines, one deck a code c: preset (all 8 cells to
+#           1 at code 7 from VSS), trial 0 (write 0 from TAP at c), trial 1 (write 1).  The first
+#           c whose three steps pass locks c + 1; none, or only c = 7, locks 7 with the flag (the
+#           FSM's rule, rtl/erdon_cal.sv).  Every c runs the same netlist, so the same cells.
+#   row     the die's row 15 of all sixteen columns written 0 and then 1 (all 16 bits flip) on
+#           the array's lines at the locked code: V_low(d) is the highest level of column 15's
+#           low bitline while the wordline is high after BOOST (plan, write assist).
+#   flip    one array cell's flip point, both directions (benches/flip.sp).
+# The extractor (python3 -m blm) reads the flip sweeps and V_low and prints the figures.
+# Drift (review F5): with cal_vdd and cal_temp set (the row's `at`), the replica decks and their
+# timing run at that supply and temperature, and the row at the corner's own.
+# Die control (die_control = 1, outside CI): the sequence deck is run again on the die itself at
+# the locked code, so its own control drives its own array, and V_low is printed from both.
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -25,98 +33,99 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from gen_bench import held_cells  # noqa: E402  (the column bench's stand-in for unselected cells)
-# control half-unit (ns) at each corner: a quarter of the replica wordline window that the cal
-# bench measured (rep_wl_ns 2.81, 5.62, 4.09, 1.77, 2.31 ns; cal bench at each corner, 2026-12-24)
-HALF_UNIT_NS = {"tt": 0.69, "ss_cold": 1.40, "sf_cold": 1.03, "fs_hot": 0.44, "ff_hot": 0.58}
-T = 50.0  # ns, 20 MHz
+
+T = 50.0            # ns, 20 MHz
+T0 = 20.0           # ns, first CLK rising edge
+FSM_LAG = 2.0       # ns after CLK falling: the FSM's outputs follow FCLK, after RUN has ended
+# CLK rising edges: 0 settles, 1 preset, 2 trial 0, 3 trial 1, 4 CODE_MAIN loads, 5 write 0,
+# 6 write 1
+K_PRESET, K_WRITE0 = 1, 5
+REP_LINES = ("rpchb", "rwen", "rd", "rwl", "footr", "boostr", "rc0", "tapsel", "diven")
+ROW_LINES = ("pchb", "wen", "foot", "boost", "wl15", "dr15")
+REP_SHIFT = T0 + K_PRESET * T - 5.0       # the replica deck starts 5 ns before the preset's edge
+TOL = 0.002         # V: the recorded lines are thinned to within this of the simulated points
 
 
-def windows(u, starts, a, b, active_low=False):
-    lo, hi = ("{vdd}", "0") if active_low else ("0", "{vdd}")
-    pts = [f"0 {lo}"]
-    for s in starts:
-        pts.append(f"{s + a * u:.4f}n {lo} {s + a * u + 0.05:.4f}n {hi} "
-                   f"{s + b * u:.4f}n {hi} {s + b * u + 0.05:.4f}n {lo}")
-    return "PWL(" + " ".join(pts) + ")"
+def fail(msg):
+    sys.exit(f"error: blm: {msg}")
 
 
-def timing(u, starts, prefix=""):
-    """The control's write windows in half-units (cells/control.spice)."""
-    return [f"V{prefix}PCHB {prefix}PCHB 0 " + windows(u, starts, 0, 15),
-            f"V{prefix}WEN {prefix}WEN 0 " + windows(u, starts, 1, 14),
-            f"V{prefix}FOOT {prefix}FOOT 0 " + windows(u, starts, 4, 13, active_low=True),
-            f"V{prefix}BOOST {prefix}BOOST 0 " + windows(u, starts, 5, 12),
-            f"V{prefix}WL {prefix}WL 0 " + windows(u, starts, 7, 11)]
+def edge(k, lag=0.0):
+    return T0 + k * T + lag
 
 
-def run(name, lines, workdir):
-    deck = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
-    head = [f"* blm bench, {name}", f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
+T_DECIDE = edge(K_PRESET + 2, T / 2 + FSM_LAG)       # the FSM's edge after trial 1
+T_END = edge(K_WRITE0 + 1) + 40.0
+SAMPLE = [edge(k, T / 2) - 0.5 for k in range(K_PRESET, K_PRESET + 3)]   # before each FSM edge
+
+
+def level(name, changes):
+    """A logic source: changes = [(time ns, 0 or 1), ...] from 0 at t = 0."""
+    pts, v = ["0 0"], 0
+    for t, b in changes:
+        if b != v:
+            pts.append(f"{t:.3f}n {{{v}*vdd}} {t + 0.1:.3f}n {{{b}*vdd}}")
+            v = b
+    return f"V{name} {name} 0 PWL(" + " ".join(pts) + ")"
+
+
+def header(folder, cal=None, nominal=False):
+    """The sign-off's header, or a copy with mismatch off (the nominal die) and/or at the
+    calibration's supply and temperature; the copy is written in the bench's folder."""
+    path = os.environ["SIGNOFF_HEADER"]
+    if not cal and not nominal:
+        return path
+    text = open(path).read()
+    if cal:
+        text, n1 = re.subn(r"^\.temp\s+\S+\s*$", f".temp {cal[1]}", text, flags=re.M)
+        text, n2 = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={cal[0]}", text,
+                           flags=re.M)
+        if n1 != 1 or n2 != 1:
+            fail(f"{path} has {n1} .temp and {n2} vdd lines, not one each")
+    if nominal:
+        text, n = re.subn(r"^\.param MC_MM_SWITCH=\d\s*$", ".param MC_MM_SWITCH=0", text,
+                          flags=re.M)
+        if n != 1:
+            fail(f"{path} has {n} mismatch switches, not one")
+    tag = ("_nominal" if nominal else "") + (f"_cal{cal[0]}v{cal[1]}c" if cal else "")
+    out = os.path.join(folder, f"header{tag}.spice")
+    with open(out, "w") as f:
+        f.write(f"* the sign-off's header{tag.replace('_', ' ')} (written by benches/blm.py)\n"
+                + text)
+    return out
+
+
+def run(name, lines, work, head=None):
+    deck = os.path.join(work, name + ".sp")
+    log = os.path.join(work, name + ".log")
+    top = [f"* blm bench, {name}", f".include {head or os.environ['SIGNOFF_HEADER']}",
+           f".include {os.environ['SIGNOFF_NETLIST']}"]
     with open(deck, "w") as f:
-        f.write("\n".join(head + lines) + "\n")
-    r = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=open(log, "w"),
-                       stderr=subprocess.STDOUT)
+        f.write("\n".join(top + lines) + "\n")
+    with open(log, "w") as out:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
     if r.returncode != 0 or re.search(r"^(Error|error)", text, re.M):
-        sys.exit(f"error: blm: ngspice {name} failed (exit {r.returncode}); see {log}")
+        fail(f"ngspice {name} failed (exit {r.returncode}); see {log}")
     return text
 
 
 def figure(text, name, log):
     m = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if not m:
-        sys.exit(f"error: blm: no {name} in {log}")
-    return float(m[-1])
+        fail(f"no {name} in {log}")
+    try:
+        return float(m[-1])
+    except ValueError:
+        fail(f"{name} = {m[-1]} is not a number in {log}")
 
 
-def replica(c, u, work):
-    # preset, then TAPSEL rises and the rail settles on TAP for half a cycle (as the FSM's
-    # request gives it), then trial 0 and trial 1 back to back
-    p0 = 5.0
-    ts = p0 + 16 * u + 2.0
-    t0 = ts + T / 2
-    t1 = t0 + 16 * u + 3.0
-    t_end = t1 + 16 * u + 3.0
-    starts = [p0, t0, t1]
-    bits = [1 if (c >> i) & 1 else 0 for i in range(3)]
-    code = [f"VC{i} C{i} 0 PWL(0 {{vdd}} {ts:.3f}n {{vdd}} {ts + 0.05:.3f}n {{{bits[i]}*vdd}})"
-            for i in range(3)]
-    L = [f".include {ROOT}/cells/replica_column.spice", "VDD VDD 0 {vdd}"]
-    L += timing(u, starts, "R")
-    L += [f"VRD RD 0 PWL(0 {{vdd}} {ts:.3f}n {{vdd}} {ts + 0.05:.3f}n 0 "
-          f"{t1 - 1:.3f}n 0 {t1 - 0.95:.3f}n {{vdd}})",
-          "* TAPSEL rises a half cycle before trial 0, as the FSM's request does",
-          f"VTS TAPSEL 0 PWL(0 0 {ts:.3f}n 0 {ts + 0.05:.3f}n {{vdd}})",
-          "VDV DIVEN 0 {vdd}"] + code
-    L.append("X1 RWL RWEN RD TAPSEL RFOOT RBOOST C0 C1 C2 ALL0 ALL1 RPCHB DIVEN VDD 0 replica_column")
-    L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
-    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "save v(all0) v(all1)", f"tran 0.1n {t_end:.3f}n",
-          "let vh = vddc / 2",
-          f"meas tran p1 find v(all1) at={ts - 0.5:.3f}n",
-          f"meas tran p0 find v(all0) at={t1 - 0.5:.3f}n",
-          f"meas tran p2 find v(all1) at={t_end - 0.5:.3f}n",
-          "let preset = p1 gt vh", "let trial0 = p0 gt vh", "let trial1 = p2 gt vh",
-          "echo \"preset = $&preset\"", "echo \"trial0 = $&trial0\"", "echo \"trial1 = $&trial1\"",
-          ".endc", ".end"]
-    text = run(f"replica_c{c}", L, work)
-    log = os.path.join(work, f"replica_c{c}.log")
-    return all(figure(text, k, log) > 0.5 for k in ("preset", "trial0", "trial1"))
-
-
-def row_write(code, u, work):
-    wl = " ".join(["WLOFF"] * 15 + ["WL"])
-    # write 0, then write 1, into row 15 of every column, back to back (a write takes 15 u)
-    starts = [2.0, 2.0 + 16 * u + 3.0]
-    t_end = starts[1] + 16 * u + 3.0
-    bits = [1 if (code >> i) & 1 else 0 for i in range(3)]
-    tmid = starts[1] - 1.5
-    L = [f".include {ROOT}/cells/column.spice", f".include {ROOT}/cells/column_core.spice",
-         "VDD VDD 0 {vdd}", "VWLOFF WLOFF 0 0", "VSAE SAE 0 0",
-         f"VD D 0 PWL(0 0 {tmid:.3f}n 0 {tmid + 0.05:.3f}n {{vdd}})",
-         "* the 15 other columns as live write paths: precharge, write driver and the row-15 cell;",
+# ---------------------------------------------------------------- the array's critical row
+def array(d, wen, pchb, nbl, wl15, codes):
+    """Row 15 of the sixteen columns, column 15 drawn whole with the bank; the same instances
+    in the same order in the row and sequence decks."""
+    wl = " ".join(["0"] * 15 + [wl15])
+    L = ["* the 15 other columns as live write paths: precharge, write driver and the row-15 cell;",
          "* their 15 unselected cells as the two access devices of each (the bitcell's own PG sizes)",
          "* with the storage node held, which keeps the bitline's junctions and leakage; the",
          "* unselected cells' own disturb is the nbl bench's.  No sense amplifier: idle in a write,",
@@ -124,57 +133,253 @@ def row_write(code, u, work):
          ".subckt wcol WL BL BLB D WEN PCHB NBL VDD VSS"] + held_cells()
     L += ["XC15 BL BLB WL VDD VSS bitcell",
           "XPC BL BLB PCHB VDD precharge", "XWD D WEN BL BLB NBL VDD VSS write_driver", ".ends wcol"]
-    L += timing(u, starts)
-    L += [f"VC{i} C{i} 0 {{{bits[i]}*vdd}}" for i in range(3)]
     for k in range(15):
-        L.append(f"XCOL{k} WL BL{k} BLB{k} D WEN PCHB NBL VDD 0 wcol")
-    L.append(f"XCOL15 {wl} BL15 BLB15 D WEN PCHB SAE NBL Q15 VDD 0 FOOT BOOST C0 C1 C2 column_core")
+        L.append(f"XCOL{k} {wl15} BL{k} BLB{k} {d[k]} {wen} {pchb} {nbl} VDD 0 wcol")
+    L.append(f"XCOL15 {wl} BL15 BLB15 {d[15]} {wen} {pchb} SAE {nbl} Q15 VDD 0 FOOT BOOST {codes} "
+             "column_core")
     for k in range(16):
-        L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} 0 wireload")
+        L.append(f"XWIRE{k} BL{k} BLB{k} {nbl} {wl} 0 wireload")
     ic = [f"v(xcol{k}.xc15.q)={{vdd}} v(xcol{k}.xc15.qb)=0" for k in range(15)]
     for r in range(16):               # column 15: row 15 holds 1, the rest a checkerboard
         v = 1 if r == 15 else (r + 15) % 2
         ic.append(f"v(xcol15.xcol.xc{r}.q)={{{v}*vdd}} v(xcol15.xcol.xc{r}.qb)={{{1 - v}*vdd}}")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
-    qs = [f"v(xcol{k}.xc15.q)" for k in range(15)] + ["v(xcol15.xcol.xc15.q)"]
-    w0, w1 = (starts[0] + 7 * u, starts[0] + 11 * u), (starts[1] + 7 * u, starts[1] + 11 * u)
-    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "save v(bl15) v(blb15) v(nbl) " + " ".join(qs), f"tran 0.1n {t_end:.3f}n",
-          "let vh = vddc / 2",
-          f"meas tran vlow0 max v(bl15) from={w0[0] + 0.1:.4f}n to={w0[1]:.4f}n",
-          f"meas tran vlow1 max v(blb15) from={w1[0] + 0.1:.4f}n to={w1[1]:.4f}n",
+    return L
+
+
+QS = [f"v(xcol{k}.xc15.q)" for k in range(15)] + ["v(xcol15.xcol.xc15.q)"]
+
+
+def row_measures(w0, w1, tmid, tend, tag=""):
+    """V_low of both writes on the array's own wordline and BOOST, and the row's flips."""
+    L = []
+    for d, w in ((0, w0), (1, w1)):
+        for n in ("wr", "wf", "br"):
+            L.append(f"let {n}{d} = -1")
+        L += [f"meas tran wr{d} when v(wl15)=$&vh rise=1 from={w:.3f}n",
+              f"meas tran wf{d} when v(wl15)=$&vh fall=1 from={w:.3f}n",
+              f"meas tran br{d} when v(boost)=$&vh rise=1 from={w:.3f}n",
+              f"if wr{d} lt 0 or wf{d} lt wr{d} or br{d} lt 0",
+              f"  echo \"error: write {d}: no wordline or BOOST edge\"", "  quit 1", "end",
+              f"let ws{d} = max(wr{d}, br{d}) + 0.1e-9",
+              f"let wl{d}_ns = (wf{d} - wr{d}) * 1e9"]
+    L += ["meas tran vlow0 max v(bl15) from=$&ws0 to=$&wf0",
+          "meas tran vlow1 max v(blb15) from=$&ws1 to=$&wf1",
           "let flips0 = 0", "let flips1 = 0"]
-    for i, q in enumerate(qs):
-        L += [f"meas tran a{i} find {q} at={tmid:.3f}n", f"meas tran b{i} find {q} at={t_end - 0.5:.3f}n",
-              f"let flips0 = flips0 + (a{i} lt vh)", f"let flips1 = flips1 + (b{i} gt vh)"]
-    L += ["echo \"vlow0 = $&vlow0\"", "echo \"vlow1 = $&vlow1\"",
-          "echo \"row_flips0 = $&flips0\"", "echo \"row_flips1 = $&flips1\"", ".endc", ".end"]
-    text = run("row_write", L, work)
-    log = os.path.join(work, "row_write.log")
+    for i, q in enumerate(QS):
+        L += [f"meas tran qa{i} find {q} at={tmid:.3f}n", f"meas tran qb{i} find {q} at={tend:.3f}n",
+              f"let flips0 = flips0 + (qa{i} lt vh)", f"let flips1 = flips1 + (qb{i} gt vh)"]
+    L += [f"echo \"vlow0{tag} = $&vlow0\"", f"echo \"vlow1{tag} = $&vlow1\"",
+          f"echo \"wl0{tag}_ns = $&wl0_ns\"", f"echo \"wl1{tag}_ns = $&wl1_ns\"",
+          f"echo \"row_flips0{tag} = $&flips0\"", f"echo \"row_flips1{tag} = $&flips1\""]
+    return L
+
+
+def check_flips(text, log, tag=""):
     for d in (0, 1):
-        if figure(text, f"row_flips{d}", log) != 16:
-            sys.exit(f"error: blm: the row write of direction {d} flipped "
-                     f"{figure(text, f'row_flips{d}', log):.0f} of 16 bits; see {log}")
+        n = figure(text, f"row_flips{d}{tag}", log)
+        if n != 16:
+            fail(f"the row write of direction {d} flipped {n:.0f} of 16 bits; see {log}")
+
+
+# ---------------------------------------------------------------- the sequence on transistors
+def sequence(c, lock, work, name, head):
+    return run(name, sequence_deck(c, lock, name), work, head)
+
+
+def sequence_deck(c, lock, name):
+    """The control drives the replica (code c's preset and trials, the FSM's outputs as
+    sources) and then, with CAL_DONE and code `lock`, two writes of row 15."""
+    wl = " ".join(f"WL{r}" for r in range(16))
+    fe = [edge(k, T / 2 + FSM_LAG) for k in range(K_PRESET - 1, K_PRESET + 3)]
+    kw = [edge(K_WRITE0 - 1, -20.0), edge(K_WRITE0 + 1, -20.0)]     # 20 ns before the edges
+    L = [f".include {ROOT}/cells/replica_column.spice", f".include {ROOT}/cells/column.spice",
+         f".include {ROOT}/cells/column_core.spice", "VDD VDD 0 {vdd}"]
+    L += array([f"DR{k}" for k in range(16)], "WEN", "PCHB", "NBL", "WL15", "MC0 MC1 MC2")
+    L += [f"VCLK CLK 0 PULSE(0 {{vdd}} {T0}n 0.1n 0.1n {T / 2 - 0.1}n {T}n)", "VA A 0 {vdd}",
+          "XCTL CLK EN WE A A A A" + " D" * 16,
+          "+ REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3" + "".join(f" DR{i}" for i in range(16)),
+          "+ PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN",
+          "+ MC0 MC1 MC2 FCLK VDD 0 control",
+          "XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
+          "replica_column",
+          f"XDEC AR0 AR1 AR2 AR3 WLEN {wl} VDD 0 row_decoder",
+          ".ic " + " ".join(f"v(xrep.q{i})=0 v(xrep.qb{i})={{vdd}}" for i in range(8))]
+    # the FSM: a preset, trial 0, trial 1, then CAL_DONE with the locked code
+    L += [level("REQP", [(fe[0], 1), (fe[1], 0)]), level("REQT0", [(fe[1], 1), (fe[2], 0)]),
+          level("REQT1", [(fe[2], 1), (fe[3], 0)]), level("DONE", [(fe[3], 1)])]
+    L += [level(f"FC{i}", [(0, (c >> i) & 1), (fe[3], (lock >> i) & 1)]) for i in range(3)]
+    L += [level("EN", [(kw[0], 1), (kw[1] + T, 0)]), level("WE", [(kw[0], 1), (kw[1] + T, 0)]),
+          level("D", [(kw[1], 1)])]
+    lines = " ".join(f"v({n})" for n in REP_LINES + ROW_LINES)
+    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
+          "option klu", f"save v(all0) v(all1) v(bl15) v(blb15) v(nbl) {lines} " + " ".join(QS),
+          f"tran 0.1n {T_END:.3f}n", "let vh = vddc / 2"]
+    L += replica_measures(SAMPLE)
+    L += row_measures(edge(K_WRITE0), edge(K_WRITE0 + 1), edge(K_WRITE0 + 1) - 1.0, T_END - 0.5)
+    return L + ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_waves.txt {lines}",
+                ".endc", ".end"]
+
+
+def replica_measures(at):
+    """The FSM's rule at its three sampling edges: ones = ALL1 & !ALL0, zeros = ALL0 & !ALL1."""
+    L = []
+    for tag, t in zip(("a", "b", "c"), at):
+        L += [f"meas tran {tag}1 find v(all1) at={t:.3f}n",
+              f"meas tran {tag}0 find v(all0) at={t:.3f}n"]
+    return L + ["let preset = (a1 gt vh) and (a0 lt vh)", "let trial0 = (b0 gt vh) and (b1 lt vh)",
+                "let trial1 = (c1 gt vh) and (c0 lt vh)", "echo \"preset = $&preset\"",
+                "echo \"trial0 = $&trial0\"", "echo \"trial1 = $&trial1\""]
+
+
+# ---------------------------------------------------------------- the control's lines, recorded
+def thin(ts, vs):
+    """The fewest points whose straight lines stay within TOL of every simulated point (a
+    swinging door: the slopes from the last kept point that keep every point since in band)."""
+    out, a, lo, hi = [(ts[0], vs[0])], 0, -1e30, 1e30
+    for k in range(1, len(ts)):
+        dt = ts[k] - ts[a]
+        s = (vs[k] - vs[a]) / dt
+        if s < lo or s > hi:
+            a = k - 1
+            out.append((ts[a], vs[a]))
+            lo, hi, dt = -1e30, 1e30, ts[k] - ts[a]
+        lo = max(lo, (vs[k] - TOL - vs[a]) / dt)
+        hi = min(hi, (vs[k] + TOL - vs[a]) / dt)
+    out.append((ts[-1], vs[-1]))
+    return out
+
+
+def timing(work, cal=None):
+    """The control's recorded lines at this corner (or at the calibration's conditions): run
+    once on the nominal die for every sample of the corner, in the bench's folder (emptied by
+    the sign-off at each run), under a lock; keyed by the header less its seed and title, the
+    cell netlist and the deck, so a changed design never reuses an old record."""
+    base = re.sub(r"^(\*.*|\.option seed=.*|\.param MC_MM_SWITCH=.*)$", "",
+                  open(os.environ["SIGNOFF_HEADER"]).read(), flags=re.M)
+    deck = sequence_deck(0, 1, "timing")
+    key = hashlib.sha1("\n".join([base, str(cal), open(os.environ["SIGNOFF_NETLIST"]).read()]
+                                 + deck).encode()).hexdigest()[:12]
+    folder = os.path.join(os.path.dirname(os.path.abspath(work)), f"timing_{key}")
+    os.makedirs(folder, exist_ok=True)
+    waves = os.path.join(folder, "waves.txt")
+    with open(os.path.join(folder, "lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if os.path.exists(os.path.join(folder, "failed")):
+            fail(f"the control's timing run failed; see {folder}")
+        if not os.path.exists(waves):
+            try:
+                run("timing", deck, folder, header(folder, cal, nominal=True))
+                os.replace(os.path.join(folder, "timing_waves.txt"), waves)
+            except SystemExit:
+                open(os.path.join(folder, "failed"), "w").close()
+                raise
+    rows = [ln.split() for ln in open(waves) if ln.strip()]
+    names = [n.lower() for n in rows[0]]
+    data = [[float(x) for x in r] for r in rows[1:]]
+    data = [r for i, r in enumerate(data) if i == 0 or r[0] > data[i - 1][0]]
+    ts = [r[0] * 1e9 for r in data]
+    out = {}
+    for name in REP_LINES + ROW_LINES:
+        if f"v({name})" not in names:
+            fail(f"no v({name}) in {waves}")
+        col = names.index(f"v({name})")
+        out[name] = thin(ts, [r[col] for r in data])
+    # the row deck: each write from 5 ns before its CLK edge to 3 ns after the array's lines
+    # last moved, back to back (the idle rest of the first cycle, precharge on, is left out)
+    ends = []
+    for k in (K_WRITE0, K_WRITE0 + 1):
+        lo, hi = edge(k), edge(k + 1) - 5.0
+        moved = [p[0] for n in ROW_LINES for p in out[n][1:-1] if lo < p[0] < hi]
+        if not moved:
+            fail(f"the array's lines never move in the write at {lo:.0f} ns; see {waves}")
+        ends.append(max(moved) + 3.0)
+    s0 = edge(K_WRITE0) - 5.0
+    s1 = edge(K_WRITE0 + 1) - 5.0 - (ends[0] - s0)
+    out["row_segs"] = [(edge(K_WRITE0) - 5.0, ends[0], s0), (edge(K_WRITE0 + 1) - 5.0, ends[1], s1)]
+    return out
+
+
+def replay(node, wave, segs):
+    """A recorded line as a source: segs = [(from, to, shift), ...] of the timing run's time,
+    each played at its time less shift; the first value holds from 0."""
+    first = min(wave, key=lambda p: abs(p[0] - segs[0][0]))[1]
+    body, last = [f"0 {first:.4f}"], 0.0
+    for t_from, t_to, shift in segs:
+        for t, v in wave:
+            if t_from <= t <= t_to and t - shift > last + 1e-4:
+                body.append(f"{t - shift:.4f}n {v:.4f}")
+                last = t - shift
+    return f"VW{node} {node} 0 PWL(" + " ".join(body) + ")"
+
+
+def replica(c, waves, work, head):
+    t_end = T_DECIDE - REP_SHIFT
+    L = [f".include {ROOT}/cells/replica_column.spice", "VDD VDD 0 {vdd}"]
+    for n in REP_LINES:
+        if n == "rc0":
+            continue
+        L.append(replay(n.upper(), waves[n], [(REP_SHIFT, T_DECIDE, REP_SHIFT)]))
+    # the replica's code lines: RC_i = preset | c_i, so the preset's shape where c_i is 0
+    for i in range(3):
+        if (c >> i) & 1:
+            L.append(f"VWRC{i} RC{i} 0 {{vdd}}")
+        else:
+            L.append(replay(f"RC{i}", waves["rc0"], [(REP_SHIFT, T_DECIDE, REP_SHIFT)]))
+    L.append("X1 RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
+             "replica_column")
+    L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
+    # a 0.25 ns ceiling on the step, as the column and macro decks' calibration has
+    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
+          "option klu", "save v(all0) v(all1)", f"tran 0.1n {t_end:.3f}n 0 0.25n",
+          "let vh = vddc / 2"]
+    L += replica_measures([t - REP_SHIFT for t in SAMPLE]) + [".endc", ".end"]
+    text = run(f"replica_c{c}", L, work, head)
+    log = os.path.join(work, f"replica_c{c}.log")
+    return all(figure(text, k, log) > 0.5 for k in ("preset", "trial0", "trial1"))
+
+
+def row(code, waves, work):
+    segs = waves["row_segs"]
+    t_end = segs[1][1] - segs[1][2]
+    L = [f".include {ROOT}/cells/column.spice", f".include {ROOT}/cells/column_core.spice",
+         "VDD VDD 0 {vdd}", "VSAE SAE 0 0"]
+    for n in ROW_LINES:
+        L.append(replay(n.upper(), waves[n], segs))
+    L += [f"VC{i} C{i} 0 {{{(code >> i) & 1}*vdd}}" for i in range(3)]
+    L += array(["DR15"] * 16, "WEN", "PCHB", "NBL", "WL15", "C0 C1 C2")
+    w0, w1 = edge(K_WRITE0) - segs[0][2], edge(K_WRITE0 + 1) - segs[1][2]
+    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
+          "option klu", "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(QS),
+          f"tran 0.1n {t_end:.3f}n", "let vh = vddc / 2"]
+    L += row_measures(w0, w1, w1 - 5.5, t_end - 0.5) + [".endc", ".end"]
+    text = run("row_write", L, work)
+    check_flips(text, os.path.join(work, "row_write.log"))
     return text
 
 
 def main():
     work = os.environ.get("SIGNOFF_DIR")
-    if not work or "SIGNOFF_HEADER" not in os.environ:
-        sys.exit("error: blm: run me through the sign-off tool (signoff sim ... blm)")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in HALF_UNIT_NS:
-        sys.exit(f"error: blm: no control half-unit known for corner '{corner}'")
-    u = HALF_UNIT_NS[corner]
+    if not work or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        fail("run me through the sign-off tool (signoff sim ... blm)")
+    cal = None
+    if "SIGNOFF_CAL_VDD" in os.environ or "SIGNOFF_CAL_TEMP" in os.environ:
+        try:
+            cal = (float(os.environ["SIGNOFF_CAL_VDD"]), float(os.environ["SIGNOFF_CAL_TEMP"]))
+        except (KeyError, ValueError):
+            fail("drift needs both cal_vdd and cal_temp, as numbers")
+    rep_waves = timing(work, cal)
+    row_waves = timing(work) if cal else rep_waves
+    rep_head = header(work, cal) if cal else None
     passed = None
     for c in range(8):
-        if replica(c, u, work):
+        if replica(c, rep_waves, work, rep_head):
             passed = c
             break
     code = 7 if passed is None or passed == 7 else passed + 1
     flag = 1 if passed is None or passed == 7 else 0
-    texts = [row_write(code, u, work)]
+    texts = [row(code, row_waves, work)]
     flip = open(os.path.join(ROOT, "benches", "flip.sp")).read().split("\n", 1)[1]
     texts.append(run("flip", [flip], work))
     with open(os.path.join(work, "run.log"), "a") as f:
@@ -184,6 +389,23 @@ def main():
     sys.stderr.write(r.stderr)
     print(f"code = {code}")
     print(f"flag = {flag}")
+    log = os.path.join(work, "row_write.log")
+    for d in (0, 1):
+        print(f"wl{d}_ns = {figure(texts[0], f'wl{d}_ns', log):.4g}")
+    if r.returncode == 0 and os.environ.get("SIGNOFF_DIE_CONTROL", "0") not in ("0", "0.0"):
+        # the die's own control on its own array, at the code the replay locked
+        text = sequence(7 if passed is None else passed, code, work, "die_control", None)
+        dlog = os.path.join(work, "die_control.log")
+        check_flips(text, dlog)
+        blms = []
+        for d in (0, 1):
+            v = figure(text, f"vlow{d}", dlog)
+            vf = figure(r.stdout, f"vflip{d}_mv", "the extractor's output")
+            print(f"vlow{d}_die_mv = {1e3 * v:.3f}")
+            print(f"dvlow{d}_mv = {1e3 * (v - figure(texts[0], f'vlow{d}', log)):.3f}")
+            blms.append(vf - 1e3 * v)
+            print(f"blm{d if d else ''}_die_mv = {blms[-1]:.3f}")
+        print(f"blm_die_min_mv = {min(blms):.3f}")
     return r.returncode
 
 
