@@ -9,14 +9,17 @@
 #           corner: the control, the row decoder, the replica column and row 15 of the sixteen
 #           columns, at 20 MHz: a preset, trial 0 and trial 1 of the replica, CAL_DONE, then a
 #           write of 0 and a write of 1 into row 15.  The control's lines to the replica and to
-#           the array are written out whole (timing/waves.txt in the bench's folder).
-#   replica the die's replica column on those lines, one deck a code c: preset (all 8 cells to
-#           1 at code 7 from VSS), trial 0 (write 0 from TAP at c), trial 1 (write 1).  The first
-#           c whose three steps pass locks c + 1; none, or only c = 7, locks 7 with the flag (the
-#           FSM's rule, rtl/erdon_cal.sv).  Every c runs the same netlist, so the same cells.
-#   row     the die's row 15 of all sixteen columns written 0 and then 1 (all 16 bits flip) on
-#           the array's lines at the locked code: V_low(d) is the highest level of column 15's
-#           low bitline while the wordline is high after BOOST (plan, write assist).
+#           the array are written out whole (timing_KEY/waves.txt beside the samples' folders).
+#   replica the die's replica column on those lines, one deck a code c: preset (all 8 cells
+#           to 1 at code 7 from VSS), trial 0 (write 0 from TAP at c), trial 1 (write 1).  The
+#           first c whose three steps pass locks c + 1; none, or only c = 7, locks 7 with the
+#           flag (the FSM's rule, rtl/erdon_cal.sv).  Every c runs the same netlist, so the
+#           same cells.
+#   row     the die's row 15 of all sixteen columns written 0 and then 1 (all 16 bits flip;
+#           the other fifteen as one copy with m = 15) on
+#           the array's lines at the locked code, the two writes back to back (the first
+#           cycle's idle rest is left out; 8 ns of precharge stay): V_low(d) is the highest
+#           level of column 15's low bitline while the wordline is high after BOOST (plan).
 #   flip    one array cell's flip point, both directions (benches/flip.sp).
 # The extractor (python3 -m blm) reads the flip sweeps and V_low and prints the figures.
 # Drift (review F5): with cal_vdd and cal_temp set (the row's `at`), the replica decks and their
@@ -32,7 +35,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from gen_bench import held_cells  # noqa: E402  (the column bench's stand-in for unselected cells)
+# the column bench's stand-in for the unselected cells
+from gen_bench import held_cells  # noqa: E402
 
 T = 50.0            # ns, 20 MHz
 T0 = 20.0           # ns, first CLK rising edge
@@ -42,7 +46,7 @@ FSM_LAG = 2.0       # ns after CLK falling: the FSM's outputs follow FCLK, after
 K_PRESET, K_WRITE0 = 1, 5
 REP_LINES = ("rpchb", "rwen", "rd", "rwl", "footr", "boostr", "rc0", "tapsel", "diven")
 ROW_LINES = ("pchb", "wen", "foot", "boost", "wl15", "dr15")
-REP_SHIFT = T0 + K_PRESET * T - 5.0       # the replica deck starts 5 ns before the preset's edge
+REP_SHIFT = T0 + K_PRESET * T - 5.0       # the replica deck: 5 ns before the preset's edge
 TOL = 0.002         # V: the recorded lines are thinned to within this of the simulated points
 
 
@@ -103,7 +107,8 @@ def run(name, lines, work, head=None):
     with open(deck, "w") as f:
         f.write("\n".join(top + lines) + "\n")
     with open(log, "w") as out:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out,
+                           stderr=subprocess.STDOUT)
     text = open(log).read()
     if r.returncode != 0 or re.search(r"^(Error|error)", text, re.M):
         fail(f"ngspice {name} failed (exit {r.returncode}); see {log}")
@@ -121,25 +126,52 @@ def figure(text, name, log):
 
 
 # ---------------------------------------------------------------- the array's critical row
+def kit_devices(cell):
+    """Ports and kit device lines of one of our cells (cells/CELL.spice)."""
+    path = os.path.join(ROOT, "cells", f"{cell}.spice")
+    m = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", open(path).read(), re.M | re.S)
+    if not m:
+        fail(f"no subckt {cell} in {path}")
+    lines = [ln.split() for ln in m.group(2).splitlines() if ln.startswith("X")]
+    if not lines or any(not ln[5].startswith("sky130_fd_pr__") for ln in lines):
+        fail(f"{path}: only kit devices can be merged")
+    return m.group(1).split(), lines
+
+
+def others(n, d, wen, pchb, nbl, wl15):
+    """The other n columns' row-15 paths as one copy whose kit devices carry m = n: the cell,
+    precharge, write driver, held cells (held_cells) and wire of one column, each device n in
+    parallel, with the mismatch of their mean (one draw, scaled by the kit's mult).  They load
+    the rail and the control's lines as n columns do; column 15 alone is a die's own cell."""
+    nets = {"BL": "BLO", "BLB": "BLBO", "WL": wl15, "D": d, "WEN": wen, "PCHB": pchb,
+            "NBL": nbl, "VDD": "VDD", "VSS": "0"}
+    L = []
+    for inst, cell in (("c", "bitcell"), ("p", "precharge"), ("w", "write_driver")):
+        ports, lines = kit_devices(cell)
+        for ln in lines:
+            nodes = [nets.get(x, x) if x in ports else f"o{inst}_{x}" for x in ln[1:5]]
+            L.append(f"XO{inst}{ln[0]} {' '.join(nodes)} {' '.join(ln[5:])} mult={n} m={n}")
+    for ln in held_cells():
+        words = ln.replace("BL ", "BLO ", 1).replace("BLB ", "BLBO ", 1)
+        words = words.replace("VSS", "0").split()
+        k = int(re.search(r"\bm=(\d+)", ln).group(1))
+        words = [w for w in words if not w.startswith(("m=", "mult="))]
+        L.append("XOH" + " ".join(words)[1:] + f" mult={k * n} m={k * n}")
+    # one column's wire (cells/wireload.spice) n times
+    L += [f"COBL BLO 0 {6 * n}f", f"COBLB BLBO 0 {6 * n}f", f"CONBL {nbl} 0 {2 * n}f",
+          f"COWL {wl15} 0 {0.4 * n:.1f}f"]
+    return L
+
+
 def array(d, wen, pchb, nbl, wl15, codes):
-    """Row 15 of the sixteen columns, column 15 drawn whole with the bank; the same instances
-    in the same order in the row and sequence decks."""
+    """Row 15 of the sixteen columns: column 15 drawn whole with the bank, the other fifteen as
+    one copy with m = 15 (others); the same instances in the same order in every deck."""
     wl = " ".join(["0"] * 15 + [wl15])
-    L = ["* the 15 other columns as live write paths: precharge, write driver and the row-15 cell;",
-         "* their 15 unselected cells as the two access devices of each (the bitcell's own PG sizes)",
-         "* with the storage node held, which keeps the bitline's junctions and leakage; the",
-         "* unselected cells' own disturb is the nbl bench's.  No sense amplifier: idle in a write,",
-         "* its isolation junctions are ~2 fF against ~40 fF of bitline.",
-         ".subckt wcol WL BL BLB D WEN PCHB NBL VDD VSS"] + held_cells()
-    L += ["XC15 BL BLB WL VDD VSS bitcell",
-          "XPC BL BLB PCHB VDD precharge", "XWD D WEN BL BLB NBL VDD VSS write_driver", ".ends wcol"]
-    for k in range(15):
-        L.append(f"XCOL{k} {wl15} BL{k} BLB{k} {d[k]} {wen} {pchb} {nbl} VDD 0 wcol")
-    L.append(f"XCOL15 {wl} BL15 BLB15 {d[15]} {wen} {pchb} SAE {nbl} Q15 VDD 0 FOOT BOOST {codes} "
+    L = others(15, d, wen, pchb, nbl, wl15)
+    L.append(f"XCOL15 {wl} BL15 BLB15 {d} {wen} {pchb} SAE {nbl} Q15 VDD 0 FOOT BOOST {codes} "
              "column_core")
-    for k in range(16):
-        L.append(f"XWIRE{k} BL{k} BLB{k} {nbl} {wl} 0 wireload")
-    ic = [f"v(xcol{k}.xc15.q)={{vdd}} v(xcol{k}.xc15.qb)=0" for k in range(15)]
+    L.append(f"XWIRE15 BL15 BLB15 {nbl} {wl} 0 wireload")
+    ic = ["v(oc_q)={vdd} v(oc_qb)=0"]
     for r in range(16):               # column 15: row 15 holds 1, the rest a checkerboard
         v = 1 if r == 15 else (r + 15) % 2
         ic.append(f"v(xcol15.xcol.xc{r}.q)={{{v}*vdd}} v(xcol15.xcol.xc{r}.qb)={{{1 - v}*vdd}}")
@@ -148,7 +180,8 @@ def array(d, wen, pchb, nbl, wl15, codes):
     return L
 
 
-QS = [f"v(xcol{k}.xc15.q)" for k in range(15)] + ["v(xcol15.xcol.xc15.q)"]
+# the stored bits: the other columns' copy (counts 15) and column 15's cell
+QS = [("v(oc_q)", 15), ("v(xcol15.xcol.xc15.q)", 1)]
 
 
 def row_measures(w0, w1, tmid, tend, tag=""):
@@ -167,9 +200,11 @@ def row_measures(w0, w1, tmid, tend, tag=""):
     L += ["meas tran vlow0 max v(bl15) from=$&ws0 to=$&wf0",
           "meas tran vlow1 max v(blb15) from=$&ws1 to=$&wf1",
           "let flips0 = 0", "let flips1 = 0"]
-    for i, q in enumerate(QS):
-        L += [f"meas tran qa{i} find {q} at={tmid:.3f}n", f"meas tran qb{i} find {q} at={tend:.3f}n",
-              f"let flips0 = flips0 + (qa{i} lt vh)", f"let flips1 = flips1 + (qb{i} gt vh)"]
+    for i, (q, k) in enumerate(QS):
+        L += [f"meas tran qa{i} find {q} at={tmid:.3f}n",
+              f"meas tran qb{i} find {q} at={tend:.3f}n",
+              f"let flips0 = flips0 + {k} * (qa{i} lt vh)",
+              f"let flips1 = flips1 + {k} * (qb{i} gt vh)"]
     L += [f"echo \"vlow0{tag} = $&vlow0\"", f"echo \"vlow1{tag} = $&vlow1\"",
           f"echo \"wl0{tag}_ns = $&wl0_ns\"", f"echo \"wl1{tag}_ns = $&wl1_ns\"",
           f"echo \"row_flips0{tag} = $&flips0\"", f"echo \"row_flips1{tag} = $&flips1\""]
@@ -196,12 +231,13 @@ def sequence_deck(c, lock, name):
     kw = [edge(K_WRITE0 - 1, -20.0), edge(K_WRITE0 + 1, -20.0)]     # 20 ns before the edges
     L = [f".include {ROOT}/cells/replica_column.spice", f".include {ROOT}/cells/column.spice",
          f".include {ROOT}/cells/column_core.spice", "VDD VDD 0 {vdd}"]
-    L += array([f"DR{k}" for k in range(16)], "WEN", "PCHB", "NBL", "WL15", "MC0 MC1 MC2")
+    L += array("DR15", "WEN", "PCHB", "NBL", "WL15", "MC0 MC1 MC2")
     L += [f"VCLK CLK 0 PULSE(0 {{vdd}} {T0}n 0.1n 0.1n {T / 2 - 0.1}n {T}n)", "VA A 0 {vdd}",
           "XCTL CLK EN WE A A A A" + " D" * 16,
-          "+ REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3" + "".join(f" DR{i}" for i in range(16)),
-          "+ PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN",
-          "+ MC0 MC1 MC2 FCLK VDD 0 control",
+          "+ REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3"
+          + "".join(f" DR{i}" for i in range(16)),
+          "+ PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL",
+          "+ DIVEN MC0 MC1 MC2 FCLK VDD 0 control",
           "XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
           "replica_column",
           f"XDEC AR0 AR1 AR2 AR3 WLEN {wl} VDD 0 row_decoder",
@@ -214,7 +250,8 @@ def sequence_deck(c, lock, name):
           level("D", [(kw[1], 1)])]
     lines = " ".join(f"v({n})" for n in REP_LINES + ROW_LINES)
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "option klu", f"save v(all0) v(all1) v(bl15) v(blb15) v(nbl) {lines} " + " ".join(QS),
+          "option klu",
+          f"save v(all0) v(all1) v(bl15) v(blb15) v(nbl) {lines} " + " ".join(q for q, _ in QS),
           f"tran 0.1n {T_END:.3f}n", "let vh = vddc / 2"]
     L += replica_measures(SAMPLE)
     L += row_measures(edge(K_WRITE0), edge(K_WRITE0 + 1), edge(K_WRITE0 + 1) - 1.0, T_END - 0.5)
@@ -228,7 +265,8 @@ def replica_measures(at):
     for tag, t in zip(("a", "b", "c"), at):
         L += [f"meas tran {tag}1 find v(all1) at={t:.3f}n",
               f"meas tran {tag}0 find v(all0) at={t:.3f}n"]
-    return L + ["let preset = (a1 gt vh) and (a0 lt vh)", "let trial0 = (b0 gt vh) and (b1 lt vh)",
+    return L + ["let preset = (a1 gt vh) and (a0 lt vh)",
+                "let trial0 = (b0 gt vh) and (b1 lt vh)",
                 "let trial1 = (c1 gt vh) and (c0 lt vh)", "echo \"preset = $&preset\"",
                 "echo \"trial0 = $&trial0\"", "echo \"trial1 = $&trial1\""]
 
@@ -297,7 +335,8 @@ def timing(work, cal=None):
         ends.append(max(moved) + 3.0)
     s0 = edge(K_WRITE0) - 5.0
     s1 = edge(K_WRITE0 + 1) - 5.0 - (ends[0] - s0)
-    out["row_segs"] = [(edge(K_WRITE0) - 5.0, ends[0], s0), (edge(K_WRITE0 + 1) - 5.0, ends[1], s1)]
+    out["row_segs"] = [(edge(K_WRITE0) - 5.0, ends[0], s0),
+                       (edge(K_WRITE0 + 1) - 5.0, ends[1], s1)]
     return out
 
 
@@ -348,10 +387,11 @@ def row(code, waves, work):
     for n in ROW_LINES:
         L.append(replay(n.upper(), waves[n], segs))
     L += [f"VC{i} C{i} 0 {{{(code >> i) & 1}*vdd}}" for i in range(3)]
-    L += array(["DR15"] * 16, "WEN", "PCHB", "NBL", "WL15", "C0 C1 C2")
+    L += array("DR15", "WEN", "PCHB", "NBL", "WL15", "C0 C1 C2")
     w0, w1 = edge(K_WRITE0) - segs[0][2], edge(K_WRITE0 + 1) - segs[1][2]
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "option klu", "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(QS),
+          "option klu",
+          "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(q for q, _ in QS),
           f"tran 0.1n {t_end:.3f}n", "let vh = vddc / 2"]
     L += row_measures(w0, w1, w1 - 5.5, t_end - 0.5) + [".endc", ".end"]
     text = run("row_write", L, work)
@@ -384,7 +424,8 @@ def main():
     texts.append(run("flip", [flip], work))
     with open(os.path.join(work, "run.log"), "a") as f:
         f.write("\n".join(texts))
-    r = subprocess.run([sys.executable, "-m", "blm", work], cwd=ROOT, capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-m", "blm", work], cwd=ROOT, capture_output=True,
+                       text=True)
     sys.stdout.write(r.stdout)
     sys.stderr.write(r.stderr)
     print(f"code = {code}")

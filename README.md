@@ -116,7 +116,10 @@ transistors' (`rtl/erdon_model.sv`, Icarus; design notes of the model).  `make m
 model's calibration over 1,000 dies a corner on a model-check run's parameters, `make
 write-yield RUN=DIR` extrapolates the write yield from a sign-off run's BLM samples where they
 are Gaussian, and `make sense` runs the sense margin over 200 dies at ss_cold and sf_cold
-(outside CI, about half an hour a corner).
+(outside CI, about half an hour a corner).  `make drift` calibrates 50 dies at ss and fs at
+1.32 V and 70 C and judges their BLM at 1.14 V and 0 C (review F5), and `make blm-die` runs six
+dies at tt and at fs with each die's own control driving its own array (review R2); both
+through `margins/blm.toml`, outside CI.
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy,
 pytest and matplotlib from the distribution (python3-numpy, python3-pytest, python3-matplotlib),
@@ -152,8 +155,9 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
   write_driver, nbl_bank), their helpers (`lib.tcl`), the column's assembly (`column_core.tcl`),
   `leaves.toml` and the leaves' own benches; `layout/png.py` draws the layout plots.
 - `crossings/`: the configuration of the crossing corners (review R3), run by `make crossings`.
-- `margins/`: the sense margin's configuration (`sense.toml`, bench `benches/sense.py`), run by
-  `make sense` outside CI.
+- `margins/`: configurations run outside CI: the sense margin (`sense.toml`, bench
+  `benches/sense.py`, `make sense`), the drift of the locked code and the die's own control
+  (`blm.toml`, bench `benches/blm.py`, `make drift` and `make blm-die`).
 - `flow/`: the FSM through the kit's stock OpenROAD flow (`run.sh`, `config.mk`, the SDC).
 - `doc/`: the design notes (`notes.md` and the notes of each area, `notes-*.md`), the review table
   (`design_review.rst`) and the plots (`img/`).
