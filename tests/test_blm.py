@@ -462,3 +462,19 @@ def test_no_extrapolation_from_a_skewed_sample(tmp_path, capsys):
     assert extrapolate([str(sample_folders(tmp_path, x))]) == 0
     out = capsys.readouterr().out
     assert "no extrapolation (ppcc below" in out and "log10_bit_fail" not in out
+
+
+# ---- the blm bench's replay of the control's lines ---------------------------------------------
+
+def test_thinned_line_stays_within_tolerance():
+    """The recorded lines are replayed from fewer points: every simulated point within TOL."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("blm_bench", ROOT / "benches" / "blm.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    ts = list(np.cumsum(np.random.default_rng(3).uniform(0.01, 0.2, 2000)))
+    vs = [1.14 / (1 + math.exp(-(t - 50) / 0.4)) + 0.003 * math.sin(t) for t in ts]
+    pts = bench.thin(ts, vs)
+    assert len(pts) < len(ts) / 4
+    px, pv = zip(*pts)
+    assert max(abs(np.interp(t, px, pv) - v) for t, v in zip(ts, vs)) <= bench.TOL + 1e-12
