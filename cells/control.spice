@@ -12,6 +12,7 @@
 * The tail of a write is chained on the signals themselves, so the order holds at any corner:
 * BOOST falls only after the wordline's copy has fallen (review R5), FOOT comes on only after
 * BOOST has fallen, WEN falls only after FOOT is on, precharge returns only after WEN fell.
+* At the head, FOOT goes off only once WEN is high.
 * The wordline's copy (ctl_wlpath) is the decoder's path from WLEN to one wordline with a
 * wordline's load; the replica's RWL is driven through the same path, so the replica's boosted
 * window (RWL high, plates down) is the array's (review F6, R5).
@@ -204,8 +205,13 @@ XOSA wl_trk run_rd SAE saeb VDD VSS ctl_sae
 * BOOST until both tap 12 and the wordline's copy have fallen
 XOBS w_boost wl_trk awr VSS VSS VDD VDD boost_i sky130_fd_sc_hd__o21a_1
 XOBSB boost_i VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_2
-* FOOT off until both tap 13 and BOOST have fallen
-XOFT w_foot BOOST awr VSS VSS VDD VDD foot_i sky130_fd_sc_hd__o21ai_1
+* FOOT off from tap 4 once WEN is high, until both tap 13 and BOOST have fallen: the drivers
+* must empty the bitlines into a grounded rail before it floats.  On tap 4 alone, at sf_cold
+* FOOT fell 0.6 ns before WEN rose (WEN's rise runs through the slow PMOS of a NOR3 and a
+* buffer), the bitline charge went into the floating rail and V_low rose to +102 mV (control
+* notes, failure 16)
+* (WEN and BOOST are both low in a read, so the write term needs no awr)
+XOFT w_foot WEN BOOST VSS VSS VDD VDD foot_i sky130_fd_sc_hd__a21oi_1
 XOFTB foot_i VSS VSS VDD VDD FOOT sky130_fd_sc_hd__buf_2
 * WEN until both tap 14 and FOOT on
 XOWE w_wen awr FOOT VSS VSS VDD VDD wen_i sky130_fd_sc_hd__a21bo_1
@@ -225,7 +231,7 @@ XQWP rwlen RWL VDD VSS ctl_wlpath ncell=16
 * (16 more access gates: the replica's 8 cells make up the rest of a wordline's 32)
 XQBS w_boost RWL rep VSS VSS VDD VDD boostr_i sky130_fd_sc_hd__o21a_1
 XQBSB boostr_i VSS VSS VDD VDD BOOSTR sky130_fd_sc_hd__buf_2
-XQFT w_foot BOOSTR rep VSS VSS VDD VDD footr_i sky130_fd_sc_hd__o21ai_1
+XQFT w_foot RWEN BOOSTR VSS VSS VDD VDD footr_i sky130_fd_sc_hd__a21oi_1
 XQFTB footr_i VSS VSS VDD VDD FOOTR sky130_fd_sc_hd__buf_2
 XQWE w_wen rep FOOTR VSS VSS VDD VDD rwen_i sky130_fd_sc_hd__a21bo_1
 XQWEB rwen_i VSS VSS VDD VDD RWEN sky130_fd_sc_hd__buf_2
