@@ -148,13 +148,14 @@ sense: deps layout
 	$(SIGNOFF) sim margins/sense.toml sense --corner ss_cold,sf_cold -j 2 --out build/sense
 
 # Drift of the locked code (review F5): 50 dies at ss and fs calibrated at 1.32 V and 70 C and
-# written at 1.14 V and 0 C, and the die's own control on its own array (review R2), six dies
-# at tt and at fs, 1.14 V, 0 C; both through margins/blm.toml, outside CI (control notes, 8).
+# written at 1.14 V and 0 C (margins/drift.toml); the die's own control on its own array (review
+# R2), six dies at tt and at fs, 1.14 V, 0 C (margins/blm_die.toml); both outside CI (control
+# notes, section 8).  Every `at` value is named: `signoff sim` crosses the rows' with these.
 drift: deps
-	$(SIGNOFF) sim margins/blm.toml blm --corner ss_cold,fs_hot --at vdd=1.14 --at temp=0 \
+	$(SIGNOFF) sim margins/drift.toml blm --corner ss_cold,fs_hot --at vdd=1.14 --at temp=0 \
 	    --at cal_vdd=1.32 --at cal_temp=70 --samples 50 -j 4 --out build/drift
 blm-die: deps
-	$(SIGNOFF) sim margins/blm.toml blm --corner tt --at die_control=1 --samples 6 -j 2 \
-	    --out build/blm_die/tt
-	$(SIGNOFF) sim margins/blm.toml blm --corner fs_hot --at vdd=1.14 --at temp=0 \
+	$(SIGNOFF) sim margins/blm_die.toml blm --corner tt --at vdd=1.2 --at temp=27 \
+	    --at die_control=1 --samples 6 -j 2 --out build/blm_die/tt
+	$(SIGNOFF) sim margins/blm_die.toml blm --corner fs_hot --at vdd=1.14 --at temp=0 \
 	    --at die_control=1 --samples 6 -j 2 --out build/blm_die/fs

@@ -75,8 +75,12 @@ The table below gives the plan review's findings in the project's words.
      - drift bench (calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs) and the sense-margin rows
      - sense margin met outside CI: room at SAE over the latch's own offset, mean over sigma 12.6
        at ss_cold and 10.6 at sf_cold, 200 dies each, no wrong read (``make sense``, runs
-       /tmp/s9/sense/ss and /tmp/s9/sense/sf; control notes, section 7); the drift bench
-       **pending** (``drift_bench``): it needs the blm bench on the control's own timing (R2)
+       /tmp/s9/sense/ss and /tmp/s9/sense/sf; control notes, section 7).  Drift met outside CI
+       (``make drift``, rows ``blm_drift`` and ``blm_drift_mean`` of ``margins/drift.toml``, 50 dies
+       a corner, run /tmp/s10/B; control notes, section 8): calibrated at 1.32 V and 70 C and
+       written at 1.14 V and 0 C, the worse direction's BLM mean over sigma is 16.8 (mean
+       217.1 mV) on ss and 14.6 (mean 187.6 mV) on fs; the hot, high-supply calibration locks code 1
+       or 2 on ss and 5 or 6 on fs, at or above the codes the cold dies lock for themselves
    * - F6
      - the replica's trial was not the array's write
      - FSM-timed trials gave 25 to 50 ns boosted windows against a few ns in the array
@@ -196,9 +200,21 @@ The table below gives the first cut's review findings.
      - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
        copied from the cal bench
      - binding
-     - none yet: the control (about 900 kit devices) in each of the 650 dies' blm runs would cost about 30 s of set-up a run against 11 s a die; a light copy of the write sequence comes first
-     - the blm bench rerun with the control's own windows
-     - **pending** (``blm_control_timing``): not built
+     - the bench runs the control's transistors (with the decoder, the replica and the row's
+       sixteen columns) once a corner on the nominal die and replays its fifteen lines, whole, on
+       every die's replica and row write; the die's own control runs outside CI (``make
+       blm-die``).  Putting the control in every die's run cost 184 CPU-s a die (control notes,
+       failure 15)
+     - the blm bench rerun: V_low before (ideal windows) and after (the control's lines), and
+       with each die's own control, at tt and fs
+     - met.  V_low before and after: tt 15.8 to 33 mV (20 dies, /tmp/s10/O1, against six,
+       /tmp/s10/C1), ss_cold 5.9 to 22.7 mV (CI-5, 200 dies, against /tmp/s10/V_blm), sf_cold
+       about 0 to 102 mV, then 22.7 mV once the control was mended (failure 16: FOOT floated the
+       rail before WEN rose), fs at 1.14 V, 0 C -23.3 to -20.8 mV (CI-5 against /tmp/s10/A2).
+       With each die's own control (six dies each, /tmp/s10/C1 and /tmp/s10/C2), V_low moved
+       -2.3 to +3.2 mV at tt and -3.5 to +9.6 mV at fs against the replayed lines, and every
+       die's BLM stayed above 0 (worst 152.6 mV at tt, 116.9 mV at fs; rows ``blm_die_tt`` and
+       ``blm_die_fs`` of ``margins/blm_die.toml``)
    * - R3
      - the RC chain against the transistors
      - no CI corner pairs slow MOS with fast passives

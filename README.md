@@ -118,8 +118,8 @@ write-yield RUN=DIR` extrapolates the write yield from a sign-off run's BLM samp
 are Gaussian, and `make sense` runs the sense margin over 200 dies at ss_cold and sf_cold
 (outside CI, about half an hour a corner).  `make drift` calibrates 50 dies at ss and fs at
 1.32 V and 70 C and judges their BLM at 1.14 V and 0 C (review F5), and `make blm-die` runs six
-dies at tt and at fs with each die's own control driving its own array (review R2); both
-through `margins/blm.toml`, outside CI.
+dies at tt and at fs with each die's own control driving its own array (review R2), through
+`margins/drift.toml` and `margins/blm_die.toml`, outside CI.
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy,
 pytest and matplotlib from the distribution (python3-numpy, python3-pytest, python3-matplotlib),
@@ -156,8 +156,8 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
   `leaves.toml` and the leaves' own benches; `layout/png.py` draws the layout plots.
 - `crossings/`: the configuration of the crossing corners (review R3), run by `make crossings`.
 - `margins/`: configurations run outside CI: the sense margin (`sense.toml`, bench
-  `benches/sense.py`, `make sense`), the drift of the locked code and the die's own control
-  (`blm.toml`, bench `benches/blm.py`, `make drift` and `make blm-die`).
+  `benches/sense.py`, `make sense`), the drift of the locked code (`drift.toml`, `make drift`)
+  and the die's own control (`blm_die.toml`, `make blm-die`), both on `benches/blm.py`.
 - `flow/`: the FSM through the kit's stock OpenROAD flow (`run.sh`, `config.mk`, the SDC).
 - `doc/`: the design notes (`notes.md` and the notes of each area, `notes-*.md`), the review table
   (`design_review.rst`) and the plots (`img/`).

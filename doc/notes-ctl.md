@@ -313,3 +313,91 @@ independent within a run, design notes of the model) took longer than twenty sin
 sweep, with twenty latches tied at once, needed gmin stepping (stopped after 5.7 CPU-min).  At
 about 27 CPU-min a corner under CI's load the bench stays outside CI, and its row is not
 judged by the sign-off; the runs above are its record.
+
+## 8. BLM on the control's own lines (review R2), drift (review F5)
+
+The blm bench (`benches/blm.py`) no longer draws its windows from a half-unit table.  For each
+corner of a sign-off run it first runs the sequence deck once on the corner's nominal die: the
+control's transistors, the row decoder, the replica column and row 15 of the sixteen columns,
+at 20 MHz, with the FSM's outputs as sources (a preset, trial 0 and trial 1, CAL_DONE, a write
+of 0 and a write of 1).  The control's nine lines to the replica and six to the array are
+written out whole, thinned to 2 mV (a swinging door, tested in `tests/test_blm.py`), and every
+die of the corner replays them: its replica, one deck a code, and its row write, the two writes
+back to back with 8 ns of precharge between.  So every die sees the control's edges, slopes and
+order at its corner (the tail chained on BOOST and the wordline's copy, review R5), and no
+figure passes between benches.  The die's own control (its mismatch) enters only outside CI,
+through `make blm-die` (`margins/blm_die.toml`); the drift rows run through `make drift`
+(`margins/drift.toml`).
+
+Failures met on the way (symptom, cause, fix):
+
+15. **The control inside every die's run cost 184 CPU-s and 2.2 GB a die.**  A first deck put
+    the control, the decoder, the replica and the sixteen columns in each die's run (run
+    /tmp/s10/p1, ss_cold).  Cause: about 2,500 kit device instances, each with its own copy of
+    the model bins; ngspice's set-up grows with the square of the count (82 s of it went to
+    set-up alone, 55 % of the profile in `strncmp`, a name search).  Over the 650 dies of CI that
+    is 33 CPU-hours.  Fix: the control runs once a corner on the nominal die and every die
+    replays its lines; the other fifteen columns of the row are one copy with m = 15 (the mean's
+    mismatch; column 15 keeps its own cells), which took the row deck from 12 to 3 CPU-s and the
+    corner's timing run from about 300 to 145 CPU-s (ss_cold, /tmp/s10/pd).
+16. **At sf_cold V_low was +102 mV on the control's lines, against about 0 on the ideal windows.**
+    Run /tmp/s10/A1 (before the fix): at sf_cold FOOT fell at 277.4 ns and WEN rose at 278.0 ns,
+    so the write drivers emptied the bitlines into a rail that already floated; the rail sat at
+    +65 mV when the wordline rose.  The windows ask for WEN at tap 1 and FOOT off at tap 4, three
+    half-units apart, but WEN's rise runs through the slow PMOS of a NOR3 and a buffer, while
+    FOOT's fall is an NMOS edge: on the sf die (slow PMOS) the order reversed.  At ss_cold WEN
+    led by 1.4 ns and V_low was 28 mV.  Fix: FOOT goes off only once WEN is high (a21oi of tap
+    4's window and WEN, or BOOST; the same on the replica's FOOTR with RWEN), as the tail was
+    already chained; V_low 22.7 mV at sf_cold and ss_cold (/tmp/s10/V_blm).
+
+The following table gives V_low before (the ideal windows of the first bench) and after (the
+control's replayed lines, with the fix of failure 16), write 0, mean over the dies.
+
+| corner | before | run | after | run |
+|---|---|---|---|---|
+| tt | 15.8 mV (20 dies) | /tmp/s10/O1 (the bench at commit 22cf250) | 33.2 mV (6 dies) | /tmp/s10/C1 |
+| ss_cold | 5.9 mV (200 dies) | CI-5 | 22.7 mV (6 dies) | /tmp/s10/V_blm |
+| sf_cold | about 0 (CI-5's BLM 338.5 mV on V_flip) | CI-5 | 22.7 mV (6 dies) | /tmp/s10/V_blm |
+| fs, 1.14 V, 0 C | -23.3 mV (200 dies) | CI-5 | -20.8 mV (20 dies, before failure 16's fix) | /tmp/s10/A2 |
+
+The ideal windows put the wordline 7 half-units after WEN with the rail already down; the
+control's own lines bring the wordline later against BOOST and the rail's rise within the
+window is larger, so V_low rises by 7 to 23 mV.  At fs the locked code is higher (3 or 4) and
+the rail stays below ground through the window.  Every die's BLM stays far above zero: at
+ss_cold 210 mV mean, 10.9 mean over sigma over six dies (/tmp/s10/V_blm); the CI run of the
+200 dies is the record (README, Results).
+
+The die's own control (`make blm-die`; runs /tmp/s10/C1 at tt and /tmp/s10/C2 at fs, 1.14 V,
+0 C, six dies each, with the command-line `at` of the first form, die_control = 1 alone at tt)
+runs the sequence deck once more on each die, with the die's mismatch in the control, at the
+code the replay locked.  The following table gives the shift of V_low against the replayed
+lines on the same die and the BLM that results.
+
+| corner | dies | V_low shift, write 0 | write 1 | worst BLM, own control | rows blm_die_* (at least 0) |
+|---|---|---|---|---|---|
+| tt | 6 | -2.3 to +3.2 mV (sigma 2.1) | -2.3 to +1.9 mV | 152.6 mV | met |
+| fs, 1.14 V, 0 C | 6 | -3.5 to +9.6 mV (sigma 5.4) | -4.0 to +9.3 mV | 116.9 mV | met |
+
+The control's own mismatch moves V_low by a few mV against a BLM sigma of 12 to 16 mV, so the
+locked rows' 200 dies on the corner's nominal control lose little; the largest shift, +9.6 mV at
+fs, is a die whose control gave a shorter boosted window.
+
+Drift (review F5; `make drift`, run /tmp/s10/B, 50 dies a corner): each die's replica
+calibrates at 1.32 V and 70 C on the control's lines at that supply and temperature, and its row
+is written at 1.14 V and 0 C with the locked code.  The following table gives the figures (rows
+blm_drift: the worse direction's mean over sigma at least 6; blm_drift_mean: above 0).
+
+| corner (written at) | codes locked hot | BLM worse direction: mean, sigma | mean over sigma | V_low, write 0 | rows |
+|---|---|---|---|---|---|
+| ss, 1.14 V, 0 C | 1 (49 dies), 2 (1) | 217.1 mV, 12.9 mV | 16.8 | 22.1 mV | met |
+| fs, 1.14 V, 0 C | 6 (44), 5 (6) | 187.6 mV, 12.9 mV | 14.6 | -47.9 mV | met |
+
+The hot, high-supply calibration locks at or above the codes the cold dies lock for themselves
+(ss 1; fs 3 or 4 at 1.14 V, 0 C), because at 70 C the replica's write is the harder one on these
+dies: the drift leaves more assist, not less, and the fs dies' BLM rises from 158 mV (their own
+code, /tmp/s10/A2) to 188 mV.
+
+Run times (user time, one ngspice thread a run): a corner's timing run 145 CPU-s at ss_cold
+(2.1 GB), a die's replica deck 5 CPU-s a code, its row deck 3 CPU-s, its flip sweep 0.3 CPU-s:
+about 11 CPU-s a die at ss and sf (one code), about 20 at fs, 1.14 V, 0 C (three or four codes);
+the die's own sequence deck about 150 CPU-s (2.2 GB).  Before: about 11 to 15 s a die (CI-5).
