@@ -360,10 +360,9 @@ control's replayed lines, with the fix of failure 16), write 0, mean over the di
 | sf_cold | about 0 (CI-5's BLM 338.5 mV on V_flip) | CI-5 | 22.7 mV (6 dies) | /tmp/s10/V_blm |
 | fs, 1.14 V, 0 C | -23.3 mV (200 dies) | CI-5 | -20.8 mV (20 dies, before failure 16's fix) | /tmp/s10/A2 |
 
-The ideal windows put the wordline 7 half-units after WEN with the rail already down; the
-control's own lines bring the wordline later against BOOST and the rail's rise within the
-window is larger, so V_low rises by 7 to 23 mV.  At fs the locked code is higher (3 or 4) and
-the rail stays below ground through the window.  Every die's BLM stays far above zero: at
+On the control's own lines V_low is 7 to 23 mV higher than on the ideal windows; which edge
+of the replayed lines accounts for it was not taken apart.  At fs the locked code is higher (3
+or 4) and the low bitline stays below ground through the window.  Every die's BLM stays far above zero: at
 ss_cold 210 mV mean, 10.9 mean over sigma over six dies (/tmp/s10/V_blm); the CI run of the
 200 dies is the record (README, Results).
 
@@ -379,8 +378,7 @@ lines on the same die and the BLM that results.
 | fs, 1.14 V, 0 C | 6 | -3.5 to +9.6 mV (sigma 5.4) | -4.0 to +9.3 mV | 116.9 mV | met |
 
 The control's own mismatch moves V_low by a few mV against a BLM sigma of 12 to 16 mV, so the
-locked rows' 200 dies on the corner's nominal control lose little; the largest shift, +9.6 mV at
-fs, is a die whose control gave a shorter boosted window.
+locked rows' 200 dies on the corner's nominal control lose little.
 
 Drift (review F5; `make drift`, run /tmp/s10/B, 50 dies a corner): each die's replica
 calibrates at 1.32 V and 70 C on the control's lines at that supply and temperature, and its row
