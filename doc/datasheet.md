@@ -64,7 +64,7 @@ RC chain until the chain's last tap clears RUN, so neither clock phase has to ou
 - Read: input registers, PCHB off, the addressed wordline up, the bitlines split, SAE up (set
   by a copy of the wordline's own path), Q latched, the wordline down on SAE, precharge back on.
 - Write: input registers, PCHB off, WEN up with FOOT on (each column's low side goes to NBL at
-  0 V, the high side held at VDD), FOOT off, BOOST (the bank's plates fall: NBL goes to
+  0 V, the high side held at VDD), FOOT off once WEN is up, BOOST (the bank's plates fall: NBL goes to
   -dV(code)), the wordline up, the cells flip, the wordline down, the plates rise only after the
   wordline's copy has fallen, FOOT on, WEN down, precharge back on.
 
