@@ -246,7 +246,7 @@ peak resident memory.
 | cal | eight corner and supply runs | 106-160 s | 1.5 GB | /tmp/s8/cal |
 | column cut at 2095 ns (diagnosis) | ss_cold, fs_hot | 448-662 s | 2.7 GB | /tmp/s7/cut_* |
 | blm: a corner's timing run (control, decoder, replica, row 15) | ss_cold | 145 s | 2.1 GB | /tmp/s10/pd |
-| blm: one die (replica 5 s a code, row 3 s, flip 0.3 s) | ss_cold | 11 s | 0.3 GB | /tmp/s10/pd |
+| blm: one die (replica 5 s a code, row 3 s, flip 0.3 s) | ss_cold | 11 s | 0.32 GB | /tmp/s10/pd |
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
 
 At reltol 1e-3 (failure 10) the column bench takes about 1,000 s a corner, against 8 to 11
