@@ -291,3 +291,12 @@ The runs that the results name are these.
   build/crossings is ``make crossings`` of the same day.
 - **/tmp/h1, /tmp/h2, /tmp/h3**: the logic, model and plot benches' development runs of the same
   day, named in their own notes.
+- **/tmp/s10/...**: single benches on 2026-12-25 (session of the afternoon).  Before the
+  control's FOOT was chained on WEN (control notes, failure 16): A1 (blm, ss_cold and sf_cold,
+  20 dies), A2 (blm, fs at 1.14 V, 0 C, 20 dies), pd (one ss_cold die and its timing run, by
+  hand), O1 (the first blm bench, commit 22cf250, tt, 20 dies).  After it: V_blm (blm, ss_cold
+  and sf_cold, six dies), V_cal (cal at the five corners: codes 1, 1, 1, 5, 1, cycles 6, 6, 6, 14,
+  6, no flag, excess 0), V_col (column at ss_cold and sf_cold and the two duty runs: 0 errors,
+  access 9.706 ns at ss_cold), V_mac (macro at tt: 0 errors, 59.80 uW), V_model (model at
+  fs_hot: code error 0), V_reset (reset at tt: 0 rows, recal 1), B (``make drift``'s rows, 50
+  dies a corner), C1 and C2 (the die's own control, six dies at tt and at fs, 1.14 V, 0 C).
