@@ -131,7 +131,9 @@ def save(fig, out, name):
 def blm_normal(folders, out, where=None):
     groups = {}
     for run, bench in bench_runs(folders, "blm"):
-        for d in sorted(p for p in bench.iterdir() if p.is_dir()):
+        # timing_KEY: the blm bench's record of the control's lines at a corner, no sample
+        for d in sorted(p for p in bench.iterdir()
+                        if p.is_dir() and not p.name.startswith("timing_")):
             corner, at, sample = split_where(d.name)
             if sample is None:
                 raise PlotError(f"{d}: a blm run folder without a sample number")
