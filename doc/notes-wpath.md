@@ -184,6 +184,10 @@ detector_setup_ps, not the cells' slack.
   8.0 CPU-min; pattern 0 errors, far bitline 30.6 mV, read access 13.39 ns against 13.44 ns in
   CI-3, so the larger pull-ups did not slow the read).  At ss_cold the rise is mostly the
   pull-ups' current over the 5.7 ns boosted window, not the flip charge.
+- After the control's FOOT was made to wait for WEN (control notes, failure 16: at sf_cold the
+  rail had floated before the drivers emptied the bitlines into it): 2508 % at ss_cold and
+  2236 % at sf_cold (CI-6 and /tmp/s10/V_col; 3000 % and 10407 % in CI-5).  Both dies still lock
+  code 1, so the analysis above stands: the row stays pending with these figures.
 
 ### cal_cycles_excess (held at 0; a project row from review R6)
 - After R6 (note 1.3) the excess is 0 at tt, sf_cold, ff_hot, fs_hot at 1.32 V and at 1.14 V.
