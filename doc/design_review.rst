@@ -134,7 +134,7 @@ The table below gives the plan review's findings in the project's words.
      - project
      - held unselected cells as instances with ``m``; device bypass in the generated decks; 8 jobs
      - CPU time of each bench; CI's wall time
-     - column bench about 1,000 s CPU a corner (957 to 1,085 s, /tmp/s8/col), macro 1,901 s, reset 862 s, cal 106 to 160 s, blm about 11 s a die; CI-5 took 112.5 min on 8 cores at six jobs (553 CPU-min; the sign-off's spec stage 88 min, its fault stage 24 min, cut since to one corner for the stuck detector), over the 45 min the issue asks: **missed**
+     - column bench about 1,000 s CPU a corner (957 to 1,085 s, /tmp/s8/col), macro 1,901 s, reset 862 s, cal 106 to 160 s, blm 145 s a corner for the control's timing run and about 11 s a die; CI-6 took 85.1 min on 8 cores at six jobs (462 CPU-min; the sign-off's spec stage 79.5 min, its fault stage 5 min), CI-5 112.5 min beside other runs; over the 45 min the issue asks: **missed** (the spec stage is CPU-bound at six jobs, and eight outgrow the machine's 23 GB, control notes, failure 13)
 
 3. Second reading (cases 1 and 2)
 ---------------------------------
@@ -168,7 +168,7 @@ The table below gives the two cases that the second reading of the plan found.
      - ``blm_mv`` is direction 0 in every sample; ``blm1_mv`` (direction 1) is held to the same
        limits by the project rows ``blm1_mu_sigma`` and ``blm1_mean``; the lower of the two keeps
        a mean row ``blm_min_mean``
-     - held: write 1 mu/sigma 15.2 (mean 239.2 mV) at ss_cold, 20.9 (338.9 mV) at sf_cold, 200 dies each; the lower of the two directions' mean 233.0 and 332.2 mV (CI-5)
+     - held: write 1 mu/sigma 14.1 (mean 220.7 mV) at ss_cold, 20.0 (324.8 mV) at sf_cold, 200 dies each; the lower of the two directions' mean 215.4 and 319.8 mV (CI-6, the control's own lines; in CI-5, on ideal windows, 15.2 and 20.9)
 
 4. Review of the landed first cut (R1 to R9)
 --------------------------------------------
@@ -194,7 +194,7 @@ The table below gives the first cut's review findings.
      - the assist bank and C_F doubled in area (units 7.5 um, C_F two 28.28 um squares; the replica keeps half of each), plate drivers doubled so every edge stays as it was: code 7 reaches -235 mV at ff_hot (limit -250)
      - locked rows ``blm_mu_sigma_fs``, ``blm_mean_fs`` (fs, 1.14 V, 0 C, 200 dies); project rows
        at fs, 1.14 V, 70 C: ``cal_flag``, ``pattern_column`` and both BLM directions
-     - met on the schematic: fs_hot (1.32 V) and fs at 1.14 V, 70 C both lock code 5 in 14 cycles with two guard codes left and no flag (CI-5, the cal deck at trtol 1; write-path notes, failure 5); the column's pattern at fs_hot and at fs, 1.14 V, 70 C 0 errors (CI-5); BLM on fs: mu/sigma 11.6 (mean 168.1 mV) at 1.14 V, 0 C, 200 dies (locked rows); 10.3 and 10.5 (157.7 and 157.6 mV, both directions) at 1.14 V, 70 C, 50 dies (project rows; CI-5)
+     - met on the schematic: fs_hot (1.32 V) and fs at 1.14 V, 70 C both lock code 5 in 14 cycles with two guard codes left and no flag (CI-5, the cal deck at trtol 1; write-path notes, failure 5); the column's pattern at fs_hot and at fs, 1.14 V, 70 C 0 errors (CI-5); BLM on fs, on the control's own lines (R2): mu/sigma 12.3 (mean 165.2 mV) at 1.14 V, 0 C, 200 dies (locked rows); 9.7 and 10.2 (153.5 and 152.8 mV, both directions) at 1.14 V, 70 C, 50 dies (project rows; CI-6); in CI-5, on the ideal windows, 11.6 (168.1 mV) and 10.3 and 10.5
    * - R2
      - BLM was judged with ideal windows
      - ``benches/blm.py`` drove the row write and the trials from PWL windows with a half-unit
@@ -251,7 +251,7 @@ The table below gives the first cut's review findings.
        0.42/0.84 um inverter; a read clears RUN at tap 8; the read wordline ends on SAE; the data
        registers' clock gated by WE and the replica's registers stopped at lock
      - project row ``power_budget``: ``macro.power_uw`` at most 30 uW at tt
-     - the locked 60 uW met with 59.88 uW at tt (/tmp/s8/mac; 0.2 % margin); the plan's 30 uW **pending** (``power_budget``) after four recorded attempts (control notes, section 4): the columns and the decoder alone draw 32.8 uW
+     - the locked 60 uW met with 59.80 uW at tt (CI-6; 59.88 uW in /tmp/s8/mac and CI-5); the plan's 30 uW **pending** (``power_budget``) after four recorded attempts (control notes, section 4): the columns and the decoder alone draw 32.8 uW
    * - R8
      - TAP is decoupled to VDD
      - a 20 mV droop during a trial lowered TAP by 17 mV
@@ -265,13 +265,18 @@ The table below gives the first cut's review findings.
      - binding
      - RUN, a flop set at CLK rising and cleared by the chain's last tap; every tap returns to rest at once while RUN is low and every window is gated by RUN; the FSM's clock is NOR(CLK, RUN, DONE)
      - row ``pattern_duty``: the column bench, calibration included, at 40 % and 60 % duty at ss_cold
-     - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` 0 errors at 40 % and 60 % duty (CI-5, access 9.707 and 9.730 ns)
+     - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` 0 errors at 40 % and 60 % duty (CI-5, access 9.707 and 9.730 ns; CI-6, after FOOT waits for WEN, 0 errors, access 9.708 and 9.730 ns)
 
 5. Runs
 -------
 
 The runs that the results name are these.
 
+- **CI-6**: the whole of ``.ci/run`` on a clean clone with an empty HOME, 14:34 to 16:00 UTC on
+  2026-12-25, on the commit "Notes: say what was measured, not a mechanism that was not
+  examined" (the blm bench on the control's own lines, FOOT waiting for WEN); verdict SIGNOFF
+  OPEN (45 of 47 rows met; power_budget and rail_rise open, both in the pending list), exit 0;
+  85.1 min.  Only documents changed after it.
 - **CI-5**: the whole of ``.ci/run`` on a clean clone with an empty HOME, 08:40 to 10:33 UTC on
   2026-12-25, on the commit "Merge the real-number model (branch model) ..."; verdict SIGNOFF
   OPEN (45 of 47 rows met; power_budget and rail_rise open, both in the pending list), exit 0.
