@@ -15,11 +15,12 @@ of eight cells from a tap 100 mV above ground, and locks the first passing code 
 step. Write margin is stated as bit-line margin (BLM): the flip bitline voltage less the assisted
 bitline low level.
 
-The figures below name the run that made them. CI-5 is the whole sign-off (`.ci/run`, `signoff
-run` over every configuration) on a clean clone at the end of 2026-12-25; the /tmp runs are
-single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in the design notes. The
-plots are drawn by `scripts/plots.py` (`make plots`) from CI-5's runs, and each names its run
-folder in its footer.
+The figures below name the run that made them. CI-6 is the whole sign-off (`.ci/run`, `signoff
+run` over every configuration) on a clean clone in the afternoon of 2026-12-25, CI-5 the one of
+the morning, before the blm bench ran on the control's own lines and before FOOT waited for WEN;
+the /tmp runs are single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in
+the design notes. The plots are drawn by `scripts/plots.py` (`make plots`) from CI-5's runs (the
+BLM normal-probability plot from CI-6's), and each names its run folder in its footer.
 
 ## 2. Pins
 
@@ -78,14 +79,14 @@ flip-flop's D and 20 fF) through the extracted critical column.
 
 | corner | read access | run |
 |---|---|---|
-| tt | 4.532 ns | CI-5 |
-| ss_cold (limit 10 ns) | 9.706 ns | CI-5 |
-| sf_cold | 8.845 ns | CI-5 |
-| fs_hot | 3.103 ns | CI-5 |
-| fs, 1.14 V, 70 C | 5.018 ns | CI-5 |
-| ff_hot | 2.437 ns | CI-5 |
-| ss_cold, CLK high 40 % and 60 % | 9.707, 9.730 ns | CI-5 |
-| whole macro, schematic, tt (1.2 V; 1.0 V) | 4.569 ns; 11.113 ns | CI-5 |
+| tt | 4.532 ns | CI-6 |
+| ss_cold (limit 10 ns) | 9.706 ns | CI-6 |
+| sf_cold | 8.847 ns | CI-6 |
+| fs_hot | 3.103 ns | CI-6 |
+| fs, 1.14 V, 70 C | 5.018 ns | CI-6 |
+| ff_hot | 2.437 ns | CI-6 |
+| ss_cold, CLK high 40 % and 60 % | 9.708, 9.730 ns | CI-6 |
+| whole macro, schematic, tt (1.2 V; 1.0 V) | 4.568 ns; 11.113 ns | CI-6 |
 
 ![Read access against supply](img/read_access.png)
 
@@ -104,12 +105,12 @@ The following table gives the calibration at each corner (cal bench, transistors
 
 | corner | code | cycles | CAL_FLAG | TAP error | run |
 |---|---|---|---|---|---|
-| tt | 1 | 6 | 0 | 2.9 mV | CI-5 |
-| ss_cold | 1 | 6 | 0 | 1.8 mV | CI-5 |
-| sf_cold | 1 | 6 | 0 | 2.1 mV | CI-5 |
-| fs_hot (1.32 V) | 5 | 14 | 0 | 4.3 mV | CI-5 |
-| fs, 1.14 V, 70 C | 5 | 14 | 0 | 3.5 mV | /tmp/s9/cal3 |
-| ff_hot | 1 | 6 | 0 | 3.7 mV | CI-5 |
+| tt | 1 | 6 | 0 | 2.9 mV | CI-6 |
+| ss_cold | 1 | 6 | 0 | 1.8 mV | CI-6 |
+| sf_cold | 1 | 6 | 0 | 2.1 mV | CI-6 |
+| fs_hot (1.32 V) | 5 | 14 | 0 | 4.2 mV | CI-6 |
+| fs, 1.14 V, 70 C | 5 | 14 | 0 | 3.4 mV | CI-6 |
+| ff_hot | 1 | 6 | 0 | 3.7 mV | CI-6 |
 
 CAL_FLAG high means the write-worst die needed the top code and no guard step is left: the part
 still writes at the calibration's own corner, but without the margin of one code. No corner of
@@ -187,13 +188,14 @@ The following table gives the margin left on the binding rows that are closest t
 
 | row | limit | result | margin | run |
 |---|---|---|---|---|
-| read_access, ss_cold | at most 10 ns | 9.706 ns | 0.29 ns (2.9 %) | CI-5 |
-| power, tt | at most 60 uW | 59.88 uW | 0.12 uW (0.2 %) | CI-5 |
-| nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | CI-5 |
-| blm_mu_sigma, worst die (fs, 1.14 V, 0 C) | at least 6 | 11.6 (mean 168.1 mV) | 5.6 | CI-5 |
-| rsnm_mu_sigma, worst (sf_cold, 1.14 V) | at least 6 | 41.4 (mean 253.1 mV) | 35.4 | CI-5 |
+| read_access, ss_cold | at most 10 ns | 9.706 ns | 0.29 ns (2.9 %) | CI-6 |
+| power, tt | at most 60 uW | 59.80 uW | 0.20 uW (0.3 %) | CI-6 |
+| nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | CI-6 |
+| blm_mu_sigma, worst die (fs, 1.14 V, 0 C) | at least 6 | 12.3 (mean 165.2 mV) | 6.3 | CI-6 |
+| rsnm_mu_sigma, worst (sf_cold, 1.14 V) | at least 6 | 41.4 (mean 253.1 mV) | 35.4 | CI-6 |
 | sense room, sf_cold (project, outside CI) | at least 6 sigma | 10.6 sigma (mean 114.9 mV) | 4.6 sigma | /tmp/s9/sense/sf |
-| cal_cycles | at most 40 | 14 (fs_hot) | 26 cycles | CI-5 |
+| BLM after drift: calibrated at 1.32 V, 70 C, written at 1.14 V, 0 C, fs (project, outside CI) | at least 6 | 14.6 (mean 187.6 mV, the worse direction) | 8.6 | /tmp/s10/B |
+| cal_cycles | at most 40 | 14 (fs_hot) | 26 cycles | CI-6 |
 
 ![BLM normal-probability plot at the worst corner](img/blm_normal.png)
 
@@ -205,10 +207,9 @@ The following rows are not met or not built; each stands in `signoff/pending` wi
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| rail_rise (project, review F2) | at most 25 % | 3000 % ss_cold, 10407 % sf_cold (CI-5) | where code 1 locks, the figure is the flipping row's rise over code 1's 2 mV step; 25 % needs about 30 pF of C_F |
-| power_budget (project, review R7) | at most 30 uW | 59.88 uW (CI-5) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
-| drift (review F5) | | not built | needs the BLM bench on the control's own timing (review R2) |
-| CI time (issue) | at most 45 min | 112.5 min (CI-5) | the sign-off's runs are CPU-bound at six jobs (memory) |
+| rail_rise (project, review F2) | at most 25 % | 2508 % ss_cold, 2236 % sf_cold (CI-6) | where code 1 locks, the figure is the flipping row's rise over code 1's 2 mV step; 25 % needs about 30 pF of C_F |
+| power_budget (project, review R7) | at most 30 uW | 59.80 uW (CI-6) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
+| CI time (issue) | at most 45 min | 85.1 min (CI-6) | the sign-off's runs are CPU-bound at six jobs (memory) |
 | word-line-method monitor, RTN guardband | | not built | later work of the specification |
 
 ## 9. Layout
