@@ -121,7 +121,8 @@ disturbed cell (run c20_nbl_ff, 173 s CPU).
   0 C variant, which was stopped, so these statistics come from the 20 samples' own command.log):
   direction 0 mean 154.2 mV, sigma 16.3 mV (mu/sigma 9.4, lowest 131.3 mV); direction 1 mean
   155.9 mV, sigma 14.7 mV (mu/sigma 10.6); codes 5 to 7, one die of 20 at code 7.  The blm bench
-  still times its trials from ideal windows (review R2, not changed here).
+  timed its trials from ideal windows then; since review R2 it replays the control's own lines
+  (control notes, section 8; CI-6: 9.7 and 10.2, 153.5 and 152.8 mV, 50 dies).
 
 ## 5. Decision margin and repeatability at ss_cold (review F11)
 
