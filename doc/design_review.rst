@@ -276,7 +276,7 @@ The runs that the results name are these.
   2026-12-25, on the commit "Notes: say what was measured, not a mechanism that was not
   examined" (the blm bench on the control's own lines, FOOT waiting for WEN); verdict SIGNOFF
   OPEN (45 of 47 rows met; power_budget and rail_rise open, both in the pending list), exit 0;
-  85.1 min.  Only documents changed after it.
+  85.1 min.  After it changed only documents and ``scripts/plots.py``, which CI does not run.
 - **CI-5**: the whole of ``.ci/run`` on a clean clone with an empty HOME, 08:40 to 10:33 UTC on
   2026-12-25, on the commit "Merge the real-number model (branch model) ..."; verdict SIGNOFF
   OPEN (45 of 47 rows met; power_budget and rail_rise open, both in the pending list), exit 0.

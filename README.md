@@ -44,8 +44,9 @@ stand in `signoff/pending` with their best figures.
 
 Runs: **CI-6** is the whole of `.ci/run` on a clean clone with an empty HOME, 14:34 to 16:00
 UTC on 2026-12-25, on commit "Notes: say what was measured, not a mechanism that was not
-examined"; after it came documents only (these results, the datasheet's rows and BLM plot from
-CI-6, the review table's runs).  Verdict **SIGNOFF OPEN**: every failed row (power_budget,
+examined"; after it came documents (these results, the datasheet's rows and BLM plot from CI-6,
+the review table's runs) and `scripts/plots.py` skipping the blm bench's timing folders (CI does
+not run it).  Verdict **SIGNOFF OPEN**: every failed row (power_budget,
 rail_rise) is on the pending list; exit 0.  It took 85.1 of CI's 120 minutes (the sign-off's
 spec stage 79.5 min, its fault stage 5 min; 462 CPU-min).  The /tmp runs are single benches,
 `signoff sim signoff/erdon.toml BENCH --corner C`, named in the design notes.  Earlier: CI-5
