@@ -37,6 +37,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 # the column bench's stand-in for the unselected cells
 from gen_bench import held_cells  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# the control's port list, as the model and sense benches instantiate it
+from model import CTL_PORTS  # noqa: E402
 
 T = 50.0            # ns, 20 MHz
 T0 = 20.0           # ns, first CLK rising edge
@@ -151,15 +154,16 @@ def others(n, d, wen, pchb, nbl, wl15):
         for ln in lines:
             nodes = [nets.get(x, x) if x in ports else f"o{inst}_{x}" for x in ln[1:5]]
             L.append(f"XO{inst}{ln[0]} {' '.join(nodes)} {' '.join(ln[5:])} mult={n} m={n}")
-    for ln in held_cells():
-        words = ln.replace("BL ", "BLO ", 1).replace("BLB ", "BLBO ", 1)
-        words = words.replace("VSS", "0").split()
-        k = int(re.search(r"\bm=(\d+)", ln).group(1))
-        words = [w for w in words if not w.startswith(("m=", "mult="))]
-        L.append("XOH" + " ".join(words)[1:] + f" mult={k * n} m={k * n}")
-    # one column's wire (cells/wireload.spice) n times
-    L += [f"COBL BLO 0 {6 * n}f", f"COBLB BLBO 0 {6 * n}f", f"CONBL {nbl} 0 {2 * n}f",
-          f"COWL {wl15} 0 {0.4 * n:.1f}f"]
+    L += held_cells("BLO", "BLBO", "0", "XOH", n)
+    # one column's wire (cells/wireload.spice) n times, on the nets it loads in row 15
+    path = os.path.join(ROOT, "cells", "wireload.spice")
+    caps = dict(re.findall(r"^C(BL|BLB|NBL|WL15)\s+\S+\s+VSS\s+([\d.]+)f\s*$",
+                           open(path).read(), re.M))
+    if len(caps) != 4:
+        fail(f"{path}: no CBL, CBLB, CNBL and CWL15 of the form 'Cx NODE VSS <n>f'")
+    for name, node in (("BL", "BLO"), ("BLB", "BLBO"), ("NBL", nbl), ("WL", wl15)):
+        c = float(caps["WL15" if name == "WL" else name]) * n
+        L.append(f"CO{name} {node} 0 {c:g}f")
     return L
 
 
@@ -184,7 +188,7 @@ def array(d, wen, pchb, nbl, wl15, codes):
 QS = [("v(oc_q)", 15), ("v(xcol15.xcol.xc15.q)", 1)]
 
 
-def row_measures(w0, w1, tmid, tend, tag=""):
+def row_measures(w0, w1, tmid, tend):
     """V_low of both writes on the array's own wordline and BOOST, and the row's flips."""
     L = []
     for d, w in ((0, w0), (1, w1)):
@@ -205,15 +209,15 @@ def row_measures(w0, w1, tmid, tend, tag=""):
               f"meas tran qb{i} find {q} at={tend:.3f}n",
               f"let flips0 = flips0 + {k} * (qa{i} lt vh)",
               f"let flips1 = flips1 + {k} * (qb{i} gt vh)"]
-    L += [f"echo \"vlow0{tag} = $&vlow0\"", f"echo \"vlow1{tag} = $&vlow1\"",
-          f"echo \"wl0{tag}_ns = $&wl0_ns\"", f"echo \"wl1{tag}_ns = $&wl1_ns\"",
-          f"echo \"row_flips0{tag} = $&flips0\"", f"echo \"row_flips1{tag} = $&flips1\""]
+    L += ["echo \"vlow0 = $&vlow0\"", "echo \"vlow1 = $&vlow1\"",
+          "echo \"wl0_ns = $&wl0_ns\"", "echo \"wl1_ns = $&wl1_ns\"",
+          "echo \"row_flips0 = $&flips0\"", "echo \"row_flips1 = $&flips1\""]
     return L
 
 
-def check_flips(text, log, tag=""):
+def check_flips(text, log):
     for d in (0, 1):
-        n = figure(text, f"row_flips{d}{tag}", log)
+        n = figure(text, f"row_flips{d}", log)
         if n != 16:
             fail(f"the row write of direction {d} flipped {n:.0f} of 16 bits; see {log}")
 
@@ -232,12 +236,11 @@ def sequence_deck(c, lock, name):
     L = [f".include {ROOT}/cells/replica_column.spice", f".include {ROOT}/cells/column.spice",
          f".include {ROOT}/cells/column_core.spice", "VDD VDD 0 {vdd}"]
     L += array("DR15", "WEN", "PCHB", "NBL", "WL15", "MC0 MC1 MC2")
+    # the control's ports as the model bench writes them; row 15's address, one data line
+    ports = CTL_PORTS.replace(" A0 A1 A2 A3 ", " A A A A ", 1)
+    ports = ports.replace(" " + " ".join(f"D{i}" for i in range(16)) + " ", " D" * 16 + " ", 1)
     L += [f"VCLK CLK 0 PULSE(0 {{vdd}} {T0}n 0.1n 0.1n {T / 2 - 0.1}n {T}n)", "VA A 0 {vdd}",
-          "XCTL CLK EN WE A A A A" + " D" * 16,
-          "+ REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3"
-          + "".join(f" DR{i}" for i in range(16)),
-          "+ PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL",
-          "+ DIVEN MC0 MC1 MC2 FCLK VDD 0 control",
+          f"XCTL {ports} control",
           "XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
           "replica_column",
           f"XDEC AR0 AR1 AR2 AR3 WLEN {wl} VDD 0 row_decoder",

@@ -272,7 +272,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     return nread
 
 
-def held_cells():
+def held_cells(bl="BL", blb="BLB", vss="VSS", prefix="X", columns=1):
     """The 15 unselected cells of a cut-down column as the two access devices of each (the
     bitcell's own model and sizes, read from cells/bitcell.spice), gate at VSS, storage node held
     in a checkerboard (rows 1, 3, .. 13 hold 1: seven cells; rows 0, 2, .. 14 hold 0: eight):
@@ -280,17 +280,20 @@ def held_cells():
     device with m: 4 instances instead of 30, since each kit device instance costs ngspice its
     own copy of the model bins (about 1 MB and, past a few hundred instances, more than linear
     set-up time; notes).  The m copies share one mismatch draw; the kit's mult scales it to that
-    of their mean.  These cells are a load on the bitlines, not a judged cell.
+    of their mean.  These cells are a load on the bitlines, not a judged cell.  columns > 1
+    stands for that many such columns in parallel on one pair of nodes (bl, blb).
     Used by the column bench and by the blm bench's row write."""
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bitcell.spice")
     m = re.search(r"^XPGL\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", open(path).read(), re.M)
     if not m:
         sys.exit(f"error: no XPGL access device in {path}")
     pg = m.group(1).strip()
-    return [f"XUL1 BL VSS VDD VSS {pg} mult=7 m=7",    # left node high in the 7 odd rows
-            f"XUL0 BL VSS VSS VSS {pg} mult=8 m=8",    # left node low in the 8 even rows
-            f"XUR0 BLB VSS VSS VSS {pg} mult=7 m=7",   # right node low in the odd rows
-            f"XUR1 BLB VSS VDD VSS {pg} mult=8 m=8"]   # right node high in the even rows
+    k7, k8 = 7 * columns, 8 * columns
+    # left node high in the 7 odd rows, low in the 8 even ones; the right node the other way
+    return [f"{prefix}UL1 {bl} {vss} VDD {vss} {pg} mult={k7} m={k7}",
+            f"{prefix}UL0 {bl} {vss} {vss} {vss} {pg} mult={k8} m={k8}",
+            f"{prefix}UR0 {blb} {vss} {vss} {vss} {pg} mult={k7} m={k7}",
+            f"{prefix}UR1 {blb} {vss} VDD {vss} {pg} mult={k8} m={k8}"]
 
 
 def colpath():
