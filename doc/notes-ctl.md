@@ -352,6 +352,13 @@ Failures met on the way (symptom, cause, fix):
     led by 1.4 ns and V_low was 28 mV.  Fix: FOOT goes off only once WEN is high (a21oi of tap
     4's window and WEN, or BOOST; the same on the replica's FOOTR with RWEN), as the tail was
     already chained; V_low 22.7 mV at sf_cold and ss_cold (/tmp/s10/V_blm).
+17. **The drift and die-control runs also ran combinations nobody asked for** (ss_cold at
+    1.32 V/70 C calibration with die_control = 1; tt at 1.14 V, 0 C).  Cause: `signoff sim`
+    crosses the command line's `at` with every `at` of the bench's rows, whatever corners
+    those rows name, and the first margins configuration held both kinds of row beside the
+    sign-off's own fs rows.  Fix: one configuration a kind of row (margins/drift.toml,
+    margins/blm_die.toml), and make targets that name every `at` value; the extra runs of
+    /tmp/s10/B, C1 and C2 were stopped and none of their figures is used.
 
 The following table gives V_low before (the ideal windows of the first bench) and after (the
 control's replayed lines, with the fix of failure 16), write 0, mean over the dies.
