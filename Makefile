@@ -42,9 +42,13 @@ include mk/layout.mk
 deps:
 	@bash scripts/deps.sh
 
-macro: deps
-	$(SIGNOFF) sim $(CFG) macro --corner tt
-	@$(PYTHON) scripts/figures.py build/signoff/erdon.sim.macro/spec/macro/tt/run.log \
+# The binding run alone: `signoff sim` also runs every `at` of the bench's rows (the 1.0 V
+# stretch), so the tt point is named; the drawn column is built first, since the configuration
+# names its layout.  The stretch run stays in `make test`.
+MACRO_OUT := build/macro
+macro: deps layout
+	$(SIGNOFF) sim $(CFG) macro --corner tt --at vdd=1.2 --out $(MACRO_OUT)
+	@$(PYTHON) scripts/figures.py $(MACRO_OUT)/spec/macro/tt_vdd_1.2/run.log \
 	    errors access_ns power_uw cal_cycles cal_code cal_flag
 
 cal: deps
