@@ -151,13 +151,18 @@ crossings: deps layout
 sense: deps layout
 	$(SIGNOFF) sim margins/sense.toml sense --corner ss_cold,sf_cold -j 2 --out build/sense
 
-# Drift of the locked code (review F5): 50 dies at ss and fs calibrated at 1.32 V and 70 C and
-# written at 1.14 V and 0 C (margins/drift.toml); the die's own control on its own array (review
-# R2), six dies at tt and at fs, 1.14 V, 0 C (margins/blm_die.toml); both outside CI (control
-# notes, section 8).  Every `at` value is named: `signoff sim` crosses the rows' with these.
+# Drift of the locked code (review F5, D5): 50 dies at ss and fs a direction, calibrated at one
+# supply and temperature and written at another (margins/drift.toml, one run a direction: write
+# point, then calibration point); the die's own control on its own array (review R2), six dies at
+# tt and at fs, 1.14 V, 0 C (margins/blm_die.toml); both outside CI (control notes, section 8).
+# Every `at` value is named: `signoff sim` crosses the rows' with these.
+DRIFT_DIRS := 1.14,0,1.32,70 1.14,70,1.14,0 1.14,0,1.32,0 1.14,0,1.14,70
+DRIFT_SAMPLES ?= 50
 drift: deps
-	$(SIGNOFF) sim margins/drift.toml blm --corner ss_cold,fs_hot --at vdd=1.14 --at temp=0 \
-	    --at cal_vdd=1.32 --at cal_temp=70 --samples 50 -j 4 --out build/drift
+	@status=0; for d in $(DRIFT_DIRS); do set -- $$(echo $$d | tr , ' '); \
+	    $(SIGNOFF) sim margins/drift.toml blm --corner ss_cold,fs_hot --at vdd=$$1 --at temp=$$2 \
+	        --at cal_vdd=$$3 --at cal_temp=$$4 --samples $(DRIFT_SAMPLES) -j 4 \
+	        --out build/drift/w$$1v$$2c_c$$3v$$4c || status=1; done; exit $$status
 blm-die: deps
 	$(SIGNOFF) sim margins/blm_die.toml blm --corner tt --at vdd=1.2 --at temp=27 \
 	    --at die_control=1 --samples 6 -j 2 --out build/blm_die/tt
