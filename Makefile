@@ -76,11 +76,13 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 	$(PYTHON) scripts/check_nets.py
 
 # Every configuration in signoff/ (the locked limits are included, not run); the drawn column
-# is built first.  Six jobs, not eight: a column run holds 2.7 GB and a macro or reset run
-# 3.7 GB, and eight together outgrew the machine's 23 GB (control notes, failure 13)
+# is built first.  At most six jobs: a column run holds 2.7 GB and a macro or reset run 3.7 GB,
+# and eight together outgrew the machine's 23 GB (control notes, failure 13); no more jobs than
+# cores, so a run's time limit counts a core's time on a two-core machine too.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 signoff: layout
 	@status=0; for c in signoff/column.toml $(CFG); do \
-	    $(SIGNOFF) run $$c -j 6 || status=1; done; exit $$status
+	    $(SIGNOFF) run $$c -j $(JOBS) || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending
