@@ -154,17 +154,19 @@ sense: deps layout
 	$(SIGNOFF) sim margins/sense.toml sense --corner ss_cold,sf_cold -j 2 --out build/sense
 
 # Drift of the locked code (review F5, D5): 50 dies at ss and fs a direction, calibrated at one
-# supply and temperature and written at another (margins/drift.toml, one run a direction: write
-# point, then calibration point); the die's own control on its own array (review R2), six dies at
-# tt and at fs, 1.14 V, 0 C (margins/blm_die.toml); both outside CI (control notes, section 8).
-# Every `at` value is named: `signoff sim` crosses the rows' with these.
-DRIFT_DIRS := 1.14,0,1.32,70 1.14,70,1.14,0 1.14,0,1.32,0 1.14,0,1.14,70
+# supply and temperature and written at another (margins/drift/NAME.toml, one configuration a
+# direction: NAME, write vdd and temp, calibration vdd and temp); the die's own control on its own
+# array (review R2), six dies at tt and at fs, 1.14 V, 0 C (margins/blm_die.toml); both outside
+# CI (control notes, section 8).  Every `at` value is named: `signoff sim` crosses the rows' with
+# these.
+DRIFT_DIRS := hot_high,1.14,0,1.32,70 cold_hot,1.14,70,1.14,0 supply,1.14,0,1.32,0 \
+              hot_cold,1.14,0,1.14,70
 DRIFT_SAMPLES ?= 50
 drift: deps
 	@status=0; for d in $(DRIFT_DIRS); do set -- $$(echo $$d | tr , ' '); \
-	    $(SIGNOFF) sim margins/drift.toml blm --corner ss_cold,fs_hot --at vdd=$$1 --at temp=$$2 \
-	        --at cal_vdd=$$3 --at cal_temp=$$4 --samples $(DRIFT_SAMPLES) -j 4 \
-	        --out build/drift/w$$1v$$2c_c$$3v$$4c || status=1; done; exit $$status
+	    $(SIGNOFF) sim margins/drift/$$1.toml blm --corner ss_cold,fs_hot --at vdd=$$2 \
+	        --at temp=$$3 --at cal_vdd=$$4 --at cal_temp=$$5 --samples $(DRIFT_SAMPLES) -j 4 \
+	        --out build/drift/$$1 || status=1; done; exit $$status
 blm-die: deps
 	$(SIGNOFF) sim margins/blm_die.toml blm --corner tt --at vdd=1.2 --at temp=27 \
 	    --at die_control=1 --samples 6 -j 2 --out build/blm_die/tt
