@@ -30,6 +30,7 @@ import fcntl
 import hashlib
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -51,6 +52,7 @@ REP_LINES = ("rpchb", "rwen", "rd", "rwl", "footr", "boostr", "rc0", "tapsel", "
 ROW_LINES = ("pchb", "wen", "foot", "boost", "wl15", "dr15")
 REP_SHIFT = T0 + K_PRESET * T - 5.0       # the replica deck: 5 ns before the preset's edge
 TOL = 0.002         # V: the recorded lines are thinned to within this of the simulated points
+CPU = []            # (deck, user s, system s) of each ngspice run of this process
 
 
 def fail(msg):
@@ -109,9 +111,12 @@ def run(name, lines, work, head=None):
            f".include {os.environ['SIGNOFF_NETLIST']}"]
     with open(deck, "w") as f:
         f.write("\n".join(top + lines) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out,
                            stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU.append((name, after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime))
     text = open(log).read()
     if r.returncode != 0 or re.search(r"^(Error|error)", text, re.M):
         fail(f"ngspice {name} failed (exit {r.returncode}); see {log}")
@@ -402,6 +407,18 @@ def row(code, waves, work):
     return text
 
 
+def write_cpu(work):
+    """Each ngspice run's CPU time (user plus system, s) in cpu.txt of the die's folder, and
+    the die's whole, this process and the extractor included; the corner's timing run, where
+    this die ran it, stands on its own line and outside the die's whole."""
+    own = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    total = sum(r.ru_utime + r.ru_stime for r in own)
+    with open(os.path.join(work, "cpu.txt"), "w") as f:
+        for name, user, system in CPU:
+            f.write(f"{name} {user + system:.3f}\n")
+        f.write(f"die {total - sum(u + s for n, u, s in CPU if n == 'timing'):.3f}\n")
+
+
 def main():
     work = os.environ.get("SIGNOFF_DIR")
     if not work or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
@@ -450,6 +467,7 @@ def main():
             blms.append(vf - 1e3 * v)
             print(f"blm{d if d else ''}_die_mv = {blms[-1]:.3f}")
         print(f"blm_die_min_mv = {min(blms):.3f}")
+    write_cpu(work)
     return r.returncode
 
 
