@@ -10,11 +10,15 @@
 #           columns, at 20 MHz: a preset, trial 0 and trial 1 of the replica, CAL_DONE, then a
 #           write of 0 and a write of 1 into row 15.  The control's lines to the replica and to
 #           the array are written out whole (timing_KEY/waves.txt beside the samples' folders).
-#   replica the die's replica column on those lines, one deck a code c: preset (all 8 cells
-#           to 1 at code 7 from VSS), trial 0 (write 0 from TAP at c), trial 1 (write 1).  The
-#           first c whose three steps pass locks c + 1; none, or only c = 7, locks 7 with the
-#           flag (the FSM's rule, rtl/erdon_cal.sv).  Every c runs the same netlist, so the
-#           same cells.
+#   replica the die's replica column on those lines, one transient a code c: preset (all 8
+#           cells to 1 at code 7 from VSS), trial 0 (write 0 from TAP at c), trial 1 (write 1).
+#           The first c whose three steps pass locks c + 1; none, or only c = 7, locks 7 with
+#           the flag (the FSM's rule, rtl/erdon_cal.sv).  All codes run in one ngspice run,
+#           the code lines altered between transients, so the same cells.  The search starts
+#           at the corner's nominal die's code (found once a corner under the timing run's
+#           lock) and steps to the boundary: the passing code and the failing one below it
+#           are both simulated on every die (search).  A code expected to fail runs to trial
+#           0's edge first.
 #   row     the die's row 15 of all sixteen columns written 0 and then 1 (all 16 bits flip;
 #           the other fifteen as one copy with m = 15) on
 #           the array's lines at the locked code, the two writes back to back (the first
@@ -22,6 +26,10 @@
 #           level of column 15's low bitline while the wordline is high after BOOST (plan).
 #   flip    one array cell's flip point, both directions (benches/flip.sp).
 # The extractor (python3 -m blm) reads the flip sweeps and V_low and prints the figures.
+# On the corner's nominal die (the header's MC_MM_SWITCH=0, a run without samples) two more
+# decks print the rail at code 7 (row deck, rail_*7_*) and the replica's V_low at the locked
+# code against the array's (vlow_rep*, vlow_gap*).  cpu.txt in the die's folder gives each
+# ngspice run's CPU time.
 # Drift (review F5): with cal_vdd and cal_temp set (the row's `at`), the replica decks and their
 # timing run at that supply and temperature, and the row at the corner's own.
 # Die control (die_control = 1, outside CI): the sequence deck is run again on the die itself at
@@ -268,15 +276,16 @@ def sequence_deck(c, lock, name):
 
 
 def replica_measures(at):
-    """The FSM's rule at its three sampling edges: ones = ALL1 & !ALL0, zeros = ALL0 & !ALL1."""
+    """The FSM's rule at its sampling edges (the preset's, trial 0's and trial 1's, as many as
+    given): ones = ALL1 & !ALL0, zeros = ALL0 & !ALL1."""
     L = []
     for tag, t in zip(("a", "b", "c"), at):
         L += [f"meas tran {tag}1 find v(all1) at={t:.3f}n",
               f"meas tran {tag}0 find v(all0) at={t:.3f}n"]
-    return L + ["let preset = (a1 gt vh) and (a0 lt vh)",
-                "let trial0 = (b0 gt vh) and (b1 lt vh)",
-                "let trial1 = (c1 gt vh) and (c0 lt vh)", "echo \"preset = $&preset\"",
-                "echo \"trial0 = $&trial0\"", "echo \"trial1 = $&trial1\""]
+    rules = [("preset", "(a1 gt vh) and (a0 lt vh)"), ("trial0", "(b0 gt vh) and (b1 lt vh)"),
+             ("trial1", "(c1 gt vh) and (c0 lt vh)")][:len(at)]
+    return (L + [f"let {n} = {r}" for n, r in rules]
+            + [f"echo \"{n} = $&{n}\"" for n, _ in rules])
 
 
 # ---------------------------------------------------------------- the control's lines, recorded
@@ -321,6 +330,13 @@ def timing(work, cal=None):
             except SystemExit:
                 open(os.path.join(folder, "failed"), "w").close()
                 raise
+    out = read_lines(waves)
+    out["folder"] = folder
+    return out
+
+
+def read_lines(waves):
+    """The recorded lines, thinned (thin), and the row deck's two segments."""
     rows = [ln.split() for ln in open(waves) if ln.strip()]
     names = [n.lower() for n in rows[0]]
     data = [[float(x) for x in r] for r in rows[1:]]
@@ -348,6 +364,24 @@ def timing(work, cal=None):
     return out
 
 
+def nominal_passed(waves, cal):
+    """The lowest passing code of the corner's nominal die on these lines, by the FSM's own
+    search from code 0: found once a corner, in the timing run's folder and under its lock,
+    as the first code of every die's search."""
+    folder = waves["folder"]
+    path = os.path.join(folder, "nominal_passed")
+    with open(os.path.join(folder, "lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if not os.path.exists(path):
+            # from code 0, the search is the FSM's own: up to the first code that passes
+            passed = replica(0, waves, folder, header(folder, cal, nominal=True),
+                             "replica_nominal")[0]
+            with open(path, "w") as f:
+                f.write(f"{'none' if passed is None else passed}\n")
+        text = open(path).read().strip()
+    return None if text == "none" else int(text)
+
+
 def replay(node, wave, segs):
     """A recorded line as a source: segs = [(from, to, shift), ...] of the timing run's time,
     each played at its time less shift; the first value holds from 0."""
@@ -361,33 +395,119 @@ def replay(node, wave, segs):
     return f"VW{node} {node} 0 PWL(" + " ".join(body) + ")"
 
 
-def replica(c, waves, work, head):
-    t_end = T_DECIDE - REP_SHIFT
+def replica_circuit(waves):
+    """The replica on the recorded lines, its code lines in the preset's shape, and the
+    control's lines that set code c before a transient: RC_i = preset | c_i, so the preset's
+    shape where c_i is 0 and VDD where it is 1."""
+    seg = [(REP_SHIFT, T_DECIDE, REP_SHIFT)]
     L = [f".include {ROOT}/cells/replica_column.spice", "VDD VDD 0 {vdd}"]
     for n in REP_LINES:
-        if n == "rc0":
-            continue
-        L.append(replay(n.upper(), waves[n], [(REP_SHIFT, T_DECIDE, REP_SHIFT)]))
-    # the replica's code lines: RC_i = preset | c_i, so the preset's shape where c_i is 0
-    for i in range(3):
-        if (c >> i) & 1:
-            L.append(f"VWRC{i} RC{i} 0 {{vdd}}")
-        else:
-            L.append(replay(f"RC{i}", waves["rc0"], [(REP_SHIFT, T_DECIDE, REP_SHIFT)]))
+        if n != "rc0":
+            L.append(replay(n.upper(), waves[n], seg))
+    shape = replay("RC", waves["rc0"], seg)
+    L += [shape.replace("VWRC RC ", f"VWRC{i} RC{i} ", 1) for i in range(3)]
     L.append("X1 RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
              "replica_column")
     L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
-    # a 0.25 ns ceiling on the step, as the column and macro decks' calibration has
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "option klu", "save v(all0) v(all1)", f"tran 0.1n {t_end:.3f}n 0 0.25n",
-          "let vh = vddc / 2"]
-    L += replica_measures([t - REP_SHIFT for t in SAMPLE]) + [".endc", ".end"]
-    text = run(f"replica_c{c}", L, work, head)
-    log = os.path.join(work, f"replica_c{c}.log")
-    return all(figure(text, k, log) > 0.5 for k in ("preset", "trial0", "trial1"))
+          "option klu"]
+    pts = shape[shape.index("PWL(") + 4:-1].split()
+    shape = " ".join(f"{float(x[:-1]) * 1e-9:.7g}" if x.endswith("n") else x for x in pts)
+    flat = f"0 $&vddc {(T_DECIDE - REP_SHIFT) * 1e-9:.7g} $&vddc"
+
+    def code(c):
+        return [f"alter @vwrc{i}[pwl] = [ {flat if (c >> i) & 1 else shape} ]"
+                for i in range(3)]
+    return L, code
 
 
-def row(code, waves, work):
+def replica_tran(c, stop, at, steps):
+    """One transient of the replica at code c to `stop` (ns), the FSM's rule at the edges
+    `at`; `ok` is left set to 1 where every one of `steps` passed."""
+    # a 0.25 ns ceiling on the step, as the column and macro decks' calibration has
+    L = [f"tran 0.1n {stop:.3f}n 0 0.25n", "let vh = vddc / 2"]
+    L += replica_measures([t - REP_SHIFT for t in at])
+    return L + [f"echo \"code {c} to {stop:.1f} ns: " + ", ".join(f"{n} $&{n}" for n in steps)
+                + "\"", f"let ok = {' and '.join(steps)}", "set ok = \"$&ok\"", "destroy all"]
+
+
+def replica(first, waves, work, head, name):
+    """The die's code search (search, from code `first`) in one ngspice run: the codes differ
+    only in the replica's code lines, altered between transients, so the die keeps its
+    mismatch and the netlist is read once.  A code expected to fail is first run to trial 0's
+    sampling edge alone (a failing code fails at trial 0 here; only where the preset and trial
+    0 pass does its whole transient follow).  Returns (code or None, codes tried)."""
+    L, code = replica_circuit(waves)
+    full = ("preset", "trial0", "trial1")
+
+    def test(c, expect):
+        T = code(c) + [f"echo \"tried = {c}\""]
+        if expect:
+            return T + replica_tran(c, T_DECIDE - REP_SHIFT, SAMPLE, full)
+        return (T + replica_tran(c, SAMPLE[1] - REP_SHIFT + 0.5, SAMPLE[:2], full[:2])
+                + ["if $ok eq 1"] + replica_tran(c, T_DECIDE - REP_SHIFT, SAMPLE, full)
+                + ["end"])
+
+    def emit(node):
+        if node[0] == "done":
+            return [f"echo \"passed = {'none' if node[1] is None else node[1]}\""]
+        _, c, expect, on_pass, on_fail = node
+        return test(c, expect) + ["if $ok eq 1"] + emit(on_pass) + ["else"] + emit(on_fail) \
+            + ["end"]
+
+    text = run(name, L + ["save v(all0) v(all1)"] + emit(search_tree(first)) + [".endc", ".end"],
+               work, head)
+    tried = [int(c) for c in re.findall(r"^tried = (\d)\s*$", text, re.M)]
+    passed = re.findall(r"^passed = (\d|none)\s*$", text, re.M)
+    if len(passed) != 1 or not tried:
+        fail(f"the replica's search ended without a code; see {os.path.join(work, name)}.log")
+    return (None if passed[0] == "none" else int(passed[0])), tried
+
+
+def search(first, test):
+    """The lowest code whose replica passes, as the FSM's search from code 0 finds it, where
+    pass(c) is monotonic in c (more assist, a lower bitline: a code passes if any lower code
+    does).  The search starts at `first` (the corner's nominal die's code) and steps down
+    after a pass, up after a fail, until a passing code stands beside a failing one below it
+    (or is code 0), so the boundary is simulated on every die.  test(c, expect) runs code c;
+    expect is the outcome the last step predicts.  Returns (code or None, codes tried)."""
+    lo, hi, c, expect, tried = -1, 8, first, True, []
+    while True:
+        tried.append(c)
+        if test(c, expect):
+            hi = c
+        else:
+            lo = c
+        if hi == lo + 1 or hi == 0:
+            return (hi if hi < 8 else None), tried
+        c, expect = (c - 1, False) if hi == c else (c + 1, True)
+
+
+def search_tree(first):
+    """search's decisions from `first` as a tree, for a deck that cannot call back: a node is
+    ("test", c, expect, node if c passes, node if it fails) or ("done", code or None)."""
+    class Ask(Exception):
+        pass
+
+    def grow(outcomes):
+        asked = []
+
+        def test(c, expect):
+            asked.append((c, expect))
+            if len(asked) > len(outcomes):
+                raise Ask
+            return outcomes[len(asked) - 1]
+        try:
+            return ("done", search(first, test)[0])
+        except Ask:
+            c, expect = asked[-1]
+            return ("test", c, expect, grow(outcomes + [True]), grow(outcomes + [False]))
+    return grow([])
+
+
+def row(code, waves, work, name="row_write", rail=False):
+    """Row 15 written 0 and then 1 at `code`; rail: NBL, the wordline, BOOST and the bank's
+    plate written out whole ({name}_rail.txt), for the rail's figures (rail_figures)."""
     segs = waves["row_segs"]
     t_end = segs[1][1] - segs[1][2]
     L = [f".include {ROOT}/cells/column.spice", f".include {ROOT}/cells/column_core.spice",
@@ -399,24 +519,130 @@ def row(code, waves, work):
     w0, w1 = edge(K_WRITE0) - segs[0][2], edge(K_WRITE0 + 1) - segs[1][2]
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
           "option klu",
-          "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(q for q, _ in QS),
+          "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(q for q, _ in QS)
+          + (f" v({PLATE})" if rail else ""),
           f"tran 0.1n {t_end:.3f}n", "let vh = vddc / 2"]
-    L += row_measures(w0, w1, w1 - 5.5, t_end - 0.5) + [".endc", ".end"]
-    text = run("row_write", L, work)
-    check_flips(text, os.path.join(work, "row_write.log"))
+    L += row_measures(w0, w1, w1 - 5.5, t_end - 0.5)
+    if rail:
+        L += ["echo \"vdd_rail = $&vddc\"", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}_rail.txt v(nbl) v(wl15) v(boost) v({PLATE})"]
+    text = run(name, L + [".endc", ".end"], work)
+    check_flips(text, os.path.join(work, f"{name}.log"))
     return text
+
+
+# ---------------------------------------------------------------- the nominal die's own figures
+PLATE = "xcol15.xbank.p2"       # the bank's code-2 plate: four of its seven units
+
+
+def nominal_die():
+    """True where the sign-off's header switches mismatch off (the corner's nominal die, a run
+    without samples), False where it switches it on (a sample)."""
+    path = os.environ["SIGNOFF_HEADER"]
+    m = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", open(path).read(), re.M)
+    if len(m) != 1 or m[0] not in ("0", "1"):
+        fail(f"{path} does not tell a sample from the nominal die: MC_MM_SWITCH {m}, "
+             "not one 0 or 1")
+    return m[0] == "0"
+
+
+def crossing(ts, vs, level, rising, t_from):
+    """The first time after t_from that vs passes level in the given direction (linear between
+    points), or None."""
+    for k in range(1, len(ts)):
+        if ts[k] <= t_from:
+            continue
+        a, b = vs[k - 1] - level, vs[k] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            return ts[k - 1] + (ts[k] - ts[k - 1]) * a / (a - b)
+    return None
+
+
+def rail_figures(ts, nbl, wl, boost, plate, vh, t_from):
+    """One write's rail at code 7 (review D1, restated), from t_from: the plate falls through
+    vh after BOOST rises (t_p); the depth is NBL's highest level in the nanosecond before t_p
+    (just before the plates fall) less its lowest from t_p until the wordline falls through vh
+    (t_wf); the rise is NBL's highest level from that lowest point until t_wf, less that
+    lowest.  Returns (depth, rise) in volts."""
+    t_b = crossing(ts, boost, vh, True, t_from)
+    t_p = None if t_b is None else crossing(ts, plate, vh, False, t_b)
+    t_wf = None if t_p is None else crossing(ts, wl, vh, False, t_p)
+    if t_wf is None:
+        fail(f"no BOOST rise, plate fall and wordline fall after {t_from * 1e9:.1f} ns")
+    pre = max(v for t, v in zip(ts, nbl) if t_p - 1e-9 <= t <= t_p)
+    k_lo = min((k for k, t in enumerate(ts) if t_p <= t <= t_wf), key=lambda k: nbl[k])
+    hi = max(v for t, v in zip(ts[k_lo:], nbl[k_lo:]) if t <= t_wf)
+    return pre - nbl[k_lo], hi - nbl[k_lo]
+
+
+def rail7(waves, work):
+    """The array's rail at code 7, both writes (all 16 bits flip in each)."""
+    text = row(7, waves, work, "row_code7", rail=True)
+    vh = figure(text, "vdd_rail", os.path.join(work, "row_code7.log")) / 2
+    path = os.path.join(work, "row_code7_rail.txt")
+    rows = [ln.split() for ln in open(path) if ln.strip()]
+    names = [n.lower() for n in rows[0]]
+    cols = [names.index(n) for n in ("time", "v(nbl)", "v(wl15)", "v(boost)", f"v({PLATE})")]
+    data = list(zip(*[[float(r[c]) for c in cols] for r in rows[1:]]))
+    segs = waves["row_segs"]
+    out = []
+    for d in (0, 1):
+        t_from = (edge(K_WRITE0 + d) - segs[d][2] - 2.0) * 1e-9
+        depth, rise = rail_figures(*data, vh, t_from)
+        out.append((1e3 * depth, 1e3 * rise, 100 * rise / depth))
+        print(f"rail_depth7_w{d}_mv = {out[-1][0]:.3f}")
+        print(f"rail_rise7_w{d}_mv = {out[-1][1]:.3f}")
+        print(f"rail_rise7_w{d}_pct = {out[-1][2]:.2f}")
+    worst = max(out, key=lambda f: f[2])
+    print(f"rail_depth7_mv = {worst[0]:.3f}")
+    print(f"rail_rise7_mv = {worst[1]:.3f}")
+    print(f"rail_rise7_pct = {worst[2]:.2f}")
+
+
+def vlow_gap(code, waves, work, head, row_text):
+    """The replica's V_low at the locked code against the array's (vlow0, vlow1 of the row
+    deck), on the nominal die: in trial d the replica's V_low is the highest level of its low
+    bitline while RWL is high after BOOSTR rises (the array's definition), taken from its
+    start, the bitline's level where FOOTR falls through VDD/2.  A positive gap: the array's
+    low bitline sits higher (less assist) than the replica certified."""
+    L, setcode = replica_circuit(waves)
+    L += setcode(code) + ["save v(all0) v(all1) v(rwl) v(boostr) v(footr) v(x1.rbl) v(x1.rblb)",
+                          f"tran 0.1n {T_DECIDE - REP_SHIFT:.3f}n 0 0.25n", "let vh = vddc / 2"]
+    L += replica_measures([t - REP_SHIFT for t in SAMPLE])
+    for d, bl in ((0, "rbl"), (1, "rblb")):
+        t0 = edge(K_PRESET + 1 + d) - REP_SHIFT
+        L += [f"meas tran rr{d} when v(rwl)=$&vh rise=1 from={t0:.3f}n",
+              f"meas tran rf{d} when v(rwl)=$&vh fall=1 from={t0:.3f}n",
+              f"meas tran rb{d} when v(boostr)=$&vh rise=1 from={t0:.3f}n",
+              f"meas tran ff{d} when v(footr)=$&vh fall=1 from={t0:.3f}n",
+              f"let rs{d} = max(rr{d}, rb{d}) + 0.1e-9",
+              f"meas tran rv{d} max v(x1.{bl}) from=$&rs{d} to=$&rf{d}",
+              f"meas tran st{d} find v(x1.{bl}) at=$&ff{d}",
+              f"let rep{d} = rv{d} - st{d}", f"echo \"rep{d} = $&rep{d}\""]
+    name = f"replica_c{code}_gap"
+    text = run(name, L + [".endc", ".end"], work, head)
+    log = os.path.join(work, f"{name}.log")
+    gaps = []
+    for d in (0, 1):
+        rep = 1e3 * figure(text, f"rep{d}", log)
+        gaps.append(1e3 * figure(row_text, f"vlow{d}", "the row deck's log") - rep)
+        print(f"vlow_rep{d}_mv = {rep:.3f}")
+        print(f"vlow_gap{d}_mv = {gaps[-1]:.3f}")
+    print(f"vlow_gap_mv = {max(gaps, key=abs):.3f}")
 
 
 def write_cpu(work):
     """Each ngspice run's CPU time (user plus system, s) in cpu.txt of the die's folder, and
-    the die's whole, this process and the extractor included; the corner's timing run, where
-    this die ran it, stands on its own line and outside the die's whole."""
+    the die's whole, this process and the extractor included; the corner's own runs (the
+    timing run and the nominal die's search), where this die ran them, stand on their own
+    lines and outside the die's whole."""
     own = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     total = sum(r.ru_utime + r.ru_stime for r in own)
     with open(os.path.join(work, "cpu.txt"), "w") as f:
         for name, user, system in CPU:
             f.write(f"{name} {user + system:.3f}\n")
-        f.write(f"die {total - sum(u + s for n, u, s in CPU if n == 'timing'):.3f}\n")
+        corner = sum(u + s for n, u, s in CPU if n in ("timing", "replica_nominal"))
+        f.write(f"die {total - corner:.3f}\n")
 
 
 def main():
@@ -429,23 +655,24 @@ def main():
             cal = (float(os.environ["SIGNOFF_CAL_VDD"]), float(os.environ["SIGNOFF_CAL_TEMP"]))
         except (KeyError, ValueError):
             fail("drift needs both cal_vdd and cal_temp, as numbers")
+    nominal = nominal_die()
     rep_waves = timing(work, cal)
     row_waves = timing(work) if cal else rep_waves
     rep_head = header(work, cal) if cal else None
-    passed = None
-    for c in range(8):
-        if replica(c, rep_waves, work, rep_head):
-            passed = c
-            break
+    first = nominal_passed(rep_waves, cal)
+    passed, tried = replica(7 if first is None else first, rep_waves, work, rep_head,
+                            "replica")
     code = 7 if passed is None or passed == 7 else passed + 1
     flag = 1 if passed is None or passed == 7 else 0
     texts = [row(code, row_waves, work)]
     flip = open(os.path.join(ROOT, "benches", "flip.sp")).read().split("\n", 1)[1]
     texts.append(run("flip", [flip], work))
     with open(os.path.join(work, "run.log"), "a") as f:
-        f.write("\n".join(texts))
+        f.write("\n".join(texts) + f"\ncodes tried: {' '.join(str(c) for c in tried)} "
+                f"(the nominal die's first passing code: {first})\n")
+    # one thread for numpy's BLAS, which otherwise spins up a thread a core at its import
     r = subprocess.run([sys.executable, "-m", "blm", work], cwd=ROOT, capture_output=True,
-                       text=True)
+                       text=True, env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
     sys.stdout.write(r.stdout)
     sys.stderr.write(r.stderr)
     print(f"code = {code}")
@@ -453,6 +680,9 @@ def main():
     log = os.path.join(work, "row_write.log")
     for d in (0, 1):
         print(f"wl{d}_ns = {figure(texts[0], f'wl{d}_ns', log):.4g}")
+    if nominal:
+        rail7(row_waves, work)
+        vlow_gap(code, rep_waves, work, rep_head, texts[0])
     if r.returncode == 0 and os.environ.get("SIGNOFF_DIE_CONTROL", "0") not in ("0", "0.0"):
         # the die's own control on its own array, at the code the replay locked
         text = sequence(7 if passed is None else passed, code, work, "die_control", None)

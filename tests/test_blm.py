@@ -466,15 +466,168 @@ def test_no_extrapolation_from_a_skewed_sample(tmp_path, capsys):
 
 # ---- the blm bench's replay of the control's lines ---------------------------------------------
 
-def test_thinned_line_stays_within_tolerance():
-    """The recorded lines are replayed from fewer points: every simulated point within TOL."""
+def blm_bench():
     import importlib.util
     spec = importlib.util.spec_from_file_location("blm_bench", ROOT / "benches" / "blm.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_thinned_line_stays_within_tolerance():
+    """The recorded lines are replayed from fewer points: every simulated point within TOL."""
+    bench = blm_bench()
     ts = list(np.cumsum(np.random.default_rng(3).uniform(0.01, 0.2, 2000)))
     vs = [1.14 / (1 + math.exp(-(t - 50) / 0.4)) + 0.003 * math.sin(t) for t in ts]
     pts = bench.thin(ts, vs)
     assert len(pts) < len(ts) / 4
     px, pv = zip(*pts)
     assert max(abs(np.interp(t, px, pv) - v) for t, v in zip(ts, vs)) <= bench.TOL + 1e-12
+
+
+# ---- the blm bench's code search ---------------------------------------------------------------
+
+def linear(passes):
+    """The FSM's own search: the first code from 0 that passes, or None."""
+    return next((c for c in range(8) if passes(c)), None)
+
+
+@pytest.mark.parametrize("first", range(8))
+@pytest.mark.parametrize("boundary", range(9))
+def test_search_finds_the_linear_code(first, boundary):
+    """Where pass(c) is monotonic (codes from `boundary` up pass; 8: none), the search from any
+    first code ends on the FSM's code, and the code below it was run and failed."""
+    def passes(c):
+        return c >= boundary
+    calls = []
+    code, tried = blm_bench().search(first, lambda c, expect: calls.append((c, expect))
+                                     or passes(c))
+    assert code == linear(passes)
+    assert tried == [c for c, _ in calls] and len(set(tried)) == len(tried)
+    if code is not None and code > 0:
+        assert code - 1 in tried and not passes(code - 1)
+    assert code is None or code in tried
+
+
+def test_search_from_the_nominal_code_runs_two_decks():
+    """A die whose code is the nominal die's runs that code and the one below, no more; the
+    one below is run as a failing code is expected to be (the short deck first)."""
+    code, tried = blm_bench().search(3, lambda c, expect: c >= 3)
+    assert (code, tried) == (3, [3, 2])
+    expects = []
+    blm_bench().search(3, lambda c, expect: expects.append(expect) or c >= 3)
+    assert expects == [True, False]
+
+
+def test_search_steps_up_and_down():
+    bench = blm_bench()
+    assert bench.search(3, lambda c, e: c >= 5) == (5, [3, 4, 5])
+    assert bench.search(3, lambda c, e: c >= 1) == (1, [3, 2, 1, 0])
+    assert bench.search(3, lambda c, e: c >= 0) == (0, [3, 2, 1, 0])
+    assert bench.search(6, lambda c, e: False) == (None, [6, 7])
+    assert bench.search(7, lambda c, e: c >= 7) == (7, [7, 6])
+
+
+def test_search_rests_on_monotonic_passes():
+    """Where a die passed a code and failed a higher one (not monotonic), the search from above
+    stops on the higher boundary: what the search assumes, as its comment says."""
+    def passes(c):
+        return c in (1, 4, 5, 6, 7)
+    code, _ = blm_bench().search(5, lambda c, e: passes(c))
+    assert linear(passes) == 1 and code == 4
+
+
+# ---- the blm bench's rail figures on the nominal die -------------------------------------------
+
+def rail_write(depth=0.25, rise=0.03, pre=0.01, vdd=1.14, dt=0.01e-9):
+    """A synthetic write at code 7: BOOST rises at 2 ns, the plate falls through VDD/2 at
+    2.3 ns, NBL falls from pre by depth to its lowest at 3 ns, climbs by rise until 7 ns and
+    sags 5 mV before the wordline falls at 8 ns; after it, NBL jumps up."""
+    ts = [k * dt for k in range(int(10e-9 / dt) + 1)]
+    def ramp(t, t0, t1, v0, v1):
+        return v0 if t <= t0 else v1 if t >= t1 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    boost = [ramp(t, 1.9e-9, 2.1e-9, 0, vdd) for t in ts]
+    plate = [ramp(t, 2.2e-9, 2.4e-9, vdd, 0) for t in ts]
+    wl = [ramp(t, 2.4e-9, 2.6e-9, 0, vdd) - ramp(t, 7.9e-9, 8.1e-9, 0, vdd) for t in ts]
+    low = pre - depth
+    nbl = []
+    for t in ts:
+        if t < 2.2e-9:
+            v = pre - 0.002 * (2.2e-9 - t) / 2.2e-9     # creeping up to pre before the plates
+        elif t < 3e-9:
+            v = ramp(t, 2.2e-9, 3e-9, pre, low)
+        elif t < 7e-9:
+            v = ramp(t, 3e-9, 7e-9, low, low + rise)
+        elif t < 8.5e-9:
+            v = ramp(t, 7e-9, 8e-9, low + rise, low + rise - 0.005)
+        else:
+            v = 0.2                                      # after the wordline: not counted
+        nbl.append(v)
+    return ts, nbl, wl, boost, plate
+
+
+def test_rail_figures_of_a_known_write():
+    ts, nbl, wl, boost, plate = rail_write()
+    depth, rise = blm_bench().rail_figures(ts, nbl, wl, boost, plate, 0.57, 0.0)
+    assert depth == pytest.approx(0.25, abs=1e-6)
+    assert rise == pytest.approx(0.03, abs=1e-6)
+
+
+def test_rail_rise_counts_only_after_the_lowest_point():
+    """A bump before the lowest point (the plates still falling) is not a rise."""
+    ts, nbl, wl, boost, plate = rail_write(rise=0.0)
+    nbl = [v + (0.02 if 2.5e-9 < t < 2.6e-9 else 0.0) for t, v in zip(ts, nbl)]
+    depth, rise = blm_bench().rail_figures(ts, nbl, wl, boost, plate, 0.57, 0.0)
+    assert rise == pytest.approx(0.0, abs=1e-6)
+
+
+def test_rail_figures_fail_without_a_plate_fall(capsys):
+    ts, nbl, wl, boost, plate = rail_write()
+    with pytest.raises(SystemExit):
+        blm_bench().rail_figures(ts, nbl, wl, boost, [1.14] * len(ts), 0.57, 0.0)
+
+
+def test_crossing_interpolates():
+    bench = blm_bench()
+    ts, vs = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
+    assert bench.crossing(ts, vs, 0.25, True, 0.0) == pytest.approx(0.25)
+    assert bench.crossing(ts, vs, 0.25, False, 0.0) == pytest.approx(1.75)
+    assert bench.crossing(ts, vs, 0.25, True, 1.0) == pytest.approx(2.25)
+    assert bench.crossing(ts, vs, 2.0, True, 0.0) is None
+
+
+@pytest.mark.parametrize("lines, nominal", [(".param MC_MM_SWITCH=0\n", True),
+                                            (".param MC_MM_SWITCH=1\n", False)])
+def test_nominal_die_read_from_the_header(tmp_path, monkeypatch, lines, nominal):
+    (tmp_path / "h.spice").write_text("* tt\n" + lines + ".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    assert blm_bench().nominal_die() is nominal
+
+
+@pytest.mark.parametrize("lines", ["", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n",
+                                   ".param MC_MM_SWITCH={x}\n"])
+def test_nominal_die_untold_fails(tmp_path, monkeypatch, lines):
+    (tmp_path / "h.spice").write_text("* tt\n" + lines)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    with pytest.raises(SystemExit, match="does not tell a sample"):
+        blm_bench().nominal_die()
+
+
+@pytest.mark.parametrize("first", range(8))
+def test_search_tree_walks_as_the_search(first):
+    """The deck runs search's decisions as a tree: walked with any outcomes (monotonic or not),
+    it tests the codes search tests, in the same order and with the same expectations, and
+    ends on the same code."""
+    bench = blm_bench()
+    tree = bench.search_tree(first)
+    for bits in range(256):
+        def passes(c, bits=bits):
+            return bool((bits >> c) & 1)
+        walked, node = [], tree
+        while node[0] == "test":
+            _, c, expect, on_pass, on_fail = node
+            walked.append((c, expect))
+            node = on_pass if passes(c) else on_fail
+        asked = []
+        code, _ = bench.search(first, lambda c, e: asked.append((c, e)) or passes(c))
+        assert walked == asked and node == ("done", code)
