@@ -410,7 +410,7 @@ def replica_circuit(waves):
              "replica_column")
     L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "option klu"]
+          "option klu", "option bypass=1"]
     pts = shape[shape.index("PWL(") + 4:-1].split()
     shape = " ".join(f"{float(x[:-1]) * 1e-9:.7g}" if x.endswith("n") else x for x in pts)
     flat = f"0 $&vddc {(T_DECIDE - REP_SHIFT) * 1e-9:.7g} $&vddc"
@@ -518,7 +518,7 @@ def row(code, waves, work, name="row_write", rail=False):
     L += array("DR15", "WEN", "PCHB", "NBL", "WL15", "C0 C1 C2")
     w0, w1 = edge(K_WRITE0) - segs[0][2], edge(K_WRITE0 + 1) - segs[1][2]
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
-          "option klu",
+          "option klu", "option bypass=1",
           "save v(bl15) v(blb15) v(nbl) v(wl15) v(boost) " + " ".join(q for q, _ in QS)
           + (f" v({PLATE})" if rail else ""),
           f"tran 0.1n {t_end:.3f}n", "let vh = vddc / 2"]
