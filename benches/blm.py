@@ -396,9 +396,9 @@ def replay(node, wave, segs):
 
 
 def replica_circuit(waves):
-    """The replica on the recorded lines, its code lines in the preset's shape, and the
-    control's lines that set code c before a transient: RC_i = preset | c_i, so the preset's
-    shape where c_i is 0 and VDD where it is 1."""
+    """The replica on the recorded lines with its code lines in the preset's shape, and a
+    function giving the .control lines that set code c before a transient: RC_i = preset |
+    c_i, so the preset's shape where c_i is 0 and VDD where it is 1."""
     seg = [(REP_SHIFT, T_DECIDE, REP_SHIFT)]
     L = [f".include {ROOT}/cells/replica_column.spice", "VDD VDD 0 {vdd}"]
     for n in REP_LINES:
