@@ -390,20 +390,37 @@ lines on the same die and the BLM that results.
 The control's own mismatch moves V_low by a few mV against a BLM sigma of 12 to 16 mV, so the
 locked rows' 200 dies on the corner's nominal control lose little.
 
-Drift (review F5; `make drift`, run /tmp/s10/B, 50 dies a corner): each die's replica
-calibrates at 1.32 V and 70 C on the control's lines at that supply and temperature, and its row
-is written at 1.14 V and 0 C with the locked code.  The following table gives the figures (rows
-blm_drift: the worse direction's mean over sigma at least 6; blm_drift_mean: above 0).
+Drift (review F5 and D5; `make drift`, one `signoff sim margins/drift/NAME.toml blm --corner
+ss_cold,fs_hot --at vdd=V --at temp=T --at cal_vdd=CV --at cal_temp=CT --samples 50` a direction,
+run on 2026-12-25 as /tmp/s14/drift/NAME on the bench of commit "Drift: one configuration a
+direction", before the bench's search of the locked code; the searched bench gives the same codes
+and V_low within 0.2 mV on the 60 dies compared): each die's replica calibrates on the control's
+lines at the calibration's supply and temperature, and its row is written at the write's, with the
+locked code.  The first measurement (run /tmp/s10/B, the first direction only) held the worse
+direction of each die to the limit; the rows now hold each write direction on its own, as the
+locked rows do (the lower of two is not Gaussian, blm/extract.py).  The following table gives the
+four directions, 50 dies a corner, write 0 and write 1.
 
-| corner (written at) | codes locked hot | BLM worse direction: mean, sigma | mean over sigma | V_low, write 0 | rows |
-|---|---|---|---|---|---|
-| ss, 1.14 V, 0 C | 1 (49 dies), 2 (1) | 217.1 mV, 12.9 mV | 16.8 | 22.1 mV | met |
-| fs, 1.14 V, 0 C | 6 (44), 5 (6) | 187.6 mV, 12.9 mV | 14.6 | -47.9 mV | met |
+| direction (calibration -> write) | corner | codes locked | BLM write 0: mean, sigma, mean/sigma | write 1 | lowest die | rows |
+|---|---|---|---|---|---|---|
+| 1.32 V, 70 C -> 1.14 V, 0 C (hot_high) | ss | 1 (49), 2 (1) | 224.4, 15.2, 14.7 | 222.7, 15.4, 14.5 | 176.7 mV | met |
+| | fs | 5 (6), 6 (44) | 193.8, 15.2, 12.7 | 192.9, 14.6, 13.2 | 151.3 mV | met |
+| 1.14 V, 0 C -> 1.14 V, 70 C (cold_hot) | ss | 1 (50) | 163.6, 16.2, 10.1 | 163.4, 15.5, 10.5 | 115.7 mV | met |
+| | fs | 3 (13), 4 (37) | 108.8, 16.2, **6.72** | 108.0, 17.0, **6.35** | 67.4 mV | met |
+| 1.32 V, 0 C -> 1.14 V, 0 C (supply) | ss | 1 (50) | 223.8, 15.9, 14.1 | 222.1, 15.7, 14.2 | 176.7 mV | met |
+| | fs | 3 (49), 4 (1) | 156.8, 15.2, 10.4 | 156.4, 14.6, 10.7 | 111.6 mV | met |
+| 1.14 V, 70 C -> 1.14 V, 0 C (hot_cold) | ss | 1 (43), 2 (7) | 227.5, 16.5, 13.8 | 225.9, 14.2, 16.0 | 192.4 mV | met |
+| | fs | 6 (33), 7 (17) | 199.0, 14.9, 13.3 | 198.2, 14.1, 14.0 | 162.9 mV | met |
 
-The hot, high-supply calibration locks at or above the codes the cold dies lock for themselves
-(ss 1; fs 3 or 4 at 1.14 V, 0 C), because at 70 C the replica's write is the harder one on these
-dies: the drift leaves more assist, not less, and the fs dies' BLM rises from 158 mV (their own
-code, /tmp/s10/A2) to 188 mV.
+On the fs dies the replica locks about three codes more at 70 C than at 0 C (3 or 4 at 1.14 V,
+0 C; 6 or 7 at 1.14 V, 70 C, a pass at 6 locking 7 with no flag), so every direction that
+calibrates hot or at the high supply leaves more assist than the die's own calibration, and the
+one that calibrates cold and writes hot leaves the least: the fs dies written at 70 C with their
+cold code keep mean over sigma 6.72 and 6.35, against 9.7 and 10.2 with their own hot code (the
+blm_fs_hot rows, CI-6).  Every direction holds 6, the cold-to-hot one by 0.35 on 50 dies, whose
+mean over sigma is uncertain by about 0.65 (one standard error): that direction is the first to
+watch, and the datasheet (section 5) states the recalibration that restores the hot code.  At ss
+the codes barely move (1, a few dies 2) and every direction keeps mean over sigma above 10.
 
 Run times (user time, one ngspice thread a run): a corner's timing run 145 CPU-s at ss_cold
 (2.1 GB), a die's replica deck 5 CPU-s a code, its row deck 3 CPU-s, its flip sweep 0.3 CPU-s:
