@@ -392,9 +392,10 @@ locked rows' 200 dies on the corner's nominal control lose little.
 
 Drift (review F5 and D5; `make drift`, one `signoff sim margins/drift/NAME.toml blm --corner
 ss_cold,fs_hot --at vdd=V --at temp=T --at cal_vdd=CV --at cal_temp=CT --samples 50` a direction,
-run on 2026-12-25 as /tmp/s14/drift/NAME on the bench of commit "Drift: one configuration a
-direction", before the bench's search of the locked code; the searched bench gives the same codes
-and V_low within 0.2 mV on the 60 dies compared): each die's replica calibrates on the control's
+run on 2026-12-25 as /tmp/s14/drift/NAME; cold_hot, supply, hot_cold and the first 27 fs dies
+of hot_high ran on the bench before its search of the locked code (failure 18), the other 73 dies
+of hot_high on the searched bench, which gives the same codes and V_low within 0.2 mV on the 60
+dies compared): each die's replica calibrates on the control's
 lines at the calibration's supply and temperature, and its row is written at the write's, with the
 locked code.  The first measurement (run /tmp/s10/B, the first direction only) held the worse
 direction of each die to the limit; the rows now hold each write direction on its own, as the
