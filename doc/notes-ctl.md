@@ -360,6 +360,24 @@ Failures met on the way (symptom, cause, fix):
     margins/blm_die.toml), and make targets that name every `at` value; the extra runs of
     /tmp/s10/B, C1 and C2 were stopped and none of their figures is used.
 
+18. **The blm bench took about 118 CPU-min of CI (650 dies), 15 to 23 CPU-s a die at fs.**  Runs
+    /tmp/s14/hA/runs/b_* (`signoff sim signoff/erdon.toml blm --corner C --at vdd=V --at temp=T
+    --samples 10 or 20 -j 1`, 2026-12-25): an fs die at 1.14 V tried codes 0 to 3 or 4 (0 C) and
+    0 to 5 or 6 (70 C) from code 0, each code a separate ngspice run with its own set-up, each run
+    in full.  Of a replica deck's 2,447 timepoints about 2,100 come from the step ngspice cuts after
+    each of the 466 breakpoints of the replayed lines, so the transient, not the set-up, is most
+    of a die's cost.  Fix: one ngspice run a die for all its replica codes (the code lines changed
+    with `alter` between transients; a code run after another in one process gives the separate
+    deck's measures to every printed digit); the search starts at the code the corner's nominal
+    die passes (found once a corner under the timing run's lock) and steps to the boundary,
+    simulating both sides of it on every die (it assumes a pass at c means a pass at c + 1; on 40
+    fs dies the codes equal the search from 0); a code expected to fail runs to trial 0's
+    sampling edge first; device bypass in the replica and row decks.  After (runs
+    /tmp/s14/hA/runs/a_*, the same seeds): the same code on all 60 dies, V_flip equal, V_low
+    0.03 to 0.19 mV lower (the bypass).  Replaying the lines as behavioural `pwl(time)` sources
+    (no breakpoints) halved the replica's time but moved its levels by 1 to 5 mV, enough to move a
+    die near a boundary to another code: not used.
+
 The following table gives V_low before (the ideal windows of the first bench) and after (the
 control's replayed lines, with the fix of failure 16), write 0, mean over the dies.
 
@@ -423,7 +441,10 @@ mean over sigma is uncertain by about 0.65 (one standard error): that direction 
 watch, and the datasheet (section 5) states the recalibration that restores the hot code.  At ss
 the codes barely move (1, a few dies 2) and every direction keeps mean over sigma above 10.
 
-Run times (user time, one ngspice thread a run): a corner's timing run 145 CPU-s at ss_cold
-(2.1 GB), a die's replica deck 5 CPU-s a code, its row deck 3 CPU-s, its flip sweep 0.3 CPU-s:
-about 11 CPU-s a die at ss and sf (one code), about 20 at fs, 1.14 V, 0 C (three or four codes);
-the die's own sequence deck about 150 CPU-s (2.2 GB).  Before: about 11 to 15 s a die (CI-5).
+Run times (user time, one ngspice thread a run, from each die's cpu.txt; runs /tmp/s14/hA/runs
+of 2026-12-25): a corner's timing run 85 to 116 CPU-s (2.1 GB), the nominal die's search 3 to 9
+CPU-s once a corner; a die at ss_cold and sf_cold 5.7 CPU-s (replica 3.1 s for its one code, row
+1.7 s, flip 0.5 s, Python 0.4 s; 6.5 s before failure 18's fix), at fs, 1.14 V, 0 C 7.0 CPU-s
+(14.9 before) and at fs, 1.14 V, 70 C 7.5 CPU-s (22.6 before); the nominal die's two extra decks
+(code 7 and the replica at the locked code) 2.4 to 5.0 CPU-s; the die's own sequence deck about
+150 CPU-s (2.2 GB).
