@@ -190,6 +190,45 @@ detector_setup_ps, not the cells' slack.
   2236 % at sf_cold (CI-6 and /tmp/s10/V_col; 3000 % and 10407 % in CI-5).  Both dies still lock
   code 1, so the analysis above stands: the row stays pending with these figures.
 
+### rail_rise restated as rail_rise7 and vlow_match (review of the landed design, D1)
+The rows above divided the rise by the rail's level at WLEN's rise.  At sf_cold WLEN rises
+0.4 ns before BOOST, so that level was the idle rail (-0.84 mV), clamped to 1 mV: the 2236 % of
+CI-6 and the 10407 % of CI-5 are that artefact, and "code 1's step of about 2 mV" above was the
+clamp, not the bank (code 1 lowers V_low by 27.6 mV; review D1).  Those figures stay above as
+what they were; the row `rail_rise` is gone.  Two rows take its place, both on the blm bench's
+nominal die (no mismatch), on the control's recorded lines at each corner:
+- `rail_rise7` (at most 25 % at ss_cold and sf_cold): the row deck run once more with the code
+  forced to 7.  Depth: NBL's highest level in the 1 ns before the bank's largest plate
+  (xcol15.xbank.p2) falls through VDD/2, less NBL's lowest level after it; rise: NBL's highest
+  level from that lowest point until WL15 falls through VDD/2, less the lowest level; the worse of
+  the two writes (each flips all 16 bits).
+- `vlow_match` (within 10 mV at every corner): the replica deck run once more at the locked code;
+  the replica's V_low from its start (TAP at FOOTR's fall) against the array's V_low at the same
+  code, each write direction; the figure is the signed gap of the direction with the larger one,
+  positive where the array's low bitline sits higher (less assist) than the replica certified.
+
+The following table gives both on the nominal die (`signoff sim signoff/erdon.toml blm --corner C
+[--at vdd=V --at temp=T] --samples 0 -j 1`, 2026-12-25, runs /tmp/s14/hA/runs/n_*).
+
+| corner | code | depth at code 7 | rise | rise/depth | replica V_low from TAP, w0 / w1 | gap w0 / w1 |
+|---|---|---|---|---|---|---|
+| tt | 1 | 213.5 mV | 134.6 mV | 63.0 % | 24.35 / 24.32 mV | +8.81 / +9.10 mV |
+| ss_cold | 1 | 207.0 mV | 149.3 mV | 72.2 % | 5.88 / 5.79 mV | +16.83 / +18.47 mV |
+| sf_cold | 1 | 174.7 mV | 115.4 mV | 66.1 % | 9.85 / 9.71 mV | +12.47 / +16.07 mV |
+| fs_hot (1.32 V) | 5 | 224.5 mV | 125.6 mV | 55.9 % | -59.51 / -59.59 mV | +14.86 / +15.23 mV |
+| fs, 1.14 V, 0 C | 3 | 194.1 mV | 118.8 mV | 61.2 % | -19.30 / -19.10 mV | +8.58 / +8.64 mV |
+| fs, 1.14 V, 70 C | 5 | 193.9 mV | 105.2 mV | 54.3 % | -52.58 / -54.49 mV | +13.09 / +15.66 mV |
+| ff_hot | 1 | 242.0 mV | 150.6 mV | 62.3 % | 45.40 / 45.82 mV | -6.06 / -6.46 mV |
+
+At ss_cold the rail sits at +15.7 mV before the plates fall, reaches -190.5 mV and climbs back to
+-41.3 mV by the wordline's fall (the waveform read by hand).  The rise over depth is 54 to 72 %:
+at a fixed code it is the flipping row's charge and the pull-ups' current over the bank's
+coupling (Q over 7 Cu VDD), so C_F alone does not set it.  The gap is +8.6 to +18.5 mV at every
+corner but ff_hot: the array's rail starts its boost above VSS (FOOT goes off on tap 4 with the
+bitlines' charge still on it, review D2) while the replica starts at TAP.  Both rows stand in the
+pending list with these figures; chaining the head of the write (the margin issue) is the first
+attempt on both.
+
 ### cal_cycles_excess (held at 0; a project row from review R6)
 - After R6 (note 1.3) the excess is 0 at tt, sf_cold, ff_hot, fs_hot at 1.32 V and at 1.14 V.
   At ss_cold it is not: 2 (code 3, 11 cycles for 6 steps; runs c2_cal_ss_cold and c4_cal_ss_a)
