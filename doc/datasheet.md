@@ -126,6 +126,24 @@ CAL_FLAG high means the write-worst die needed the top code and no guard step is
 still writes at the calibration's own corner, but without the margin of one code. No corner of
 section 3 raised it.
 
+The code is locked at the supply and temperature of the calibration and used at whatever the
+part sees later. The following table gives the write margin of the write-worst (fs) dies after
+such a drift, in every direction of the operating range (50 dies a corner, the worse of the two
+write directions; `make drift`, 2026-12-25; design notes of the control, section 8).
+
+| calibrated at | written at | fs codes locked | BLM mean over sigma (limit 6) | mean BLM |
+|---|---|---|---|---|
+| 1.32 V, 70 C | 1.14 V, 0 C | 5 or 6 | 12.7 | 192.9 mV |
+| 1.14 V, 0 C | 1.14 V, 70 C | 3 or 4 | **6.35** | 108.0 mV |
+| 1.32 V, 0 C | 1.14 V, 0 C | 3 (one die 4) | 10.4 | 156.4 mV |
+| 1.14 V, 70 C | 1.14 V, 0 C | 6 or 7 | 13.3 | 198.2 mV |
+
+No direction needs a recalibration to keep the write margin's limit. A part calibrated cold
+and written hot keeps the least (the fs replica locks about three codes fewer at 0 C than at
+70 C): a system that powers up below about 20 C and runs near 70 C may pulse RST_N once warm
+(the data is kept, section 2) to lock the hot code again, which restores a mean BLM of about
+153 mV (mean over sigma 9.7, the blm_fs_hot rows).
+
 ![Assist depth per code at every corner](img/assist_depth.png)
 
 ## 6. Electrical characteristics
@@ -204,7 +222,7 @@ The following table gives the margin left on the binding rows that are closest t
 | blm_mu_sigma, worst die (fs, 1.14 V, 0 C) | at least 6 | 12.3 (mean 165.2 mV) | 6.3 | CI-6 |
 | rsnm_mu_sigma, worst (sf_cold, 1.14 V) | at least 6 | 41.4 (mean 253.1 mV) | 35.4 | CI-6 |
 | sense room, sf_cold (project, outside CI) | at least 6 sigma | 10.6 sigma (mean 114.9 mV) | 4.6 sigma | /tmp/s9/sense/sf |
-| BLM after drift: calibrated at 1.32 V, 70 C, written at 1.14 V, 0 C, fs (project, outside CI) | at least 6 | 14.6 (mean 187.6 mV, the worse direction) | 8.6 | /tmp/s10/B |
+| BLM after drift, the thinnest direction: calibrated at 1.14 V, 0 C, written at 1.14 V, 70 C, fs, write 1 (project, outside CI) | at least 6 | 6.35 (mean 108.0 mV) | 0.35 | `make drift`, 2026-12-25 |
 | cal_cycles | at most 40 | 14 (fs_hot) | 26 cycles | CI-6 |
 
 ![BLM normal-probability plot at the worst corner](img/blm_normal.png)
