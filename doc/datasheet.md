@@ -140,7 +140,7 @@ write directions; `make drift`, 2026-12-25; design notes of the control, section
 
 No direction needs a recalibration to keep the write margin's limit. A part calibrated cold
 and written hot keeps the least (the fs replica locks about three codes fewer at 0 C than at
-70 C): a system that powers up below about 20 C and runs near 70 C may pulse RST_N once warm
+70 C): a system that calibrates near 0 C and then runs near 70 C may pulse RST_N once warm
 (the data is kept, section 2) to lock the hot code again, which restores a mean BLM of about
 153 mV (mean over sigma 9.7, the blm_fs_hot rows).
 
