@@ -2,15 +2,18 @@
 * with its divider, the row decoder and the array's NBL bank; the array's columns are replaced by
 * the loads they put on the control's outputs and on the rail.  RST_N is released at 105 ns; a
 * 20 mV supply droop falls during the first trial from TAP (code 0, run from 320 ns); after lock
-* one write of row 15 is timed.  A measure that fails prints no figure.
+* one write of row 15 is timed, and the transient ends with it.  A measure that fails prints no
+* figure.
 .include $ROOT/cells/replica_column.spice
 VDD VDD 0 PWL(0 {vdd} 318n {vdd} 319n {vdd-0.02} 348n {vdd-0.02} 349n {vdd})
 * droop: 20 mV from 2 ns before the trial's CLK edge to after its wordline (review R8)
 VCLK CLK 0 PULSE(0 {vdd} 20n 0.1n 0.1n 24.9n 50n)
 VRST RST_N 0 PWL(0 0 105n 0 105.1n {vdd})
-* one write of row 15 at the CLK edge of cycle 32 (1620 ns), after the calibration's 28 cycles
-VEN EN 0 PWL(0 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0)
-VWE WE 0 PWL(0 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0)
+* one write of row 15 after lock, at the third CLK edge after DONE rose: the control block below
+* sets EN and WE once DONE is seen.  CODE_MAIN loads on the first edge; on the second, at
+* ss_cold, the write's wordline still rose 27 ps early against a write 24 cycles after lock
+VEN EN 0 PWL(0 0 1700n 0)
+VWE WE 0 PWL(0 0 1700n 0)
 VA0 A0 0 {vdd}
 VA1 A1 0 {vdd}
 VA2 A2 0 {vdd}
@@ -47,19 +50,42 @@ save v(clk) v(rst_n) v(done) v(flag) v(code0) v(code1) v(code2) v(footr) v(tapse
 + v(xrep.pp0) v(xrep.pp1) v(xrep.pp2) v(xbank.p0) v(xbank.p1) v(xbank.p2)
 + v(xrep.q0) v(xrep.q1) v(xrep.q2) v(xrep.q3) v(xrep.q4) v(xrep.q5) v(xrep.q6) v(xrep.q7)
 + v(xrep.qb0) v(xrep.qb1) v(xrep.qb2) v(xrep.qb3) v(xrep.qb4) v(xrep.qb5) v(xrep.qb6) v(xrep.qb7)
-tran 1n 1700n
+* the transient pauses at lock; EN and WE then rise 20 ns before the write's CLK edge and fall
+* 30 ns after it, and the transient ends 45 ns after that edge.  1700 ns holds the longest
+* search (27 cycles).  The model bench reads the search alone (code, cycles, decision margins):
+* it sets search_only to 1, and its transient ends 15 ns after lock, with no write
+let search_only = 0
 let vh = vddc / 2
+stop when time > 105n when v(done) > $&vh
+tran 1n 1700n
 let tdone = -1
 meas tran tdone when v(done)=$&vh rise=1 from=105n
 if tdone lt 0
   echo "error: calibration never locked"
   quit 1
 end
+let tw = 20e-9 + 50e-9 * (ceil((tdone - 20e-9) / 50e-9) + 2)
+if search_only
+  let tfin = tdone + 15e-9
+else
+  let ten1 = tw - 20e-9
+  let ten2 = ten1 + 0.1e-9
+  let ten3 = tw + 30e-9
+  let ten4 = ten3 + 0.1e-9
+  alter @ven[pwl] = [ 0 0 $&ten1 0 $&ten2 $&vddc $&ten3 $&vddc $&ten4 0 ]
+  alter @vwe[pwl] = [ 0 0 $&ten1 0 $&ten2 $&vddc $&ten3 $&vddc $&ten4 0 ]
+  let tfin = tw + 45e-9
+end
+delete all
+stop when time > $&tfin
+resume
 let cycles = ceil((tdone - 105e-9) / 50e-9)
-meas tran cc0 find v(code0) at=1600n
-meas tran cc1 find v(code1) at=1600n
-meas tran cc2 find v(code2) at=1600n
-meas tran cfl find v(flag) at=1600n
+* the code and the flag move on DONE's edge and hold after it
+let tcode = tdone + 10e-9
+meas tran cc0 find v(code0) at=$&tcode
+meas tran cc1 find v(code1) at=$&tcode
+meas tran cc2 find v(code2) at=$&tcode
+meas tran cfl find v(flag) at=$&tcode
 let code = (cc0 gt vh) + 2 * (cc1 gt vh) + 4 * (cc2 gt vh)
 let flag = cfl gt vh
 * steps: FSM cycles with a request raised, from the request lines themselves; the RTL's
@@ -116,41 +142,44 @@ let rw = -1
 let aw = -1
 let rlag = -1
 let alag = -1
-meas tran rwr when v(rwl)=$&vh rise=1
-meas tran rwf when v(rwl)=$&vh fall=1
-meas tran awr when v(wl15)=$&vh rise=1 from=1620n
-meas tran awf when v(wl15)=$&vh fall=1 from=1620n
-meas tran mm0 find v(mc0) at=1615n
-meas tran mm1 find v(mc1) at=1615n
-let rpf = -1
-let rpr = -1
-let apf = -1
-let apr = -1
-if mm0 gt vh
-  meas tran rpf when v(xrep.pp0)=$&vh fall=1
-  meas tran rpr when v(xrep.pp0)=$&vh rise=1
-  meas tran apf when v(xbank.p0)=$&vh fall=1 from=1620n
-  meas tran apr when v(xbank.p0)=$&vh rise=1 from=1620n
-else
-  if mm1 gt vh
-    meas tran rpf when v(xrep.pp1)=$&vh fall=1
-    meas tran rpr when v(xrep.pp1)=$&vh rise=1
-    meas tran apf when v(xbank.p1)=$&vh fall=1 from=1620n
-    meas tran apr when v(xbank.p1)=$&vh rise=1 from=1620n
+if search_only eq 0
+  meas tran rwr when v(rwl)=$&vh rise=1
+  meas tran rwf when v(rwl)=$&vh fall=1
+  meas tran awr when v(wl15)=$&vh rise=1 from=$&tw
+  meas tran awf when v(wl15)=$&vh fall=1 from=$&tw
+  let tm = tw - 5e-9
+  meas tran mm0 find v(mc0) at=$&tm
+  meas tran mm1 find v(mc1) at=$&tm
+  let rpf = -1
+  let rpr = -1
+  let apf = -1
+  let apr = -1
+  if mm0 gt vh
+    meas tran rpf when v(xrep.pp0)=$&vh fall=1
+    meas tran rpr when v(xrep.pp0)=$&vh rise=1
+    meas tran apf when v(xbank.p0)=$&vh fall=1 from=$&tw
+    meas tran apr when v(xbank.p0)=$&vh rise=1 from=$&tw
   else
-    meas tran rpf when v(xrep.pp2)=$&vh fall=1
-    meas tran rpr when v(xrep.pp2)=$&vh rise=1
-    meas tran apf when v(xbank.p2)=$&vh fall=1 from=1620n
-    meas tran apr when v(xbank.p2)=$&vh rise=1 from=1620n
+    if mm1 gt vh
+      meas tran rpf when v(xrep.pp1)=$&vh fall=1
+      meas tran rpr when v(xrep.pp1)=$&vh rise=1
+      meas tran apf when v(xbank.p1)=$&vh fall=1 from=$&tw
+      meas tran apr when v(xbank.p1)=$&vh rise=1 from=$&tw
+    else
+      meas tran rpf when v(xrep.pp2)=$&vh fall=1
+      meas tran rpr when v(xrep.pp2)=$&vh rise=1
+      meas tran apf when v(xbank.p2)=$&vh fall=1 from=$&tw
+      meas tran apr when v(xbank.p2)=$&vh rise=1 from=$&tw
+    end
   end
-end
-if rpf gt 0 and rpr gt rpf
-  let rw = min(rwf, rpr) - max(rwr, rpf)
-  let rlag = rpr - rwf
-end
-if apf gt 1620e-9 and apr gt apf
-  let aw = min(awf, apr) - max(awr, apf)
-  let alag = apr - awf
+  if rpf gt 0 and rpr gt rpf
+    let rw = min(rwf, rpr) - max(rwr, rpf)
+    let rlag = rpr - rwf
+  end
+  if apf gt tw and apr gt apf
+    let aw = min(awf, apr) - max(awr, apf)
+    let alag = apr - awf
+  end
 end
 * decision margin (review F11).  Every replica write from TAP: d = the written cell's storage
 * split against its flip (q - qb writing 0, qb - q writing 1), over the wordline and 5 ns after.

@@ -503,13 +503,18 @@ def access_reference(work):
 
 def cal_reference(work):
     """The transistors' locked code: the cal deck (benches/cal.sp) on this run's header and
-    netlist.  The deck must run at trtol 1: at ngspice's 7 its 1 ns step ceiling decided
-    fs_hot's replica trial at code 3 as a pass, which 0.1, 0.05 and 0.02 ns ceilings, and 1 ns
-    with trtol 1, all fail (model notes)."""
+    netlist, run to lock only (its write after lock serves the cal bench).  The deck must run
+    at trtol 1: at ngspice's 7 its 1 ns step ceiling decided fs_hot's replica trial at code 3
+    as a pass, which 0.1, 0.05 and 0.02 ns ceilings, and 1 ns with trtol 1, all fail (model
+    notes)."""
     body = open(os.path.join(ROOT, "benches", "cal.sp")).read().split("\n", 1)[1]
     body = body.replace("$ROOT", ROOT)
     if not re.search(r"^option trtol=1$", body, flags=re.M):
         fail("benches/cal.sp does not run at option trtol=1")
+    # the search alone: the deck's transient ends at lock, before its write of the critical row
+    body, n = re.subn(r"^let search_only = 0$", "let search_only = 1", body, flags=re.M)
+    if n != 1:
+        fail("benches/cal.sp has no search_only line to set")
     text = run("cal", [body], work, "the cal deck, the transistors' calibration",
                may_fail=("tf", "tr", "tx", "td"))
     log = os.path.join(work, "cal.log")
