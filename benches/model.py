@@ -21,6 +21,7 @@ KIT_HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 FLIP_SEEDS = 16          # dies of the flip-point statistics (fixed seeds 1..16)
 SIM = ["option method=gear", "option reltol=1e-3"]
+CTL_SIM = ["option klu", "option bypass=1"]   # the control's block only (deck ctl)
 CPU = {}                 # CPU seconds of the ngspice runs, by deck
 
 
@@ -184,7 +185,9 @@ def control_edges(work):
                 M.append(f"meas tran {n}a when v({sig})=$&{lv} {d}=1 from={lo}n to={hi}n")
                 M.append(f"let {n} = ({n}a - {ref}) * 1e9")
                 names.append(n)
-    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1"] + SIM + [
+    # KLU and bypass, as in the column bench: on Sparse 1.3 the factor took a fifth of this
+    # deck's time.  The edges moved by 9 ps at most (tt); a 0.02 ns step ceiling moves them 60 ps
+    L += [".csparam vddc = {vdd}", ".control", "set num_threads=1"] + SIM + CTL_SIM + [
         "save v(clk) v(rpchb) v(rwen) v(footr) v(boostr) v(rwl) v(pchb) v(wl15) v(sae)",
         "tran 0.05n 160n", "let vh = vddc / 2", "let vl = 0.2 * vddc", "let vu = 0.8 * vddc"]
     L += M + echo(names) + [".endc", ".end"]
@@ -641,6 +644,9 @@ def main():
     print(f"access_error_pct = {err:.2f}")
     blocks = sum(v for k, v in CPU.items() if k not in ("cal", "access"))
     print(f"cpu_blocks_s = {blocks:.1f}")
+    print(f"cpu_ctl_s = {CPU['ctl']:.1f}")
+    print(f"cpu_replica_s = {CPU['replica']:.1f}")
+    print(f"cpu_flips_s = {sum(v for k, v in CPU.items() if k.startswith('flip')):.1f}")
     print(f"cpu_cal_s = {CPU['cal']:.1f}")
     print(f"cpu_access_s = {CPU['access']:.1f}")
     with open(os.path.join(work, "model_parameters.txt"), "w") as f:
