@@ -103,6 +103,28 @@ The largest process of each run held 1.9 GB (the cal deck and the one-read deck 
 control block (deck ctl) is about 90 s of the block simulations, most of it ngspice's set-up of
 the control's kit cells.
 
+Since 2026-12-25 (evening) the control block runs on KLU with device bypass (it ran on the Sparse
+solver, whose factorisation was a fifth of its time; its edges moved 9 ps at most at tt, against
+60 ps between a 0.05 and a 0.02 ns step ceiling), and the bench reads the cal deck only up to
+lock (the deck's `search_only`; it reads nothing after it).  The following table gives the CPU
+of each run before and after, user and system time of `signoff sim signoff/erdon.toml model
+--corner C -j 1` (runs /tmp/s14/hC/base and /tmp/s14/hC/ev2 of 2026-12-25, on a machine shared
+at load 4 to 10, about 10 % of noise); every figure the sign-off reads stayed (code_error 0,
+access error within 0.2 %, bank fit within 0.06 mV, the decision margins within 0.8 mV, the
+narrowest, fs_hot's failing trial, up from 21.0 to 21.8 mV).
+
+| corner | before | after |
+|---|---|---|
+| tt | 360 s | 232 s |
+| ss_cold | 367 s | 239 s |
+| sf_cold | 370 s | 221 s |
+| fs_hot | 488 s | 390 s |
+| ff_hot | 401 s | 210 s |
+
+At fs_hot the cal deck's search alone is about 245 s up to lock; the bench repeats the cal bench's
+search there, which only a shared result (a cache, which the sign-off's benches may not keep)
+would save.
+
 ## 4. The planted fault
 
 `tests/faults/bank_half_unit.patch` draws unit 0 of `cells/nbl_bank.spice` at 5.3 um square in

@@ -99,6 +99,21 @@ signoff/erdon.toml cal --corner C --at vdd=V -j 1`, 107 to 145 s CPU a run):
 | ff_hot | 1 | 0 | 6 | 0 | 3.74 | 0.67 | 2.27, 2.20 | 3.1 | 1575 | 18741 |
 
 
+The cal deck's transient stops when CAL_DONE rises, sets EN and WE to rise 20 ns before the
+third CLK edge after lock and ends 45 ns after that edge, where it ran to 1,700 ns with the write
+at 1,620 ns (2026-12-25, evening).  EN and WE are sources with no point before 1,700 ns that are
+altered only at the pause, so the run up to lock is the same to the digit: codes, cycles, flags,
+tap_err_mv and tap_step_mv unchanged at the five corners and at fs, 1.14 V, 70 C; the critical
+row's boosted window moved 0.5 to 2.8 ps (boost_window_err_pct 0.14 to 3.10 %, limit 10).  Two
+first forms failed: EN and WE driven from DONE changed the run before lock in its last digits
+(the replica's window moved 12 ps; boost_window_err_pct at tt 0.57 to 0.12 %), and the write on
+the second edge after lock came 27 ps early at ss_cold (0.34 to 0.89 %): something still
+settles after lock (11 ps on the third edge, 6 ps after eight cycles, none after 24; the node was
+not found), so the write stands on the third edge.  CPU of `signoff sim signoff/erdon.toml cal
+--corner C --at vdd=V -j 1` (runs /tmp/s14/hC/base and ev2): tt 203 -> 129 s, ss_cold 173 ->
+118 s, sf_cold 181 -> 130 s, fs_hot 329 -> 268 s, ff_hot 166 -> 126 s, fs, 1.14 V 287 -> 254 s;
+at fs_hot the search up to lock is most of it.
+
 ## 3. The NBL bench after the bank change
 
 `signoff sim signoff/erdon.toml nbl --corner ff_hot`: rail -235.6 mV (limit -250; first cut
