@@ -8,12 +8,13 @@ ERDON design review table
 1. Scope
 --------
 
-This table answers every finding of the two reviews of ERDON: the review of the plan (F1 to F12),
-the second reading's two cases, and the review of the landed first cut (R1 to R9).  For each it
+This table answers every finding of the reviews of ERDON: the review of the plan (F1 to F12),
+the second reading's two cases, the review of the landed first cut (R1 to R9) and the review of
+the landed design (D1 to D6).  For each it
 gives the failing case, its severity, the fix or the reason for none, the test or run that answers
 it, and the result.  Severity is *binding* where a specification row or the silicon's function
 depends on it, *project* where a project row or budget does, and *method* where only the way a
-figure is obtained does.  A figure names its run; run names are those of section 5.  A result
+figure is obtained does.  A figure names its run; run names are those of section 6.  A result
 marked **pending** stands in the pending list (``signoff/pending``) with its best figure.
 
 2. Review of the plan (F1 to F12)
@@ -267,7 +268,91 @@ The table below gives the first cut's review findings.
      - row ``pattern_duty``: the column bench, calibration included, at 40 % and 60 % duty at ss_cold
      - met: the column's pattern at 40 % duty at ss_cold 0 errors, access 9.71 ns, and at sf_cold 40 % and 60 % 0 errors (/tmp/s8/col); row ``pattern_duty`` 0 errors at 40 % and 60 % duty (CI-5, access 9.707 and 9.730 ns; CI-6, after FOOT waits for WEN, 0 errors, access 9.708 and 9.730 ns)
 
-5. Runs
+5. Review of the landed design (D1 to D6)
+-----------------------------------------
+
+The table below gives the landed design's review findings.  D2 to D4 belong to the margin issue
+that follows; until it lands their result reads "next issue".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 8 22 22 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - D1
+     - rail_rise measured before the boost
+     - at sf_cold WLEN rises 0.4 ns before BOOST, so the window's reference was the idle rail,
+       -0.84 mV, clamped to 1 mV: 2236 % (CI-6) was that artefact, and code 1 lowers V_low by
+       27.6 mV, not the "2 mV" the documents gave
+     - project
+     - the row ``rail_rise`` replaced by two rows on the blm bench's nominal die, on the control's
+       recorded lines: ``rail_rise7`` (the rise from the plates' fall to the array wordline's fall
+       over the depth, code 7, no clamp) and ``vlow_match`` (the array's V_low against the
+       replica's from TAP at the same code); the column bench windows its own rail figures the same
+       way (printed, no row); the old figures stay in the write-path notes, section 6
+     - rows ``rail_rise7`` (at most 25 % at ss_cold and sf_cold) and ``vlow_match`` (within 10 mV
+       at every corner)
+     - **pending** (both): rise over depth at code 7 72.2 % (ss_cold), 66.1 % (sf_cold), 54 to 63 %
+       elsewhere; the array's V_low above the replica's by +18.5 (ss_cold), +16.1 (sf_cold),
+       +15.2 (fs_hot), +9.1 mV (tt), -6.5 mV at ff_hot (``signoff sim signoff/erdon.toml blm
+       --corner C --samples 0``, 2026-12-25, runs /tmp/s14/hA/runs/n_*; CI-8 gives the same rows);
+       the gap is D2's offset, so D2's fix is the first attempt on both
+   * - D2
+     - the head of the write is not chained
+     - FOOT off on tap 4 with the bitlines' charge still on the rail (+7.9 mV sf_cold, +11.6 mV fs
+       at 1.14 V, 0 C); the plate leads WL15 by 0.17 ns at sf_cold, by one gate
+     - binding
+     - next issue (FOOT off once the rail is near ground, the wordline gated on the plates' fall);
+       the datasheet (section 4) now says what the control does
+     - next issue; ``vlow_match`` already measures the offset's effect
+     - next issue
+   * - D3
+     - the power margin rests on fifteen undrawn columns
+     - 6 fF a bitline and no sense-amplifier, driver or trunk loads in columns 0 to 14; the CLK
+       pin's flop clocks off the meter
+     - binding
+     - next issue
+     - next issue
+     - next issue
+   * - D4
+     - read access holds only with a strong clock and unloaded trunks
+     - a clkbuf_4 on CLK adds about 1.5 ns; 40 to 60 fF of trunk about 0.3 ns at ss_cold
+     - binding
+     - next issue
+     - next issue
+     - next issue
+   * - D5
+     - drift measured only in the direction that gains assist
+     - on fs the replica locks 3 to 4 codes at 1.14 V, 0 C and 5 to 7 at 1.14 V, 70 C, so a part
+       calibrated cold and then warm runs short of assist
+     - binding
+     - none needed: every direction holds mean over sigma 6 on its own; the datasheet (section 5)
+       gives the drift of each direction and when a recalibration restores the hot code
+     - ``make drift``: four configurations (margins/drift/), 50 dies at ss and fs each, each
+       write direction on its own
+     - met outside CI (2026-12-25, runs /tmp/s14/drift/*; control notes, section 8): the least
+       margin, calibrated at 1.14 V, 0 C and written at 1.14 V, 70 C on fs, mean over sigma 6.72
+       (write 0) and 6.35 (write 1), mean 108 mV, lowest die 67.4 mV; the other directions 10.4
+       to 14.7
+   * - D6
+     - ``make macro`` failed on a fresh clone
+     - "there is no file build/layout/column_core.gds"; with the layout, two whole-macro runs
+     - method
+     - ``make macro`` builds the layout first and names the tt point (``--at vdd=1.2``), so the
+       1.0 V stretch run stays in ``make test``; it prints the figures whatever the verdict on the
+       pending power_budget row and fails on a missing figure or a bit in error
+     - a fresh clone with an empty HOME: ``make macro``
+     - met: one transient, 0 errors, access 4.568 ns, 59.80 uW, code 1 after 6 cycles (2026-12-25,
+       clone /tmp/s14/fresh, 35 min wall, 1,912 CPU-s; the run before the last fix of the target,
+       whose figures it printed); CI-8 runs the same bench at tt in ``make test``
+
+6. Runs
 -------
 
 The runs that the results name are these.
