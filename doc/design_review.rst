@@ -48,9 +48,14 @@ The table below gives the plan review's findings in the project's words.
      - binding
      - boost before wordline; C_F 1.6 pF MIM on the rail; V_low taken as the highest level of the
        low bitline while the wordline is high, in a write that flips all 16 bits
-     - row ``rail_rise``: ``column.rail_rise_pct`` at most 25 % at ss_cold and sf_cold; the blm
-       bench's V_low
-     - **pending** (``rail_rise``): the flipping row lifts the rail by a few mV, but where code 1 locks the figure is that rise over code 1's step of about 2 mV: 2697 % at ss_cold and 10186 % at sf_cold (CI-4); 25 % would need about 30 pF of C_F under the ff_hot limit (write-path notes, section 6)
+     - rows ``rail_rise7`` (the rise from the plates' fall to the wordline's fall over the depth,
+       code 7, at most 25 % at ss_cold and sf_cold) and ``vlow_match`` (the array's V_low against
+       the replica's at the same code, within 10 mV), both on the blm bench's nominal die; the blm
+       bench's V_low (the old row ``rail_rise`` was windowed wrong, D1)
+     - **pending** (``rail_rise7``, ``vlow_match``): 72.2 % at ss_cold and 66.1 % at sf_cold; the
+       array 18.5 mV above the replica at ss_cold (section 5, D1).  The old row's figures, 2697 %
+       and 10186 % (CI-4), 2508 % and 2236 % (CI-6), divided by a clamped idle rail and are not the
+       rail's rise
    * - F3
      - the +100 mV tap used as a current sink
      - with the rail on TAP during the cells' fight, 8 cells draw 80 to 320 uA for up to 2 ns
@@ -76,12 +81,14 @@ The table below gives the plan review's findings in the project's words.
      - drift bench (calibrate at 1.32 V and 70 C, judge BLM at 1.14 V and 0 C on ss and fs) and the sense-margin rows
      - sense margin met outside CI: room at SAE over the latch's own offset, mean over sigma 12.6
        at ss_cold and 10.6 at sf_cold, 200 dies each, no wrong read (``make sense``, runs
-       /tmp/s9/sense/ss and /tmp/s9/sense/sf; control notes, section 7).  Drift met outside CI
-       (``make drift``, rows ``blm_drift`` and ``blm_drift_mean`` of ``margins/drift.toml``, 50 dies
-       a corner, run /tmp/s10/B; control notes, section 8): calibrated at 1.32 V and 70 C and
-       written at 1.14 V and 0 C, the worse direction's BLM mean over sigma is 16.8 (mean
-       217.1 mV) on ss and 14.6 (mean 187.6 mV) on fs; the hot, high-supply calibration locks code 1
-       or 2 on ss and 5 or 6 on fs, at or above the codes the cold dies lock for themselves
+       /tmp/s9/sense/ss and /tmp/s9/sense/sf; control notes, section 7).  Drift met outside CI in
+       every direction of the finding (``make drift``, one configuration a direction under
+       margins/drift/, 50 dies a corner, each write direction on its own; runs /tmp/s14/drift/* of
+       2026-12-25; control notes, section 8): 1.32 V, 70 C to 1.14 V, 0 C mean over sigma 12.7
+       on fs (14.5 on ss); 1.32 V, 0 C to 1.14 V, 0 C 10.4 (14.1); 1.14 V, 70 C to 1.14 V, 0 C
+       13.3 (13.8); and the direction review D5 added, 1.14 V, 0 C to 1.14 V, 70 C, 6.35 on fs
+       (write 1, mean 108 mV; 10.1 on ss), the least (section 5).  The first run of the first
+       direction (/tmp/s10/B) judged the worse of the two directions: 14.6 on fs
    * - F6
      - the replica's trial was not the array's write
      - FSM-timed trials gave 25 to 50 ns boosted windows against a few ns in the array
