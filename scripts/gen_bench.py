@@ -14,7 +14,8 @@ A decoder that aliases two rows, or opens two at once, fails step 2 or 3.
 Rows alternate the checkerboard phase, so every read toggles every Q: read access
 is timed on every bit of every read, in both directions.
 Calibration runs first, from RST_N release, on the transistors; the pattern
-starts at a fixed cycle, and the deck checks that CAL_DONE was high by then.
+starts at a fixed cycle, and the deck checks that CAL_DONE was high a cycle before
+(the control takes accesses from the cycle after lock).
 """
 import argparse
 import os
@@ -25,7 +26,13 @@ T = 50e-9          # 20 MHz
 T0 = 20e-9         # first CLK rising edge
 TR = 0.1e-9        # input edge time
 SETUP = 20e-9      # inputs change this long before the edge
-K_START = 32       # pattern starts here; the calibration needs at most 28 cycles
+# Cycle at which the pattern starts.  The control takes accesses from the cycle after CAL_DONE
+# rises, so a pattern can start at the calibration's count (whole cycles from RST_N's release,
+# in cycle 1) plus 3; each deck checks CAL_DONE a cycle before its start and fails loudly if it
+# is low.  A further code costs the calibration 3 cycles (27 at most, design notes).
+MACRO_START = 16   # tt locks in 6 cycles, tt at 1.0 V in 9 (code 2): 4 to spare at 1.0 V
+COL_START = 20     # fs_hot at 1.14 V locks in 14 cycles, every other corner in 6 (CI-6): a
+                   # code to spare at fs_hot, 11 cycles elsewhere
 # Transient settings of the macro-sized decks: gear integration with KLU, reltol 1e-3 and a
 # 0.25 ns ceiling on the step.  A 2 ns ceiling was checked on the first cut's calibration at tt
 # (same code and cycles as trapezoidal integration with 0.1 ns; design notes), but the reworked
@@ -38,6 +45,11 @@ K_START = 32       # pattern starts here; the calibration needs at most 28 cycle
 # reltol is ngspice's default 1e-3: at 3e-3 the 0.25 ns steps crossed the sense latch's
 # regeneration in one step and the ff_hot column read row 15 inverted in every column with a
 # 190 mV split at the latch (design notes of the control, failure 10).
+# Most steps sit at the ceiling (77 % of them in the column deck at ss_cold), and the figures
+# follow it: a cut of the column deck at ss_cold read access 9.92, 9.70, 9.51 and 9.39 ns at
+# 0.5, 0.25, 0.125 and 0.0625 ns, and 9.39 ns with trtol 1 (the truncation error held, the
+# ceiling 0.25 or 1 ns, about 1.6 times the CPU).  The ceiling stays at 0.25 ns, where every
+# figure of the sign-off was taken.
 SIM_OPTIONS = ["option method=gear", "option klu", "option reltol=1e-3", "option bypass=1"]
 TMAX = "0.25n"
 
@@ -131,12 +143,15 @@ def stimulus(sched, ncyc, t_end, rst):
     return L
 
 
-def q_loads():
-    """Each Q drives a kit flip-flop's D, clocked by CLK, and 20 fF of wire (review R4)."""
+def q_loads(outs=None):
+    """Each Q drives a kit flip-flop's D, clocked by CLK, and 20 fF of wire (review R4).  outs:
+    [(node, n)] for outputs that stand for n columns each: n flip-flops and n times the wire."""
     L = []
-    for b in range(16):
-        L.append(f"XQF{b} CLK Q{b} 0 0 VDDX VDDX QF{b} sky130_fd_sc_hd__dfxtp_1")
-        L.append(f"CQ{b} Q{b} 0 20f")
+    for q, n in outs or [(f"Q{b}", 1) for b in range(16)]:
+        for i in range(n):
+            f = q[1:] if n == 1 else f"{q[1:]}_{i}"
+            L.append(f"XQF{f} CLK {q} 0 0 VDDX VDDX QF{f} sky130_fd_sc_hd__dfxtp_1")
+        L.append(f"CQ{q[1:]} {q} 0 {20 * n}f")
     return L
 
 
@@ -159,9 +174,9 @@ def wave_lines(windows, nodes):
     return L
 
 
-def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas, k_start=K_START,
-               extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_span=(16, 80),
-               tmax=TMAX, waves=()):
+def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas, k_start,
+               extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_rows=(),
+               tmax=TMAX, waves=(), q_out=None, write_init=()):
     K_START = k_start
     ops = ops or pattern()
     ncyc = K_START + len(ops)
@@ -175,13 +190,14 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L += stimulus(sched, ncyc, t_end, [(0, 0), (t_rel, 1)])
     L += dut_lines
     L += list(extra_lines)
-    L += q_loads()
+    L += q_loads(q_out)
     L.append(".csparam vddc = {vdd}")
     L.append(".control")
     L.append("set num_threads=1")
+    qsave = [q.lower() for q, _ in q_out] if q_out else [f"q{b}" for b in range(16)]
     L.append("save " + " ".join(["v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_flag)",
                                   "v(code0)", "v(code1)", "v(code2)", "vdd#branch"]
-                                 + [f"v(q{b})" for b in range(16)] + probe_lines))
+                                 + [f"v({q})" for q in qsave] + probe_lines))
     L += SIM_OPTIONS
     L.append(f"tran {tmax} {ns(t_end)}")
     L.append("let vh = vddc / 2")
@@ -189,7 +205,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     t_start = edge(K_START)
     L.append("let tdone = -1")
     L.append(f"meas tran tdone when v(cal_done)=$&vh rise=1 from={ns(t_rel)}")
-    L.append(f"meas tran donest find v(cal_done) at={ns(t_start - 1e-9)}")
+    L.append(f"meas tran donest find v(cal_done) at={ns(t_start - T - 1e-9)}")
     L.append(f"meas tran cflag find v(cal_flag) at={ns(t_start - 1e-9)}")
     for i in range(3):
         L.append(f"meas tran cc{i} find v(code{i}) at={ns(t_start - 1e-9)}")
@@ -204,9 +220,6 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L.append("let errors = 0")
     L.append("let accmax = 0")
     L.append("let accmiss = 0")
-    L.append("let risemax = 0")
-    L.append("let ratmax = 0")
-    L.append("let wlmiss = 0")
     nread = 0
     # read access is timed only where Q must toggle: the bit's previous read was checked too
     # and expected the other value (the first read, and a read after an unchecked one, are not)
@@ -219,14 +232,22 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
         te = edge(k)
         # CLK at the macro's pin, after its buffer
         L.append(f"meas tran c{k} when v(clk)=$&vh rise=1 from={ns(te - 2e-9)} to={ns(te + 10e-9)}")
+        # an output that stands for n columns (a copy, column_dut) is read once and counts n bits
+        qs = [q_nodes(op[2], b) if callable(q_nodes) else q_nodes[b] for b in range(16)]
         for b in range(16):
-            q = q_nodes(op[2], b) if callable(q_nodes) else q_nodes[b]
+            q = qs[b]
             if q is None:
                 last[b] = None
                 continue
             e = op[4][b]
+            if qs.index(q) < b:
+                if op[4][qs.index(q)] != e:
+                    sys.exit(f"error: read of row {op[2]}: {q} stands for bits of both values")
+                last[b] = e
+                continue
+            n = qs.count(q)
             L.append(f"meas tran s{k}_{b} find v({q}) at={ns(te + 45e-9)}")
-            L.append(f"let errors = errors + ((s{k}_{b} gt vh) ne {e})")
+            L.append(f"let errors = errors + {f'{n} * ' if n > 1 else ''}((s{k}_{b} gt vh) ne {e})")
             toggles = last[b] is not None and last[b] != e
             last[b] = e
             if not toggles:
@@ -239,17 +260,24 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
             L.append(f"  let accmax = max(accmax, a{k}_{b} - c{k})")
             L.append("end")
     L.append("if donest lt vh")
-    L.append("  echo \"error: CAL_DONE low when the pattern started\"")
+    L.append("  echo \"error: CAL_DONE low a cycle before the pattern, so its first access was ignored\"")
     L.append("  let errors = errors + 1000")
     L.append("end")
     # power over the alternating read/write part (steps 2 and 3)
     ta, tb = edge(K_START + power_span[0]), edge(K_START + power_span[1])
     L.append(f"meas tran iavg avg vdd#branch from={ns(ta)} to={ns(tb)}")
     L.append("let power_uw = -iavg * vddc * 1e6")
+    # write_meas on the writes that flip every bit of a row whose 16 cells are all simulated
+    # (rail_rows): the row's previous write wrote the complement
     if write_meas:
+        L += list(write_init)
+        held = {}
         for k in range(ncyc):
             op = sched.get(k)
-            if op and op[1] == 1 and K_START + rail_span[0] <= k < K_START + rail_span[1]:
+            if not op or op[1] != 1:
+                continue
+            prev, held[op[2]] = held.get(op[2]), op[3]
+            if op[2] in rail_rows and prev and all(a != b for a, b in zip(prev, op[3])):
                 L += write_meas(k, edge(k))
     L += extra_meas
     L.append("echo \"errors = $&errors\"")
@@ -306,12 +334,59 @@ def colpath():
     return L
 
 
-def column_dut():
-    """The column bench's device: erdon with columns 0-14 cut down to row 15's write path."""
+def kit_devices(cell):
+    """Ports and kit device lines (split in words) of one of our cells, cells/CELL.spice."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", f"{cell}.spice")
+    m = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", open(path).read(), re.M | re.S)
+    if not m:
+        sys.exit(f"error: no subckt {cell} in {path}")
+    lines = [ln.split() for ln in m.group(2).splitlines() if ln.startswith("X")]
+    if not lines or any(not ln[5].startswith("sky130_fd_pr__") or
+                        any(w.startswith(("m=", "mult=")) for w in ln[6:]) for ln in lines):
+        sys.exit(f"error: {path}: only kit devices without m can be merged")
+    return m.group(1).split(), lines
+
+
+def colpath_copy(n):
+    """colpath for n columns of one data polarity as one copy: every kit device of the row-15
+    cell, precharge, write driver and sense amplifier carries m = n (and the kit's mult = n, the
+    mismatch of their mean; no figure reads it), the held cells those of n columns.  Its
+    bitlines move as each of its columns' do; it loads WL15, the control's lines and the rail
+    as n columns.  m stands on kit devices only, never on a subcircuit of ours (ngspice refuses
+    it there or drops it).  One write driver stays whole on D1, the data register's
+    own output, so that register drives one driver's load; the other n - 1 take D, a copy of
+    D1 (a register driving n drivers moved D 1.2 ns later at sf_cold)."""
+    L = [f".subckt colpath{n} WL BL BLB D D1 WEN PCHB SAE Q VDD VSS NBL"] + held_cells(columns=n)
+    for tag, cell in (("c", "bitcell"), ("p", "precharge"), ("w", "write_driver"),
+                      ("s", "sense_amp")):
+        k = n - 1 if cell == "write_driver" else n
+        ports, lines = kit_devices(cell)
+        for ln in lines:
+            nodes = [x if x in ports else f"{tag}_{x}" for x in ln[1:5]]
+            L.append(f"X{tag}{ln[0][1:]} {' '.join(nodes)} {' '.join(ln[5:])} mult={k} m={k}")
+    L.append("XWD1 D1 WEN BL BLB NBL VDD VSS write_driver")
+    L.append(f".ends colpath{n}")
+    return L
+
+
+# columns 0-14 of the column bench by the polarity of their data: the checkerboard gives every
+# even column one value and every odd column the other, in every row and every write
+COPIES = (("E", [b for b in range(15) if b % 2 == 0]), ("O", [b for b in range(15) if b % 2]))
+
+
+def column_dut(copies=False):
+    """The column bench's device: erdon with columns 0-14 cut down to row 15's write path; with
+    copies, the columns of each data polarity are one copy (colpath_copy), outputs QE and QO."""
     wl = " ".join(f"WL{i}" for i in range(16))
-    L = colpath()
+    groups = COPIES if copies else [(str(k), [k]) for k in range(15)]
+    L = []
+    if copies:
+        for _, cols in groups:
+            L += colpath_copy(len(cols))
+    else:
+        L += colpath()
     ports = ("CLK EN WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) + " "
-             + " ".join(f"Q{i}" for i in range(16)) + " RST_N CAL_DONE CAL_FLAG CODE0 CODE1 CODE2 VDD VSS")
+             + " ".join(f"Q{c}" for c, _ in groups) + " Q15 RST_N CAL_DONE CAL_FLAG CODE0 CODE1 CODE2 VDD VSS")
     L.append(".subckt erdon_col " + ports)
     L.append("XCTL CLK EN WE A0 A1 A2 A3 " + " ".join(f"D{i}" for i in range(16)) +
              " REQP REQT0 REQT1 CODE0 CODE1 CODE2 CAL_DONE AR0 AR1 AR2 AR3 " +
@@ -320,18 +395,29 @@ def column_dut():
              " MC0 MC1 MC2 FCLK VDD VSS control")
     L.append("XCAL FCLK RST_N ALL0 ALL1 CODE0 CODE1 CODE2 CAL_DONE CAL_FLAG REQP REQT0 REQT1 VDD VSS erdon_cal")
     L.append("XDEC AR0 AR1 AR2 AR3 WLEN " + wl + " VDD VSS row_decoder")
-    for k in range(15):
-        L.append(f"XCOL{k} WL15 BL{k} BLB{k} DR{k} WEN PCHB SAE Q{k} VDD VSS NBL colpath")
+    # a copy's data comes from the register of its first column, through an ideal copy of that
+    # register's output for all but one of its write drivers; the other registers of that
+    # polarity drive nothing
+    for c, cols in groups:
+        if copies:
+            L.append(f"EDC{c} DC{c} 0 DR{cols[0]} 0 1")
+            L.append(f"XCOL{c} WL15 BL{c} BLB{c} DC{c} DR{cols[0]} WEN PCHB SAE Q{c} VDD VSS NBL "
+                     f"colpath{len(cols)}")
+        else:
+            L.append(f"XCOL{c} WL15 BL{c} BLB{c} DR{c} WEN PCHB SAE Q{c} VDD VSS NBL colpath")
     L.append(f"XCOL15 {wl} BL15 BLB15 DR15 WEN PCHB SAE NBL Q15 VDD VSS FOOT BOOST MC0 MC1 MC2 column_core")
-    # the drawn column 15 brings its own extracted wiring; the others get their wire load
-    for k in range(15):
-        L.append(f"XWIRE{k} BL{k} BLB{k} NBL {wl} VSS wireload")
+    # the drawn column 15 brings its own extracted wiring; the others get their wire load, each
+    # column's on its own (or its copy's) bitlines
+    for c, cols in groups:
+        for k in cols:
+            L.append(f"XWIRE{k} BL{c} BLB{c} NBL {wl} VSS wireload")
     L.append("XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD VSS replica_column")
     L.append(".ends erdon_col")
     pins = ports.replace(" VSS", " 0")
     L.append("XDUT " + pins + " erdon_col")
-    # checked outputs: column 15 on every row, every column on row 15
-    q = lambda row, b: f"q{b}" if (b == 15 or row == 15) else None
+    # checked outputs: column 15 on every row, every column on row 15 (a copy's for its columns)
+    out = {b: f"q{c.lower()}" for c, cols in groups for b in cols}
+    q = lambda row, b: "q15" if b == 15 else (out[b] if row == 15 else None)
     return L, q
 
 
@@ -498,18 +584,30 @@ def reset_deck(path):
     C = [1 - x for x in A[1]]          # new data for row 1 (reset before WL)
     D = [1 - x for x in A[3]]          # new data for row 3 (reset after WL)
     G = [1] * 16                       # garbage written to row 0 while calibrating: ignored
-    # at tt the calibration locks in 6 cycles; each reset is given 10 before the next access
-    sched = {16: (1, 1, 0, A[0]), 17: (1, 1, 1, A[1]), 18: (1, 1, 2, A[2]), 19: (1, 1, 3, A[3]),
-             20: (1, 1, 2, B), 24: (1, 1, 0, G),
-             32: (1, 1, 1, C), 44: (1, 1, 3, D)}
+    # RST_N is released 35 ns after an edge, one cycle after it fell.  At tt the calibration
+    # locks in 6 cycles and the control takes accesses from the cycle after lock: from the 8th
+    # edge after the release.  Each access after a (re)calibration is given 2 cycles more, and
+    # the deck checks CAL_DONE before it; the garbage write comes 4 cycles after its reset.
+    take, spare = 8, 2
+    k_old = 1 + take + spare                          # rows 0-3 written after calibration
+    k_b = k_old + 4                                   # row 2, reset during BOOST
+    k_c = k_b + 1 + take + spare                      # row 1, reset before the wordline
+    k_d = k_c + 1 + take + spare                      # row 3, reset after the wordline
+    k_m = k_d + 1 + 4                                 # reset in the recalibration's 4th cycle
+    k_r = k_m + 1 + take + spare                      # reads of rows 0-3
+    sched = {k_old: (1, 1, 0, A[0]), k_old + 1: (1, 1, 1, A[1]), k_old + 2: (1, 1, 2, A[2]),
+             k_old + 3: (1, 1, 3, A[3]), k_b: (1, 1, 2, B), k_b + 4: (1, 1, 0, G),
+             k_c: (1, 1, 1, C), k_d: (1, 1, 3, D)}
     # (cycle, ns after its edge) of each RST_N fall; release one cycle later, mid low phase.
     # At tt a write has BOOST 5.9-11.1 ns, its wordline 7.6-10.4 ns after the edge (design notes,
     # control): 6.5 ns is during BOOST before the wordline, 0.5 ns before any of it, 11.3 ns
     # after the wordline has fallen, while the plates rise.
-    falls = [(20, 6.5e-9), (32, 0.5e-9), (44, 11.3e-9), (49, 20e-9)]
-    reads = {62: 0, 63: 1, 64: 2, 65: 3}
+    falls = [(k_b, 6.5e-9), (k_c, 0.5e-9), (k_d, 11.3e-9), (k_m, 20e-9)]
+    reads = {k_r: 0, k_r + 1: 1, k_r + 2: 2, k_r + 3: 3}
     allowed = {0: (A[0], A[0]), 1: (A[1], C), 2: (A[2], B), 3: (A[3], D)}
-    ncyc = 67
+    # CAL_DONE a cycle before each access: high where it must be taken, low for the garbage
+    locked = [(k_old, 1), (k_b, 1), (k_b + 4, 0), (k_c, 1), (k_d, 1), (k_r, 1)]
+    ncyc = k_r + 5
     for k, r in reads.items():
         sched[k] = (1, 0, r, [0] * 16)
     t_end = edge(ncyc) + 5e-9
@@ -545,6 +643,13 @@ def reset_deck(path):
     L.append("let vh = vddc / 2")
     L.append("let reset_errors = 0")
     L.append("let torn_bits = 0")
+    for k, v in locked:
+        L.append(f"meas tran dn{k} find v(cal_done) at={edge(k - 1) - 1e-9:.6g}")
+        L.append(f"if (dn{k} gt vh) ne {v}")
+        L.append(f"  echo \"error: CAL_DONE {'low' if v else 'high'} a cycle before the access "
+                 f"at cycle {k}, so the access was {'ignored' if v else 'taken'}\"")
+        L.append("  let reset_errors = reset_errors + 1000")
+        L.append("end")
     for k, r in sorted(reads.items()):
         old, new = allowed[r]
         L.append(f"let mo = 0")
@@ -558,8 +663,7 @@ def reset_deck(path):
         L.append("  let reset_errors = reset_errors + 1")
         L.append("  let torn_bits = torn_bits + 16 - max(mo, mn)")
         L.append("end")
-    L.append(f"meas tran dn find v(cal_done) at={edge(reads and min(reads)) - 1e-9:.6g}")
-    L.append("let recal = dn gt vh")
+    L.append(f"let recal = dn{k_r} gt vh")
     L.append("echo \"reset_errors = $&reset_errors\"")
     L.append("echo \"torn_bits = $&torn_bits\"")
     L.append("echo \"recal = $&recal\"")
@@ -594,7 +698,7 @@ def main():
              "let nbl_min_mv = nblmin * 1000",
              "echo \"nbl_min_mv = $&nbl_min_mv\""]
     write_deck(os.path.join(a.out, "macro.sp"), "macro: ERDON pattern through all 256 bits",
-               header, dut, q, ["v(xdut.nbl)"], extra, k_start=16)
+               header, dut, q, ["v(xdut.nbl)"], extra, k_start=MACRO_START)
     # column: the same pattern with the figures of the critical column and the rail
     col_header = [
         "* column: the pattern through the critical (far) column 15, which is column_core with the",
@@ -606,58 +710,102 @@ def main():
         "* checkerboard into every row, every row read, its inverse into every row, every row read",
         "* (the macro bench proves the addresses distinct).",
         "* Prints errors, access_ns, far_bl_drop_mv (VDD less the lowest level of column 15's",
-        "* high bitline during the inverse writes, review F1: at most 100 mV), rail_rise_mv and",
-        "* rail_rise_pct (the largest rise of NBL while the wordline is high, in writes that flip",
-        "* all 16 bits, and that rise over the assist depth |NBL| before the wordline, review F2).",
+        "* high bitline during the inverse writes, review F1: at most 100 mV), and in the writes",
+        "* of row 15 that flip all 16 bits, from the bank's plate falling through VDD/2 to WL15",
+        "* falling through VDD/2 (review F2): rail_depth_mv (NBL's highest level from BOOST's",
+        "* rise to the plate's fall, less its lowest in that window), rail_rise_mv (its highest",
+        "* level in the window after that lowest, less the lowest) and rail_rise_pct (100 rise /",
+        "* depth, the largest over those writes).",
         "* Pins are driven through kit buffers and each Q loads a kit flip-flop and 20 fF (review",
         "* R4); the clock's high phase is the parameter duty (review R9 runs 0.4 and 0.6).",
         "* Writes wave_write.dat and wave_read.dat into the run folder: CLK, PCHB, WL15, "
         "BOOST,",
         "* SAE, Q15 and NBL over the first write and the first read of row 15 (make plots).",
     ] + [h for h in header if h.startswith(".include")]
+    # the bank's plates, named as in the drawn column's extracted netlist (its schematic names
+    # them xbank.pK); every sign-off run of this deck simulates the drawn column
+    plate = "v(xdut.xcol15.xbank_p{})"
+
     def rail(k, te):
-        return [f"let tw1 = -1", f"let tw2 = -1",
-                f"meas tran tw1 when v(xdut.wlen)=$&vh rise=1 from={te:.6g} to={te + 40e-9:.6g}",
-                f"meas tran tw2 when v(xdut.wlen)=$&vh fall=1 from={te:.6g} to={te + 40e-9:.6g}",
-                "if tw1 gt 0 and tw2 gt tw1",
-                f"  meas tran nlo min v(xdut.nbl) from={te:.6g} to=$&tw1",
-                "  meas tran nhi max v(xdut.nbl) from=$&tw1 to=$&tw2",
-                "  let risemax = max(risemax, nhi - nlo)",
-                "  let ratmax = max(ratmax, (nhi - nlo) / max(abs(nlo), 1e-3))",
-                "else",
-                "  let wlmiss = wlmiss + 1",
-                "end"]
-    ta, tb = edge(24 + 32), edge(24 + 48)
-    col_extra = ["let risemax = 0", "let ratmax = 0", "let wlmiss = 0"]
+        """The rail from the plate's fall to the wordline's in a write that flips all 16 bits
+        (review F2): the window opens as the plate of the locked code's lowest bit falls
+        through VDD/2 after BOOST rises, and closes as WL15 falls through VDD/2.  The rail's
+        level before the plate falls is its highest from BOOST's rise to the window's start;
+        the depth is that level less the window's lowest, the rise the window's highest after
+        its lowest less the lowest."""
+        t1 = f"{te + 40e-9:.6g}"
+        L = ["let tbr = -1", "let tpf = -1", "let twf = -1",
+             f"meas tran tbr when v(xdut.boost)=$&vh rise=1 from={te:.6g} to={t1}"]
+        for i in range(3):
+            pad = "  " * i
+            L += [f"{pad}if cc{i} gt vh",
+                  f"{pad}  meas tran tpf when {plate.format(i)}=$&vh fall=1 from=$&tbr to={t1}"]
+            L += [f"{pad}else"] if i < 2 else []
+        L += ["  " * i + "end" for i in reversed(range(3))]
+        L += ["if tbr gt 0 and tpf gt tbr",
+              f"  meas tran twf when v(xdut.wl15)=$&vh fall=1 from=$&tpf to={t1}",
+              "end",
+              "if twf gt tpf and tpf gt 0",
+              "  meas tran nb max v(xdut.nbl) from=$&tbr to=$&tpf",
+              "  meas tran nlo min v(xdut.nbl) from=$&tpf to=$&twf",
+              "  meas tran tlo min_at v(xdut.nbl) from=$&tpf to=$&twf",
+              "  meas tran nhi max v(xdut.nbl) from=$&tlo to=$&twf",
+              "  if nb gt nlo",
+              "    let rat = (nhi - nlo) / (nb - nlo)",
+              "    if nrail eq 0 or rat gt railrat",
+              "      let railrat = rat",
+              "      let raildep = nb - nlo",
+              "      let railrise = nhi - nlo",
+              "    end",
+              "    let nrail = nrail + 1",
+              "  else",
+              f"    echo \"error: write at {te * 1e9:.0f} ns: the plate's fall did not lower the rail\"",
+              "    let railmiss = railmiss + 1",
+              "  end",
+              "else",
+              f"  echo \"error: write at {te * 1e9:.0f} ns: no BOOST, plate or WL15 edge\"",
+              "  let railmiss = railmiss + 1",
+              "end"]
+        return L
+    ta, tb = edge(COL_START + 32), edge(COL_START + 48)
+    col_rail0 = ["let nrail = 0", "let railmiss = 0", "let railrat = 0",
+                 "let raildep = 0", "let railrise = 0"]
     col_end = [f"meas tran hbmin min v(hbl15) from={ta:.6g} to={tb:.6g}",
                "let far_bl_drop_mv = (vddc - hbmin) * 1000",
                "echo \"far_bl_drop_mv = $&far_bl_drop_mv\"",
-               "if wlmiss eq 0",
-               "  let rail_rise_mv = risemax * 1000",
-               "  let rail_rise_pct = ratmax * 100",
-               "  echo \"rail_rise_mv = $&rail_rise_mv\"",
-               "  echo \"rail_rise_pct = $&rail_rise_pct\"",
+               "if calcode eq 0",
+               "  echo \"error: code 0 boosts no plate; no rail figures\"",
                "else",
-               "  echo \"error: $&wlmiss writes showed no wordline; no rail rise\"",
+               "  if nrail gt 0 and railmiss eq 0",
+               "    let rail_depth_mv = raildep * 1000",
+               "    let rail_rise_mv = railrise * 1000",
+               "    let rail_rise_pct = railrat * 100",
+               "    echo \"rail_depth_mv = $&rail_depth_mv\"",
+               "    echo \"rail_rise_mv = $&rail_rise_mv\"",
+               "    echo \"rail_rise_pct = $&rail_rise_pct\"",
+               "  else",
+               "    echo \"error: $&nrail writes measured, $&railmiss missed; no rail figures\"",
+               "  end",
                "end"]
-    col_dut, col_q = column_dut()
+    col_dut, col_q = column_dut(copies=True)
+    col_qout = [(f"Q{c}", len(cols)) for c, cols in COPIES] + [("Q15", 1)]
     # one cycle each of the critical row's first write and first read, after calibration
     ops = column_pattern()
-    kw = 24 + next(i for i, o in enumerate(ops) if o[1] == 1 and o[2] == 15)
-    kr = 24 + next(i for i, o in enumerate(ops) if o[1] == 0 and o[2] == 15)
+    kw = COL_START + next(i for i, o in enumerate(ops) if o[1] == 1 and o[2] == 15)
+    kr = COL_START + next(i for i, o in enumerate(ops) if o[1] == 0 and o[2] == 15)
     wave_nodes = [("clk", "v(clk)"), ("pchb", "v(xdut.pchb)"), ("wl15", "v(xdut.wl15)"),
                   ("boost", "v(xdut.boost)"), ("sae", "v(xdut.sae)"), ("q15", "v(q15)"),
                   ("nbl", "v(xdut.nbl)")]
     waves = wave_lines([("wave_write.dat", edge(kw) - 5e-9, edge(kw) + 45e-9),
                         ("wave_read.dat", edge(kr) - 5e-9, edge(kr) + 45e-9)], wave_nodes)
     write_deck(os.path.join(a.out, "column.sp"), "column: ERDON pattern, critical column and row",
-               col_header, col_dut, col_q, ["v(xdut.nbl)", "v(xdut.wlen)", "v(hbl15)",
-                                            "v(xdut.pchb)", "v(xdut.wl15)", "v(xdut.boost)",
-                                            "v(xdut.sae)"], col_end,
-               k_start=24, ops=ops, rail_span=(32, 48), power_span=(0, 64),
+               col_header, col_dut, col_q, ["v(xdut.nbl)", "v(hbl15)", "v(xdut.pchb)",
+                                            "v(xdut.wl15)", "v(xdut.boost)", "v(xdut.sae)"]
+               + [plate.format(i) for i in range(3)], col_end,
+               k_start=COL_START, ops=ops, rail_rows=(15,), power_span=(0, 64),
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
-               write_meas=rail, waves=waves)
+               write_meas=rail, write_init=col_rail0, waves=waves, q_out=col_qout)
     nbl_deck(os.path.join(a.out, "nbl.sp"))
     nbl_codes_deck(os.path.join(a.out, "nbl_codes.sp"))
     leak_deck(os.path.join(a.out, "leak.sp"))
