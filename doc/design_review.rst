@@ -364,6 +364,19 @@ that follows; until it lands their result reads "next issue".
 
 The runs that the results name are these.
 
+- **CI-8**: the whole of ``.ci/run`` on a clean clone with an empty HOME and the shared folder
+  beside it, started 01:18 UTC on 2026-12-26, on the commit "Merge commit '65eef16'" (the blm,
+  cal, model and pattern benches' cost cut, the restated rail rows); its verdict and time are in
+  the README's results.  ``bash .ci/run`` remakes it.
+- **/tmp/s14/...** (2026-12-25 evening, single benches; each remade by the command named):
+  ``hA/runs/b_*`` and ``a_*`` (the blm bench before and after failure 18 of the control notes,
+  ``signoff sim signoff/erdon.toml blm --corner C --at vdd=V --at temp=T --samples 10 or 20
+  -j 1``), ``hA/runs/n_*`` (the nominal die, ``--samples 0``), ``hC/base`` and ``hC/ev2`` (cal
+  and model before and after, ``signoff sim signoff/erdon.toml cal|model --corner C --at vdd=V
+  -j 1``), ``hB/base_*`` and ``hB/n*_*`` (column and reset before and after,
+  ``signoff sim signoff/erdon.toml column --corner C --at duty=D --at vdd=V``), ``drift/NAME``
+  (``make drift``'s four directions), ``fresh`` (``make macro`` on a fresh clone, empty HOME).
+
 - **CI-6**: the whole of ``.ci/run`` on a clean clone with an empty HOME, 14:34 to 16:00 UTC on
   2026-12-25, on the commit "Notes: say what was measured, not a mechanism that was not
   examined" (the blm bench on the control's own lines, FOOT waiting for WEN); verdict SIGNOFF
