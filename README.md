@@ -96,6 +96,8 @@ SKY130 kit under `$PDK_ROOT` and the `signoff` tool on PATH); each installs what
 (pytest) first:
 
     make macro     # the main job: calibration, then the pattern through all 256 bits at tt
+                   # (draws the critical column first; one transient, about 30 CPU-min;
+                   # prints errors, access_ns, power_uw and the calibration's figures)
     make test      # unit tests, FSM bench, netlist checks, the whole sign-off, the pending list
 
 Other targets: `make blm` (BLM Monte Carlo, 200 dies at sf_cold, and its statistics), `make cal`
@@ -119,9 +121,11 @@ model's calibration over 1,000 dies a corner on a model-check run's parameters, 
 write-yield RUN=DIR` extrapolates the write yield from a sign-off run's BLM samples where they
 are Gaussian, and `make sense` runs the sense margin over 200 dies at ss_cold and sf_cold
 (outside CI, about half an hour a corner).  `make drift` calibrates 50 dies at ss and fs at
-1.32 V and 70 C and judges their BLM at 1.14 V and 0 C (review F5), and `make blm-die` runs six
-dies at tt and at fs with each die's own control driving its own array (review R2), through
-`margins/drift.toml` and `margins/blm_die.toml`, outside CI.
+one supply and temperature and judges their BLM at another, in the four directions of review F5
+(1.32 V, 70 C; 1.32 V, 0 C; 1.14 V, 70 C to 1.14 V, 0 C, and 1.14 V, 0 C to 1.14 V, 70 C),
+through one configuration a direction in `margins/drift/`, and `make blm-die` runs six dies at
+tt and at fs with each die's own control driving its own array (review R2), through
+`margins/blm_die.toml`; both outside CI.
 
 On a plain Debian machine whose `python3` is the distribution's, `make deps` installs numpy,
 pytest and matplotlib from the distribution (python3-numpy, python3-pytest, python3-matplotlib),
@@ -158,8 +162,8 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
   `leaves.toml` and the leaves' own benches; `layout/png.py` draws the layout plots.
 - `crossings/`: the configuration of the crossing corners (review R3), run by `make crossings`.
 - `margins/`: configurations run outside CI: the sense margin (`sense.toml`, bench
-  `benches/sense.py`, `make sense`), the drift of the locked code (`drift.toml`, `make drift`)
-  and the die's own control (`blm_die.toml`, `make blm-die`), both on `benches/blm.py`.
+  `benches/sense.py`, `make sense`), the drift of the locked code (`drift/`, one file a
+  direction, `make drift`) and the die's own control (`blm_die.toml`, `make blm-die`), both on `benches/blm.py`.
 - `flow/`: the FSM through the kit's stock OpenROAD flow (`run.sh`, `config.mk`, the SDC).
 - `doc/`: the design notes (`notes.md` and the notes of each area, `notes-*.md`), the review table
   (`design_review.rst`) and the plots (`img/`).
