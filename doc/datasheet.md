@@ -19,8 +19,10 @@ The figures below name the run that made them. CI-6 is the whole sign-off (`.ci/
 run` over every configuration) on a clean clone in the afternoon of 2026-12-25, CI-5 the one of
 the morning, before the blm bench ran on the control's own lines and before FOOT waited for WEN;
 the /tmp runs are single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in
-the design notes. The plots are drawn by `scripts/plots.py` (`make plots`) from CI-5's runs (the
-BLM normal-probability plot from CI-6's), and each names its run folder in its footer.
+the design notes. The plots are drawn by `scripts/plots.py` (`make plots`), each naming its run folder in its
+footer: the cycle timing from CI-8's column run at tt (the landed control, 2026-12-26), the assist
+depth per code from `make plots`' own nbl_codes runs of 2026-12-26 (build/plots/nbl_codes), the
+BLM normal-probability plot from CI-6's blm runs and the read access from CI-5's.
 
 ## 2. Pins
 
