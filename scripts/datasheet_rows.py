@@ -24,7 +24,7 @@ VIEWS = {
     "column": EXTRACTED,
     "reset": EXTRACTED,
     "nbl": EXTRACTED,
-    "blm": "replica schematic, row 15 with column 15 extracted, flip cell schematic",
+    "blm": "schematic (replica, row 15 of the array, the flip cell)",
     "cal": "schematic (control, FSM gates, replica, critical row path)",
     "snm": "schematic bitcell",
     "flip": "schematic bitcell",
