@@ -378,6 +378,18 @@ Failures met on the way (symptom, cause, fix):
     (no breakpoints) halved the replica's time but moved its levels by 1 to 5 mV, enough to move a
     die near a boundary to another code: not used.
 
+19. **The column bench's far bitline at sf_cold rose from 62.3 to 66.9 mV once the other fifteen
+    columns were two copies with m** (run /tmp/s14/hB/n2_col_sf, 2026-12-25).  Cause: a copy's
+    n write drivers hung on one data register, whose rising output then came 1.2 ns later at
+    sf_cold.  Fix: one write driver of each copy stays whole on its register and the other n - 1
+    take an ideal copy of that register's output; the register's edges match the old deck within
+    1 ps and the far bitline is 63.4 mV (run n3_col_sf).  The copies took the deck from 4,039 to
+    3,295 kit device instances and 2.74 to 2.11 GB a run.
+20. **ci8's macro at 1.0 V was killed by the kernel's out-of-memory killer** (2026-12-26, 01:29):
+    two 3.7 GB macro runs of a development bench beside the sign-off's own runs outgrew the
+    23 GB.  Nothing in the project changed; the run was repeated alone (README, results).  Two
+    macro-sized runs beside a sign-off at six jobs do not fit this machine.
+
 The following table gives V_low before (the ideal windows of the first bench) and after (the
 control's replayed lines, with the fix of failure 16), write 0, mean over the dies.
 

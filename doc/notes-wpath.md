@@ -235,6 +235,16 @@ The following table gives both on the nominal die (`signoff sim signoff/erdon.to
 | fs, 1.14 V, 70 C | 5 | 193.9 mV | 105.2 mV | 54.3 % | -52.58 / -54.49 mV | +13.09 / +15.66 mV |
 | ff_hot | 1 | 242.0 mV | 150.6 mV | 62.3 % | 45.40 / 45.82 mV | -6.06 / -6.46 mV |
 
+The column bench windows its own rail figures the same way (printed, no row): at the locked
+code, in the writes of row 15 that flip all 16 bits, from the plate of the code's lowest bit
+falling through VDD/2 to WL15's fall; runs /tmp/s14/hB/n3_col_* (`signoff sim
+signoff/erdon.toml column --corner C --at duty=0.5 --at vdd=V -j 1`, 2026-12-25): depth 30.3 mV
+and rise 32.2 mV at ss_cold (106 %, code 1), 15.0 and 21.9 mV at sf_cold (146 %), 34.2 and
+52.8 mV at ff_hot (155 %), 138.1 and 71.8 mV at fs, 1.14 V, 70 C (52 %, code 5).  At ss_cold NBL
+is at +22 mV when the plate starts to fall, reaches -8 mV, and the flipping cells lift it to
++24 mV 1.3 ns later; WL15 falls 5.3 ns after the plate.  The extracted column's nets carry
+Magic's flattened names, so the deck probes xcol15.xbank_pK, not xcol15.xbank.pK.
+
 At ss_cold the rail sits at +15.7 mV before the plates fall, reaches -190.5 mV and climbs back to
 -41.3 mV by the wordline's fall (the waveform read by hand).  The rise over depth is 54 to 72 %:
 at a fixed code it is the flipping row's charge and the pull-ups' current over the bank's
