@@ -42,38 +42,38 @@ the specification and of the project with its limit, worst result, corner, view 
 review table (`doc/design_review.rst`) gives each review finding's test and result; unmet rows
 stand in `signoff/pending` with their best figures.
 
-Runs: **CI-6** is the whole of `.ci/run` on a clean clone with an empty HOME, 14:34 to 16:00
-UTC on 2026-12-25, on commit "Notes: say what was measured, not a mechanism that was not
-examined"; after it came documents (these results, the datasheet's rows and BLM plot from CI-6,
-the review table's runs) and `scripts/plots.py` skipping the blm bench's timing folders (CI does
-not run it).  Verdict **SIGNOFF OPEN**: every failed row (power_budget,
-rail_rise) is on the pending list; exit 0.  It took 85.1 of CI's 120 minutes (the sign-off's
-spec stage 79.5 min, its fault stage 5 min; 462 CPU-min).  The /tmp runs are single benches,
-`signoff sim signoff/erdon.toml BENCH --corner C`, named in the design notes.  Earlier: CI-5
-(2026-12-25 morning, 112.5 min beside other runs, before the blm bench ran on the control's own
-lines and before FOOT waited for WEN), CI-4 (2026-12-24, 54 min), CI-3 (47 min, the first cut's
-corners), CI-1 and CI-2.
+Runs: **CI-8** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with an empty HOME
+and the shared folder beside it, 01:18 to 02:22 UTC on 2026-12-26, on commit "Merge commit
+'65eef16'" (the benches' cost cut and the restated rail rows).  Verdict **SIGNOFF OPEN**: every
+failed row (power_budget, rail_rise7, vlow_match) is on the pending list; exit 0; 63.4 min on
+8 cores (the spec stage 57.7 min, faults 5.0 min), 320.6 CPU-min (user and system).  Its 1.0 V
+macro run (the stretch row pattern_1v0, which gates nothing) was killed by the kernel's
+out-of-memory killer when two development runs shared the machine (control notes, failure 20),
+so the table gives that row from its repeat alone on the same commit.  The /tmp runs are single
+benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with their commands in the
+design notes and the review table.  Earlier: CI-6 (2026-12-25 afternoon, 85.1 min, 462 CPU-min),
+CI-5, CI-4 (2026-12-24, 54 min), CI-3 (47 min, the first cut's corners), CI-1 and CI-2.
 
 The following table gives the binding rows of the specification.
 
 | row | limit | result | corner(s) | view | run |
 |---|---|---|---|---|---|
-| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.568 ns, code 1, 6 cycles) | tt | schematic | CI-6 |
-| power, alternating write and read | at most 60 uW | **59.80 uW** | tt | schematic | CI-6 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | extracted column 15 | CI-6 |
-| read_access | at most 10 ns | **9.706 ns** | ss_cold | extracted column 15 | CI-6 |
-| blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **15.9** (222.4 mV); **22.7** (328.2 mV) | ss_cold; sf_cold | schematic | CI-6 |
-| blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **12.3** (165.2 mV) | fs, 1.14 V, 0 C | schematic | CI-6 |
-| rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-6 |
-| nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-6 |
-| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot) | every | transistors | CI-6 |
-| model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.79 to 2.76 %** | every | model | CI-6 |
-| logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-6 |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-6 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.1 ns | tt, 1.0 V | schematic | CI-6 |
-| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-6 |
+| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.568 ns, code 1, 6 cycles) | tt | schematic | CI-8 |
+| power, alternating write and read | at most 60 uW | **59.80 uW** | tt | schematic | CI-8 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-8 |
+| read_access | at most 10 ns | **9.707 ns** | ss_cold | column 15 extracted | CI-8 |
+| blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **15.9** (222.4 mV); **22.7** (328.2 mV) | ss_cold; sf_cold | schematic | CI-8 |
+| blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **12.3** (165.2 mV) | fs, 1.14 V, 0 C | schematic | CI-8 |
+| rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-8 |
+| nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-8 |
+| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot) | every | transistors | CI-8 |
+| model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.67 to 2.58 %** | every | model | CI-8 |
+| logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-8 |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-8 |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.1 ns | tt, 1.0 V | schematic | CI-6; CI-8's run killed (see above), repeated alone |
+| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-8 |
 
-The read access at ss_cold is met through the extracted column with 0.29 ns to spare and the
+The read access at ss_cold is met through the extracted column with 0.29 ns to spare (CI-8) and the
 power at tt with 0.20 uW (0.3 %): both margins are thin, and any later addition to the read path
 or the control must pay for itself (control notes, sections 3 and 4).
 
@@ -81,12 +81,14 @@ In this kit the process corner `sf` has the fast nfet and the slow pfet (measure
 so `sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs,
 1.14 V.
 
-Bench CPU time (one run, one ngspice thread, up to six runs at once): column about 1,000 to
-1,100 s a corner, macro 1,901 s at tt, reset 862 s, cal 106 to 266 s (trtol 1), blm 145 s for a
-corner's timing run of the control and then about 11 s a die (20 s where three or four codes are
-tried), snm and flip 0.8 s a die, model 291 to 448 s a corner, flow about 60 s, fsm 22 s; the
-whole of CI-6 462 CPU-min (control notes, sections 5 and 8; model notes, section 3; logic notes,
-section 5).
+Bench CPU time in CI-8 (one ngspice thread a run, six runs at once): column 710 to 830 s a
+run (eight runs; about 1,000 to 1,100 s in CI-6), macro about 1,930 s (two runs), reset about
+795 s, cal 118 to 268 s (six runs), model 210 to 390 s (five runs), blm 4,800 s for 655 dies,
+seven timing runs and the nominal dies (5.7 s a die at ss and sf, 7 to 7.5 s at fs; 9,729 s for
+650 dies in CI-6), snm 16 min for 2,000 dies, flip 5.5 min for 600, nbl about 150 s a run, flow
+about 65 s; the faults stage 5.0 min.  CI-8 took 320.6 CPU-min with its 1.0 V macro run cut
+short, about 340 with it, against 462 in CI-6: the issue's 240 is not reached (the pending row
+ci_time; control notes, sections 5 and 8).
 
 ## Set-up and use
 
