@@ -219,8 +219,8 @@ The following table gives the margin left on the binding rows that are closest t
 
 | row | limit | result | margin | run |
 |---|---|---|---|---|
-| read_access, ss_cold | at most 10 ns | 9.706 ns | 0.29 ns (2.9 %) | CI-6 |
-| power, tt | at most 60 uW | 59.80 uW | 0.20 uW (0.3 %) | CI-6 |
+| read_access, ss_cold | at most 10 ns | 9.707 ns | 0.29 ns (2.9 %) | CI-8 |
+| power, tt | at most 60 uW | 59.80 uW | 0.20 uW (0.3 %) | CI-8 |
 | nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | CI-6 |
 | blm_mu_sigma, worst die (fs, 1.14 V, 0 C) | at least 6 | 12.3 (mean 165.2 mV) | 6.3 | CI-6 |
 | rsnm_mu_sigma, worst (sf_cold, 1.14 V) | at least 6 | 41.4 (mean 253.1 mV) | 35.4 | CI-6 |
@@ -238,9 +238,10 @@ The following rows are not met or not built; each stands in `signoff/pending` wi
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| rail_rise (project, review F2) | at most 25 % | 2508 % ss_cold, 2236 % sf_cold (CI-6) | where code 1 locks, the figure is the flipping row's rise over code 1's 2 mV step; 25 % needs about 30 pF of C_F |
-| power_budget (project, review R7) | at most 30 uW | 59.80 uW (CI-6) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
-| CI time (issue) | at most 45 min | 85.1 min (CI-6) | the sign-off's runs are CPU-bound at six jobs (memory) |
+| rail_rise7 (project, review F2, D1) | at most 25 % | 72.2 % ss_cold, 66.1 % sf_cold (CI-8) | at a fixed code the rise over depth is the flipping row's charge and the pull-ups' current over the bank's coupling; the head of the write is chained first (next revision) |
+| vlow_match (project, review D1) | within 10 mV | +18.5 mV ss_cold, +16.1 sf_cold, +15.2 fs_hot (CI-8) | the array's rail starts its boost above VSS (FOOT off on tap 4, review D2), the replica's at TAP |
+| power_budget (project, review R7) | at most 30 uW | 59.80 uW (CI-8) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
+| CI time (issue) | 45 min on 8 cores; 240 CPU-min | 63.4 min, 320.6 CPU-min (CI-8) | the transients' steps at their 0.25 ns ceiling, which every figure follows |
 | word-line-method monitor, RTN guardband | | not built | later work of the specification |
 
 ## 9. Layout
