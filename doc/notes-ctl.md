@@ -249,6 +249,18 @@ peak resident memory.
 | blm: one die (replica 5 s a code, row 3 s, flip 0.3 s) | ss_cold | 11 s | 0.32 GB | /tmp/s10/pd |
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
 
+Since failure 19's copies and the pattern four cycles earlier (2026-12-25, evening) the column
+bench takes 710 to 830 CPU-s a run at 2.1 GB (runs /tmp/s14/hB/n3_col_*, n4_col_ss: ss_cold 947
+-> 742 s side by side with its old deck) and the reset bench about 795 s (58 cycles, from 67;
+878 -> 795 s side by side); the macro is unchanged (about 1,930 s).  Every figure held but the
+far bitline at sf_cold, 62.3 -> 63.4 mV, within the decks' own step noise: ceilings of 0.24 and
+0.26 ns moved the read access by -38 and -72 ps, the high bitline's minimum by up to 6 mV and
+the power by about 0.4 uW.  Of the column deck's steps 77 % sit at the 0.25 ns ceiling, and the
+figures follow it (a short deck at ss_cold: access 9.918, 9.699, 9.513 and 9.394 ns at 0.5,
+0.25, 0.125 and 0.0625 ns; 9.389 ns at trtol 1, at 1.7 times the CPU; abstol 1e-10 and vntol
+1e-5 changed neither figure nor CPU much), so the ceiling stays where every sign-off figure was
+taken.
+
 At reltol 1e-3 (failure 10) the column bench takes about 1,000 s a corner, against 8 to 11
 minutes a corner in CI-3 at 3e-3 (README, Results); the sign-off's wall time follows its longest runs, the macro's two (tt and 1.0 V).
 
