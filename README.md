@@ -70,7 +70,7 @@ The following table gives the binding rows of the specification.
 | model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.67 to 2.58 %** | every | model | CI-8 |
 | logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-8 |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-8 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.1 ns | tt, 1.0 V | schematic | CI-6; CI-8's run killed (see above), repeated alone |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.113 ns, code 1 in 6 cycles | tt, 1.0 V | schematic | CI-8's commit, run alone (`signoff sim signoff/erdon.toml macro --corner tt --at vdd=1.0`, 2026-12-26) |
 | standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-8 |
 
 The read access at ss_cold is met through the extracted column with 0.29 ns to spare (CI-8) and the
