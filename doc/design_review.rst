@@ -355,9 +355,9 @@ that follows; until it lands their result reads "next issue".
        1.0 V stretch run stays in ``make test``; it prints the figures whatever the verdict on the
        pending power_budget row and fails on a missing figure or a bit in error
      - a fresh clone with an empty HOME: ``make macro``
-     - met: one transient, 0 errors, access 4.568 ns, 59.80 uW, code 1 after 6 cycles (2026-12-25,
-       clone /tmp/s14/fresh, 35 min wall, 1,912 CPU-s; the run before the last fix of the target,
-       whose figures it printed); CI-8 runs the same bench at tt in ``make test``
+     - met: one transient, 0 errors, access 4.568 ns, 59.80 uW, code 1 after 6 cycles, exit 0
+       (``make macro`` on a fresh clone of the final commit with an empty HOME, 2026-12-26, 30.2
+       min wall, 1,815 CPU-s); CI-8 runs the same bench at tt in ``make test``
 
 6. Runs
 -------
