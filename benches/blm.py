@@ -382,16 +382,23 @@ def nominal_passed(waves, cal):
     return None if text == "none" else int(text)
 
 
-def replay(node, wave, segs):
-    """A recorded line as a source: segs = [(from, to, shift), ...] of the timing run's time,
-    each played at its time less shift; the first value holds from 0."""
+def replay_points(wave, segs):
+    """A recorded line's points as played: segs = [(from, to, shift), ...] of the timing run's
+    time, each played at its time less shift; the first value holds from 0.  Returns
+    [(time ns, value)] as written (times to 0.1 ps, values to 0.1 mV)."""
     first = min(wave, key=lambda p: abs(p[0] - segs[0][0]))[1]
-    body, last = [f"0 {first:.4f}"], 0.0
+    pts, last = [("0", f"{first:.4f}")], 0.0
     for t_from, t_to, shift in segs:
         for t, v in wave:
             if t_from <= t <= t_to and t - shift > last + 1e-4:
-                body.append(f"{t - shift:.4f}n {v:.4f}")
+                pts.append((f"{t - shift:.4f}", f"{v:.4f}"))
                 last = t - shift
+    return pts
+
+
+def replay(node, wave, segs):
+    """A recorded line as a PWL source (replay_points)."""
+    body = [f"{t} {v}" if t == "0" else f"{t}n {v}" for t, v in replay_points(wave, segs)]
     return f"VW{node} {node} 0 PWL(" + " ".join(body) + ")"
 
 
@@ -404,15 +411,15 @@ def replica_circuit(waves):
     for n in REP_LINES:
         if n != "rc0":
             L.append(replay(n.upper(), waves[n], seg))
-    shape = replay("RC", waves["rc0"], seg)
-    L += [shape.replace("VWRC RC ", f"VWRC{i} RC{i} ", 1) for i in range(3)]
+    L += [replay(f"RC{i}", waves["rc0"], seg) for i in range(3)]
     L.append("X1 RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD 0 "
              "replica_column")
     L.append(".ic " + " ".join(f"v(x1.q{i})=0 v(x1.qb{i})={{vdd}}" for i in range(8)))
     L += [".csparam vddc = {vdd}", ".control", "set num_threads=1", "option method=gear",
           "option klu", "option bypass=1"]
-    pts = shape[shape.index("PWL(") + 4:-1].split()
-    shape = " ".join(f"{float(x[:-1]) * 1e-9:.7g}" if x.endswith("n") else x for x in pts)
+    # the same points in seconds, for alter (which takes no unit suffix)
+    shape = " ".join(f"{t} {v}" if t == "0" else f"{float(t) * 1e-9:.7g} {v}"
+                     for t, v in replay_points(waves["rc0"], seg))
     flat = f"0 $&vddc {(T_DECIDE - REP_SHIFT) * 1e-9:.7g} $&vddc"
 
     def code(c):
