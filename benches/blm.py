@@ -203,6 +203,8 @@ def array(d, wen, pchb, nbl, wl15, codes):
     L.append(f"XCOL15 {wl} BL15 BLB15 {d} {wen} {pchb} SAE {nbl} Q15 VDD 0 FOOT BOOST {codes} "
              "column_core")
     L.append(f"XWIRE15 BL15 BLB15 {nbl} {wl} 0 wireload")
+    # the control's trunks across the sixteen column slots (cells/trunkload.spice)
+    L += [f"XTRUNK{k} SAE {wen} {pchb} 0 trunkload" for k in range(16)]
     ic = ["v(oc_q)={vdd} v(oc_qb)=0"]
     for r in range(16):               # column 15: row 15 holds 1, the rest a checkerboard
         v = 1 if r == 15 else (r + 15) % 2

@@ -113,6 +113,9 @@ ARRAY_LOADS = [
     "mult=32 m=32",
     "XLWE2 VDD WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 "
     "ps=1.42 mult=32 m=32",
+    "* the control's trunks across the sixteen column slots (cells/trunkload.spice)"]
+ARRAY_LOADS += [f"XTRUNK{k} SAE WEN PCHB 0 trunkload" for k in range(16)]
+ARRAY_LOADS += [
     "* the critical row's 32 access gates (bitlines high) and its wire",
     "XLWL VDD WL15 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.45 ad=0.174 as=0.174 pd=1.78 ps=1.78 "
     "mult=32 m=32",

@@ -40,5 +40,22 @@ XWIRE12 BL12 BLB12 NBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL
 XWIRE13 BL13 BLB13 NBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS wireload
 XWIRE14 BL14 BLB14 NBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS wireload
 * column 15 is the drawn column_core: its extracted wiring replaces its wire load
+* the control's trunks across each column slot (cells/trunkload.spice)
+XTRUNK0 SAE WEN PCHB VSS trunkload
+XTRUNK1 SAE WEN PCHB VSS trunkload
+XTRUNK2 SAE WEN PCHB VSS trunkload
+XTRUNK3 SAE WEN PCHB VSS trunkload
+XTRUNK4 SAE WEN PCHB VSS trunkload
+XTRUNK5 SAE WEN PCHB VSS trunkload
+XTRUNK6 SAE WEN PCHB VSS trunkload
+XTRUNK7 SAE WEN PCHB VSS trunkload
+XTRUNK8 SAE WEN PCHB VSS trunkload
+XTRUNK9 SAE WEN PCHB VSS trunkload
+XTRUNK10 SAE WEN PCHB VSS trunkload
+XTRUNK11 SAE WEN PCHB VSS trunkload
+XTRUNK12 SAE WEN PCHB VSS trunkload
+XTRUNK13 SAE WEN PCHB VSS trunkload
+XTRUNK14 SAE WEN PCHB VSS trunkload
+XTRUNK15 SAE WEN PCHB VSS trunkload
 XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD VSS replica_column
 .ends erdon

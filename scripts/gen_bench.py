@@ -31,6 +31,7 @@ SETUP = 20e-9      # inputs change this long before the edge
 # in cycle 1) plus 3; each deck checks CAL_DONE a cycle before its start and fails loudly if it
 # is low.  A further code costs the calibration 3 cycles (27 at most, design notes).
 MACRO_START = 16   # tt locks in 6 cycles, tt at 1.0 V in 9 (code 2): 4 to spare at 1.0 V
+READ_START = 12    # the read access deck runs at ss_cold alone, which locks in 6 cycles
 COL_START = 20     # fs_hot at 1.14 V locks in 14 cycles, every other corner in 6 (CI-6): a
                    # code to spare at fs_hot, 11 cycles elsewhere
 # Transient settings of the macro-sized decks: gear integration with KLU, reltol 1e-3 and a
@@ -176,7 +177,7 @@ def wave_lines(windows, nodes):
 
 def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas, k_start,
                extra_lines=(), write_meas=None, ops=None, power_span=(16, 80), rail_rows=(),
-               tmax=TMAX, waves=(), q_out=None, write_init=()):
+               tmax=TMAX, waves=(), q_out=None, write_init=(), options=SIM_OPTIONS):
     K_START = k_start
     ops = ops or pattern()
     ncyc = K_START + len(ops)
@@ -198,7 +199,7 @@ def write_deck(path, title, header, dut_lines, q_nodes, probe_lines, extra_meas,
     L.append("save " + " ".join(["v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_flag)",
                                   "v(code0)", "v(code1)", "v(code2)", "vdd#branch"]
                                  + [f"v({q})" for q in qsave] + probe_lines))
-    L += SIM_OPTIONS
+    L += options
     L.append(f"tran {tmax} {ns(t_end)}")
     L.append("let vh = vddc / 2")
     # calibration
@@ -411,6 +412,8 @@ def column_dut(copies=False):
     for c, cols in groups:
         for k in cols:
             L.append(f"XWIRE{k} BL{c} BLB{c} NBL {wl} VSS wireload")
+    # the control's trunks across all sixteen column slots, as in the macro
+    L += [f"XTRUNK{k} SAE WEN PCHB VSS trunkload" for k in range(16)]
     L.append("XREP RWL RWEN RD TAPSEL FOOTR BOOSTR RC0 RC1 RC2 ALL0 ALL1 RPCHB DIVEN VDD VSS replica_column")
     L.append(".ends erdon_col")
     pins = ports.replace(" VSS", " 0")
@@ -699,6 +702,22 @@ def main():
              "echo \"nbl_min_mv = $&nbl_min_mv\""]
     write_deck(os.path.join(a.out, "macro.sp"), "macro: ERDON pattern through all 256 bits",
                header, dut, q, ["v(xdut.nbl)"], extra, k_start=MACRO_START)
+    # macro_read: the whole macro's read access, converged (review D4)
+    read_header = [
+        "* macro_read: the whole erdon macro on its schematic, column 15 drawn when the sign-off",
+        "* names its layout.  Calibration from RST_N release, then rows 15 and 14 written with",
+        "* the two phases of the checkerboard and read in turn, so every Q toggles in every read.",
+        "* Pins are driven as in the macro bench.  The truncation-error tolerance is 1 (ngspice's",
+        "* default is 7): at 7 the access follows the 0.25 ns step ceiling, at 1 halving the",
+        "* ceiling moves it by a few ps (design notes of the control).",
+        "* Prints errors, access_ns and the calibration's figures as the macro bench does.",
+    ] + [h for h in header if h.startswith(".include")]
+    P = [[(r + b) % 2 for b in range(16)] for r in range(16)]
+    read_ops = [(1, 1, 15, P[15], None), (1, 1, 14, P[14], None)]
+    read_ops += [(1, 0, r, [0] * 16, P[r]) for _ in range(3) for r in (15, 14)]
+    write_deck(os.path.join(a.out, "macro_read.sp"), "macro_read: ERDON read access, rows 15 and 14",
+               read_header, dut, q, [], [], k_start=READ_START, ops=read_ops,
+               power_span=(0, len(read_ops)), options=SIM_OPTIONS + ["option trtol=1"])
     # column: the same pattern with the figures of the critical column and the rail
     col_header = [
         "* column: the pattern through the critical (far) column 15, which is column_core with the",
