@@ -6,7 +6,7 @@
 * by the chain's last tap (tap 8 in a read), so no clock phase has to outlast it (review R9).
 * The chain taps nK (K half-units, odd taps inverted) give windows P(i,j), high from tap i to
 * tap j; every window is also gated by RUN, since at the clear all taps return to rest at once.
-*   read : PCHB off from RUN; WL from RUN_RD and PCHB off until SAE; SAE from the wordline's
+*   read : PCHB off from RUN_RD; WL from RUN_RD and PCHB off until SAE; SAE from the wordline's
 *          copy rising until RUN_RD falls
 *   write: PCHB off from RUN; WEN P(2,12); FOOT off P(4,12); BOOST P(5,12); WL P(7,11)
 * Both ends of a write are chained on the signals themselves, so the order holds at any corner.
@@ -207,6 +207,66 @@ XI1 BOOST bi VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 XI2 BOOST bi VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 / 2 um: the bank's three plate NANDs, the wordline gate and the trunk (~25 fF)
 .ends ctl_boost
+* ----- the read path's flop, hand-sized in regular-threshold devices, cleared by RB low: the
+* kit's flops have high-threshold PMOS, and at ss_cold their CLK to Q took 1.6 to 2.4 ns, a
+* quarter of the read access; this one gives RUN_RD 0.94 ns after the CLK pin (control notes,
+* failure 24).  Master and slave are static latches
+* on transmission gates; RB clears both, so a clear released while CLK is high keeps Q low
+.subckt ctl_dffr CLK D RB Q VDD VSS wq=2.0
+XC1 ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ckb: the gates' other phase (four 0.42-0.84 um gates)
+XR1 r RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2 r RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master: m1 = D while CLK is low; m2 = !(m1 & RB), kept through mk = !m2 while CLK is high
+XM1 D ckb m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 D CLK m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 m2 m1 xm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4 xm RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5 m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6 m2 RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* m2's NAND: series NMOS doubled to 0.84 um, so m2 holds the slave's input low against its keeper
+XM7 mk m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8 mk m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9 mk CLK m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 mk ckb m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave: s1 = m2 while CLK is high; Q = !(s1 | !RB), kept through sk = !Q while CLK is low
+XS1 m2 CLK s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS2 m2 ckb s1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave gate: 0.84 um on CLK itself passes m2's low as CLK rises, a stage before ckb falls, and
+* overcomes the 0.42 um keeper
+XQ1 Q s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2 Q r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQ3 Q s1 xq VDD sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XQ4 xq r VDD VDD sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+* output NOR: two PMOS of wq in series raise Q in one stage (wq 2 um for RUN_RD's ~15 fF,
+* 1 um for an address line's ~8 fF)
+XK1 sk Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2 sk Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK3 sk ckb s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 sk CLK s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_dffr
+* ----- the precharge's gate, PCHB = RUN_RD | (RUN & EN_R) | WEN, hand-sized in regular-threshold
+* devices.  A read turns the precharge off from RUN_RD, its own flop; the kit's a21oi_4 and
+* inv_16 lifted PCHB 1.6 ns after RUN at ss_cold (control notes, failure 24)
+.subckt ctl_pchb RUNRD RUN ENR WEN PCHB VDD VSS
+XN1 pn RUN x1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 x1 ENR VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 pn WEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 pn RUNRD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pn = !(RUN_RD | (RUN & EN_R) | WEN): the read's 2 um NMOS pulls the driver's ~25 fF gate down
+* in one stage; a write's terms have the whole head of the write to act
+XP1 p1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 p1 ENR VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 p2 WEN p1 VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 pn RUNRD p2 VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series PMOS, 2 um: they return the precharge at the operation's end, off the access path
+XIN PCHB pn VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XIP PCHB pn VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* driver: 6 um lifts the sixteen precharges' 71 um of PMOS gate and the trunk (~160 fF); a
+* 10 um driver was 0.3 ns faster at ss_cold and cost 1 uW more at tt, most of it crowbar on
+* pn's slow rise through the series PMOS (control notes, failure 24)
+.ends ctl_pchb
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN MC0 MC1 MC2 FCLK VDD VSS
 * ----- input registers (posedge CLK)
 XRDN CLK DONE VSS VSS VDD VDD done_r sky130_fd_sc_hd__dfxtp_1
@@ -222,10 +282,12 @@ XGND DONE VSS VSS VDD VDD ndone sky130_fd_sc_hd__inv_1
 XRRP rclk REQP ndone VSS VSS VDD VDD rp_r sky130_fd_sc_hd__dfrtp_1
 XRR0 rclk REQT0 ndone VSS VSS VDD VDD r0_r sky130_fd_sc_hd__dfrtp_1
 XRR1 rclk REQT1 ndone VSS VSS VDD VDD r1_r sky130_fd_sc_hd__dfrtp_1
-XRA0 CLK A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
-XRA1 CLK A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
-XRA2 CLK A2 VSS VSS VDD VDD AR2 sky130_fd_sc_hd__dfxtp_1
-XRA3 CLK A3 VSS VSS VDD VDD AR3 sky130_fd_sc_hd__dfxtp_1
+* the address registers: the read's wordline now opens 2.4 ns after CLK at ss_cold, and the
+* kit's dfxtp settled the address 2.3 ns after it, so they are the read path's flops, never cleared
+XRA0 CLK A0 VDD AR0 VDD VSS ctl_dffr wq=1.0
+XRA1 CLK A1 VDD AR1 VDD VSS ctl_dffr wq=1.0
+XRA2 CLK A2 VDD AR2 VDD VSS ctl_dffr wq=1.0
+XRA3 CLK A3 VDD AR3 VDD VSS ctl_dffr wq=1.0
 * the data registers load only in a write: their clock is gated by WE, latched while CLK is
 * low, which saves their clocking in every read (review R7).  D's hold time grows by the
 * gate's delay, about 1 ns at ss_cold
@@ -246,11 +308,14 @@ XRD12 dclk D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
 XRD13 dclk D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
 XRD14 dclk D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
 XRD15 dclk D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
-* CODE_MAIN: loads the FSM's code on the first edge after lock, while idle
+* CODE_MAIN: loads the FSM's code on the first edge after lock, while idle.  Its clock is gated
+* by that load, latched while CLK is low as the data registers' is: three enable flops on CLK
+* cost 0.6 uW at tt (control notes, section 4)
 XGLD done_r DONE VSS VSS VDD VDD mload sky130_fd_sc_hd__and2b_1
-XRMC0 CLK FC0 mload VSS VSS VDD VDD MC0 sky130_fd_sc_hd__edfxtp_1
-XRMC1 CLK FC1 mload VSS VSS VDD VDD MC1 sky130_fd_sc_hd__edfxtp_1
-XRMC2 CLK FC2 mload VSS VSS VDD VDD MC2 sky130_fd_sc_hd__edfxtp_1
+XGMC CLK mload VSS VSS VDD VDD mclk sky130_fd_sc_hd__dlclkp_1
+XRMC0 mclk FC0 VSS VSS VDD VDD MC0 sky130_fd_sc_hd__dfxtp_1
+XRMC1 mclk FC1 VSS VSS VDD VDD MC1 sky130_fd_sc_hd__dfxtp_1
+XRMC2 mclk FC2 VSS VSS VDD VDD MC2 sky130_fd_sc_hd__dfxtp_1
 * the replica's code, held for the whole cycle (the FSM moves it at CLK falling)
 XRFC0 rclk FC0 VSS VSS VDD VDD fc0_r sky130_fd_sc_hd__dfxtp_1
 XRFC1 rclk FC1 VSS VSS VDD VDD fc1_r sky130_fd_sc_hd__dfxtp_1
@@ -268,11 +333,11 @@ XGOP en_d REQP REQT0 REQT1 VSS VSS VDD VDD op_d sky130_fd_sc_hd__or4_1
 XGRO we_r en_r VSS VSS VDD VDD rdop sky130_fd_sc_hd__and2b_1
 XGCL rdop n8 n12 VSS VSS VDD VDD clrb sky130_fd_sc_hd__a21oi_1
 XRUN CLK op_d clrb VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_2
-* RUN_RD: RUN of a read alone.  The read wordline and SAE start from it, so they wait for no
+* RUN_RD: RUN of a read alone.  The read's precharge-off, wordline and SAE start from it, so they wait for no
 * decode of the operation after the clock (a write after a read opened the new row's wordline
 * for 0.5 ns while the registered read type fell, and a read after a write came 0.7 ns late)
 XGRDD WE EN done_r VSS VSS VDD VDD rd_d sky130_fd_sc_hd__and3b_1
-XRUNR CLK rd_d clrb VSS VSS VDD VDD run_rd sky130_fd_sc_hd__dfrtp_1
+XRUNR CLK rd_d clrb run_rd VDD VSS ctl_dffr wq=2.0
 XRNB run VSS VSS VDD VDD runb sky130_fd_sc_hd__inv_2
 XRNP run VSS VSS VDD VDD runp sky130_fd_sc_hd__buf_2
 * runb and runp carry the chain's rest and window gating, so RUN itself drives only the
@@ -313,11 +378,10 @@ XODR WEN drn VDD VSS ctl_drain
 XOFT w_foot drn BOOST FOOT footb VDD VSS ctl_foot
 * WEN until both RUN and FOOT on
 XOWE w_wen awr FOOT WEN VDD VSS ctl_wen
-* precharge off while RUN (array operations) or WEN is high.  PCHB carries the sixteen
-* precharges' 71 um of PMOS gate and the drawn trunk (~150 fF): inv_16 lifts it in 0.8 ns at
-* ss_cold, where inv_4 took 1.9 ns, a fifth of the read access (control notes, failure 12)
-XOPC run en_r WEN VSS VSS VDD VDD pchb_n sky130_fd_sc_hd__a21oi_4
-XOPCB pchb_n VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_16
+* precharge off while RUN_RD, RUN (array operations) or WEN is high: a read's from RUN_RD, 1.4 ns
+* before RUN at ss_cold.  PCHB carries the sixteen precharges' 71 um of PMOS gate and the
+* trunk (~160 fF; control notes, failures 12 and 24)
+XOPC run_rd run en_r WEN PCHB VDD VSS ctl_pchb
 * ----- replica: the same write, its wordline through the decoder's path, and the same tail
 * the replica's wordline enable is the array's own gate (ctl_wlen, its read term held off) with
 * the array's load, a second decoder input: a kit and2 stretched the pulse 0.45 ns at sf_cold
