@@ -21,6 +21,7 @@ CONFIGS = ["signoff/erdon.limits.toml", "signoff/erdon.toml", "signoff/column.to
 EXTRACTED = "column 15 extracted, the rest schematic"
 VIEWS = {
     "macro": EXTRACTED,
+    "macro_read": EXTRACTED,
     "column": EXTRACTED,
     "reset": EXTRACTED,
     "nbl": EXTRACTED,

@@ -610,10 +610,10 @@ def inputs_deck(path):
          "* (delta before the setup).  Runs: A0..A3 and D0..D15 with WE high and EN low; WE with",
          "* EN low (its register and the data clock's gate); EN with WE low (its register and the",
          "* two operation flops, RUN and RUN_RD).",
-         "* Prints setup_X_ns (the latest move before the CLK pin sampled as the new value, as a",
-         "* time before the pin: negative where a move after the pin still is) and hold_X_ns (the",
-         "* earliest move after the pin sampled as the old value) for X = a, d, we, en, the worst",
-         "* register of each.",
+         "* Prints setup_X_ns (a register's latest move sampled as the new value, as a time before",
+         "* the CLK pin: negative where a move after the pin still is) and hold_X_ns (its earliest",
+         "* move after the pin sampled as the old value) for X = a, d, we, en, each the worst of",
+         "* the registers the input enters.",
          ".include $ROOT/cells/column.spice",
          "VDD VDD 0 {vdd}"]
 
@@ -670,7 +670,8 @@ def inputs_deck(path):
     L.append("let vh = vddc / 2")
     L.append("let bad = 0")
     for x, (regs, run, pins) in obs.items():
-        L += [f"let maxnew_{x} = -100", f"let minold_{x} = 100"]
+        for r in range(len(regs)):
+            L += [f"let maxnew_{x}_{r} = -100", f"let minold_{x}_{r} = 100"]
         for i, (te, per, _) in enumerate(runs[run]):
             old = i % 2            # the input's value before its move in this cycle
             L.append(f"meas tran c_{x}{i} when v(clk)=$&vh rise=1 from={ns(te - 1e-9)} "
@@ -693,16 +694,22 @@ def inputs_deck(path):
                           f"to={ns(te + per - 1e-9)}",
                           f"let cap = o_{x}{i}_{r} gt 0"]
                 L += [f"if cap eq {old}",
-                      f"  let minold_{x} = min(minold_{x}, dl_{x}{i}_{j})",
+                      f"  let minold_{x}_{r} = min(minold_{x}_{r}, dl_{x}{i}_{j})",
                       "else",
-                      f"  let maxnew_{x} = max(maxnew_{x}, dl_{x}{i}_{j})",
+                      f"  let maxnew_{x}_{r} = max(maxnew_{x}_{r}, dl_{x}{i}_{j})",
                       "end"]
-        L += [f"if maxnew_{x} lt -99 or minold_{x} gt 99",
-              f"  echo \"error: {x}: the sweep did not reach both sides of the sampling edge\"",
-              "  let bad = bad + 1", "end",
-              f"if maxnew_{x} gt minold_{x}",
-              f"  echo \"note: {x}: a move sampled as new lies after one sampled as old\"", "end",
-              f"let setup_{x}_ns = -maxnew_{x}", f"let hold_{x}_ns = minold_{x}"]
+        # each register's setup is its latest move still sampled new, its hold its earliest
+        # move sampled old; the input's figures are its worst register's
+        L += [f"let setup_{x}_ns = -100", f"let hold_{x}_ns = -100"]
+        for r, (node, _) in enumerate(regs):
+            L += [f"if maxnew_{x}_{r} lt -99 or minold_{x}_{r} gt 99",
+                  f"  echo \"error: {node}: the sweep did not reach both sides of the sampling edge\"",
+                  "  let bad = bad + 1", "end",
+                  f"if maxnew_{x}_{r} gt minold_{x}_{r}",
+                  f"  echo \"note: {node}: a move sampled as new lies after one sampled as old\"",
+                  "end",
+                  f"let setup_{x}_ns = max(setup_{x}_ns, -maxnew_{x}_{r})",
+                  f"let hold_{x}_ns = max(hold_{x}_ns, minold_{x}_{r})"]
     L.append("if bad eq 0")
     for x in obs:
         L += [f"  echo \"setup_{x}_ns = $&setup_{x}_ns\"", f"  echo \"hold_{x}_ns = $&hold_{x}_ns\""]
