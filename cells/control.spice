@@ -264,7 +264,7 @@ XP4 pn RUNRD p2 VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58
 XIN PCHB pn VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XIP PCHB pn VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * driver: 6 um lifts the sixteen precharges' 71 um of PMOS gate and the trunk (~160 fF); a
-* 10 um driver was 0.3 ns faster at ss_cold and cost 1 uW more at tt, most of it crowbar on
+* 10 um driver was 0.18 ns faster at ss_cold and cost 1 uW more at tt, most of it crowbar on
 * pn's slow rise through the series PMOS (control notes, failure 24)
 .ends ctl_pchb
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REQP REQT0 REQT1 FC0 FC1 FC2 DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN MC0 MC1 MC2 FCLK VDD VSS
