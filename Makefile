@@ -35,7 +35,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rtn.mk
 
-.PHONY: deps macro cal blm test unit netlists signoff pex model-check model-mc write-yield sense pending \
+.PHONY: deps macro cal inputs blm test unit netlists signoff pex model-check model-mc write-yield sense pending \
         crossings plots drift blm-die rtn
 
 # Everything the targets need beyond the machine's EDA tools (ngspice, yosys, verilator,
@@ -55,6 +55,13 @@ macro: deps layout
 	    errors access_ns power_uw cal_cycles cal_code cal_flag
 	@grep -qE "^errors = 0(\.0*)?$$" $(MACRO_OUT)/spec/macro/tt_vdd_1.2/run.log || \
 	    { echo "macro: bits in error (or no error count)"; exit 1; }
+
+# The sampled inputs' setup and hold against the CLK pin (datasheet, section 4), outside CI
+INPUT_CORNERS := tt,ss_cold,sf_cold,fs_hot,ff_hot
+inputs: deps
+	$(SIGNOFF) sim $(CFG) inputs --corner $(INPUT_CORNERS) -j 2
+	@for c in $(subst $(comma), ,$(INPUT_CORNERS)); do echo "$$c:"; \
+	    grep -E "^(setup|hold)_" build/signoff/erdon.sim.inputs/spec/inputs/$$c/run.log || exit 1; done
 
 cal: deps
 	$(SIGNOFF) sim $(CFG) cal --corner $(CORNER)

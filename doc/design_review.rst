@@ -279,8 +279,8 @@ The table below gives the first cut's review findings.
 5. Review of the landed design (D1 to D6)
 -----------------------------------------
 
-The table below gives the landed design's review findings.  D3 and D4 belong to the margin issue
-that follows; until it lands their result reads "next issue".
+The table below gives the landed design's review findings.  D3 belongs to the margin issue
+that follows; until it lands its result reads "next issue".
 
 .. list-table::
    :header-rows: 1
@@ -344,9 +344,10 @@ that follows; until it lands their result reads "next issue".
      - read access holds only with a strong clock and unloaded trunks
      - a clkbuf_4 on CLK adds about 1.5 ns; 40 to 60 fF of trunk about 0.3 ns at ss_cold
      - binding
-     - next issue
-     - next issue
-     - next issue
+     - the trunks' wire (``cells/trunkload.spice``); RUN_RD and the address in hand
+       regular-threshold flops, PCHB from RUN_RD through a hand driver (control notes, failure 24)
+     - row ``read_access_macro``: the whole macro at ss_cold after its own calibration, trtol 1
+     - met: 7.445 ns (9.63 ns with the trunks' wire before the fix; runs /tmp/s16/r_F and r2_O, 2026-12-27)
    * - D5
      - drift measured only in the direction that gains assist
      - on fs the replica locks 3 to 4 codes at 1.14 V, 0 C and 5 to 7 at 1.14 V, 70 C, so a part

@@ -584,9 +584,12 @@ def leak_deck(path):
 # (name, CLK period in s, the input's move after the CLK pin in ns at each cycle).  A and D
 # and WE need no operation, so their cycles are short; EN's start a read in every other cycle,
 # which must have cleared RUN before the next edge (about 17 ns at ss_cold)
-IN_RUNS = [("ad", 10e-9, [round(-1.5 + 0.1 * i, 1) for i in range(31)]),
-           ("we", 10e-9, [round(-2.0 + 0.1 * i, 1) for i in range(41)]),
-           ("en", 25e-9, [round(-3.0 + 0.1 * i, 1) for i in range(51)])]
+# (the moves alternate in direction, so each direction is sampled at twice the step; a falling
+# WE needs 2.0 ns of setup at sf_cold, a falling EN into RUN more than 4.6 ns at ss_cold and
+# sf_cold: the kit's high-threshold PMOS; design notes of the control, failure 25)
+IN_RUNS = [("ad", 10e-9, [round(-3.0 + 0.05 * i, 2) for i in range(111)]),
+           ("we", 10e-9, [round(-4.0 + 0.05 * i, 2) for i in range(121)]),
+           ("en", 25e-9, [round(-5.0 + 0.1 * i, 1) for i in range(71)])]
 
 
 def inputs_deck(path):
@@ -605,7 +608,8 @@ def inputs_deck(path):
          "* The control alone with the row decoder on its address lines, locked (DONE high, code 1,",
          "* no request), its pins driven as in the pattern benches (CLK through a clkbuf_16, the",
          "* rest through buf_2).  Three runs of cycles; in each cycle the input under test moves",
-         "* once, a time delta after the CLK pin's rise (steps of 0.1 ns, measured at the pins), so",
+         "* once, a time delta after the CLK pin's rise (steps of 0.05 ns for A, D and WE, 0.1 ns for",
+         "* EN, alternately rising and falling; delta measured at the pins), so",
          "* the register samples the value before the move (delta past the hold) or after it",
          "* (delta before the setup).  Runs: A0..A3 and D0..D15 with WE high and EN low; WE with",
          "* EN low (its register and the data clock's gate); EN with WE low (its register and the",
@@ -613,7 +617,8 @@ def inputs_deck(path):
          "* Prints setup_X_ns (a register's latest move sampled as the new value, as a time before",
          "* the CLK pin: negative where a move after the pin still is) and hold_X_ns (its earliest",
          "* move after the pin sampled as the old value) for X = a, d, we, en, each the worst of",
-         "* the registers the input enters.",
+         "* the registers the input enters and of both directions (D0 and D15 stand for the",
+         "* sixteen alike data flops).",
          ".include $ROOT/cells/column.spice",
          "VDD VDD 0 {vdd}"]
 
@@ -655,10 +660,11 @@ def inputs_deck(path):
              " PCHB WEN FOOT BOOST WLEN SAE RPCHB RWEN RD RWL FOOTR BOOSTR RC0 RC1 RC2 TAPSEL DIVEN"
              " MC0 MC1 MC2 FCLK VDD 0 control")
     L.append("XDEC AR0 AR1 AR2 AR3 WLEN " + " ".join(f"WL{i}" for i in range(16)) + " VDD 0 row_decoder")
-    # registers observed in each run: (node, kind); q: the flop's output 2 ns before the next
+    # registers observed in each run: (node, kind); the sixteen data flops are alike on one
+    # gated clock, so D0 and D15 stand for them; q: the flop's output 2 ns before the next
     # edge; pulse: a rise within the cycle (RUN and RUN_RD clear themselves; the data clock)
     obs = {"a": ([(f"v(ar{i})", "q") for i in range(4)], "ad", [f"a{i}" for i in range(4)]),
-           "d": ([(f"v(dr{b})", "q") for b in range(16)], "ad", [f"d{b}" for b in range(16)]),
+           "d": ([(f"v(dr{b})", "q") for b in (0, 15)], "ad", ["d0", "d15"]),
            "we": ([("v(xctl.we_r)", "q"), ("v(xctl.dclk)", "pulse")], "we", ["we"]),
            "en": ([("v(xctl.en_r)", "q"), ("v(xctl.run_rd)", "pulse"), ("v(xctl.run)", "pulse")],
                   "en", ["en"])}
@@ -670,16 +676,20 @@ def inputs_deck(path):
     L.append("let vh = vddc / 2")
     L.append("let bad = 0")
     for x, (regs, run, pins) in obs.items():
+        deltas = next(d for n, _, d in IN_RUNS if n == run)
         for r in range(len(regs)):
-            L += [f"let maxnew_{x}_{r} = -100", f"let minold_{x}_{r} = 100"]
+            for e in (0, 1):
+                L += [f"let maxnew_{x}_{r}_{e} = -100", f"let minold_{x}_{r}_{e} = 100"]
         for i, (te, per, _) in enumerate(runs[run]):
             old = i % 2            # the input's value before its move in this cycle
             L.append(f"meas tran c_{x}{i} when v(clk)=$&vh rise=1 from={ns(te - 1e-9)} "
                      f"to={ns(te + 4e-9)}")
+            # the pin's move: the run's earliest less 1 ns to its latest and the buffer's delay
+            w0, w1 = te + (deltas[0] - 1) * 1e-9, te + (deltas[-1] + 1.5) * 1e-9
             for j, p in enumerate(pins):
                 L += [f"let m_{x}{i}_{j} = -1",
-                      f"meas tran m_{x}{i}_{j} when v({p})=$&vh cross=1 from={ns(te - 4e-9)} "
-                      f"to={ns(te + 4e-9)}",
+                      f"meas tran m_{x}{i}_{j} when v({p})=$&vh cross=1 from={ns(w0)} "
+                      f"to={ns(w1)}",
                       f"if m_{x}{i}_{j} lt 0", f"  echo \"error: {p} did not move at {ns(te)}\"",
                       "  let bad = bad + 1", "end",
                       f"let dl_{x}{i}_{j} = (m_{x}{i}_{j} - c_{x}{i}) * 1e9"]
@@ -693,23 +703,29 @@ def inputs_deck(path):
                           f"meas tran o_{x}{i}_{r} when {node}=$&vh rise=1 from={ns(te)} "
                           f"to={ns(te + per - 1e-9)}",
                           f"let cap = o_{x}{i}_{r} gt 0"]
+                # e = old: each direction of the move (0 rising, 1 falling) has its own window
                 L += [f"if cap eq {old}",
-                      f"  let minold_{x}_{r} = min(minold_{x}_{r}, dl_{x}{i}_{j})",
+                      f"  let minold_{x}_{r}_{old} = min(minold_{x}_{r}_{old}, dl_{x}{i}_{j})",
                       "else",
-                      f"  let maxnew_{x}_{r} = max(maxnew_{x}_{r}, dl_{x}{i}_{j})",
+                      f"  let maxnew_{x}_{r}_{old} = max(maxnew_{x}_{r}_{old}, dl_{x}{i}_{j})",
                       "end"]
-        # each register's setup is its latest move still sampled new, its hold its earliest
-        # move sampled old; the input's figures are its worst register's
+        # a register's setup in one direction is its latest move still sampled new, its hold
+        # its earliest move sampled old; the input's figures are the worst of its registers
+        # and both directions
         L += [f"let setup_{x}_ns = -100", f"let hold_{x}_ns = -100"]
         for r, (node, _) in enumerate(regs):
-            L += [f"if maxnew_{x}_{r} lt -99 or minold_{x}_{r} gt 99",
-                  f"  echo \"error: {node}: the sweep did not reach both sides of the sampling edge\"",
-                  "  let bad = bad + 1", "end",
-                  f"if maxnew_{x}_{r} gt minold_{x}_{r}",
-                  f"  echo \"note: {node}: a move sampled as new lies after one sampled as old\"",
-                  "end",
-                  f"let setup_{x}_ns = max(setup_{x}_ns, -maxnew_{x}_{r})",
-                  f"let hold_{x}_ns = max(hold_{x}_ns, minold_{x}_{r})"]
+            for e, d in ((0, "rising"), (1, "falling")):
+                v = f"{x}_{r}_{e}"
+                L += [f"if maxnew_{v} lt -99 or minold_{v} gt 99",
+                      f"  echo \"error: {node}, {d}: the sweep did not reach both sides of the "
+                      "sampling edge\"",
+                      "  let bad = bad + 1", "end",
+                      f"if maxnew_{v} gt minold_{v}",
+                      f"  echo \"note: {node}, {d}: a move sampled as new lies after one sampled "
+                      "as old\"",
+                      "end",
+                      f"let setup_{x}_ns = max(setup_{x}_ns, -maxnew_{v})",
+                      f"let hold_{x}_ns = max(hold_{x}_ns, minold_{v})"]
     L.append("if bad eq 0")
     for x in obs:
         L += [f"  echo \"setup_{x}_ns = $&setup_{x}_ns\"", f"  echo \"hold_{x}_ns = $&hold_{x}_ns\""]

@@ -42,54 +42,65 @@ the specification and of the project with its limit, worst result, corner, view 
 review table (`doc/design_review.rst`) gives each review finding's test and result; unmet rows
 stand in `signoff/pending` with their best figures.
 
-Runs: **CI-9** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with an empty HOME
-and the shared folder beside it, 08:34 to 09:49 UTC on 2026-12-26, on commit "RTN: inputs
-regenerated on the chained head ..." (the head of the write chained, its rows, the blm bench's
-independent flip cell).  Every row's figure in the table below is CI-9's.  Its verdict was
-SIGNOFF FAIL: the new row plate_lead missed its 0.5 ns at fs_hot (0.40 ns) and was not yet on
-the pending list; it is now.  **CI-10** is the same on the final commit (which differs from
-CI-9's in the pending list and the documents alone): 09:51 to 11:08 UTC, verdict **SIGNOFF OPEN** (46 of 50 spec rows met; power_budget, rail_rise7, vlow_match and plate_lead failed, all on the pending list; faults 3 of 3; the column configuration SIGNOFF PASS), exit 0, 76.5 min on 8 cores alone (spec stage 69.3 min, faults 6.5 min), 400.5 CPU-min (user and system), against 320.6 in CI-8: the chained head's benches cost more, not yet taken apart.  The /tmp runs are single
-benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with their commands in the
-design notes and the review table.  Earlier: CI-8 (2026-12-26 morning, 63.4 min, 320.6
-CPU-min, the landed control), CI-6 (2026-12-25, 85.1 min, 462 CPU-min), CI-5, CI-4, CI-3, CI-1
-and CI-2.
+Runs: **CI-11** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with an empty HOME
+and the shared folder beside it, started at 01:58 UTC on 2026-12-27 on commit "control: the
+PCHB driver's comment gives the measured 0.18 ns" (the control's trunks loaded with their wire,
+the read path's hand flops and precharge driver, CODE_MAIN's gated clock, the whole-macro
+read-access row), beside development runs (the setup-and-hold runs and a read-access run with a
+clkbuf_4).  The figures below marked CI-11 are read from its finished benches' run folders
+(column at every corner, macro at tt and 1.0 V, cal); its verdict on every row stands in the
+closing note of the issue, since it had not ended when this was written.  The /tmp runs are
+single benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with their commands in
+the design notes and the review table.  Earlier: CI-10 and CI-9 (2026-12-26, 76.5 and 74.7
+min, 400.5 and 388 CPU-min, the chained head of the write), CI-8 (63.4 min, 320.6 CPU-min),
+CI-6 (2026-12-25, 85.1 min, 462 CPU-min), CI-5, CI-4, CI-3, CI-1 and CI-2.
 
 The following table gives the binding rows of the specification.
 
 | row | limit | result | corner(s) | view | run |
 |---|---|---|---|---|---|
-| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.552 ns, code 1, 6 cycles) | tt | schematic | CI-9 |
-| power, alternating write and read | at most 60 uW | **59.86 uW** | tt | schematic | CI-9 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-9 |
-| read_access | at most 10 ns | **9.727 ns** | ss_cold | column 15 extracted | CI-9 |
+| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.036 ns, code 1, 6 cycles) | tt | column 15 extracted, the rest schematic | CI-11 |
+| power, alternating write and read | at most 60 uW | **59.66 uW** | tt | column 15 extracted, the rest schematic | CI-11 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-11 |
+| read_access | at most 10 ns | **7.614 ns** | ss_cold | column 15 extracted | CI-11 |
+| read_access_macro (project): the whole macro, converged | at most 10 ns | **7.445 ns** | ss_cold | column 15 extracted, the rest schematic | /tmp/s16/r_F |
 | blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **18.4** (236.5 mV); **25.3** (337.5 mV) | ss_cold; sf_cold | schematic | CI-9 |
 | blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **11.9** (170.9 mV) | fs, 1.14 V, 0 C | schematic | CI-9 |
 | rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-9 |
 | nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-9 |
-| cal_cycles | at most 40 | 6, 6, 6, 12, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot), **14** (fs, 1.14 V, 70 C) | every | transistors | CI-9 |
+| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot; the cal bench, CI-11), **14** (fs, 1.14 V, 70 C, CI-9) | every | transistors | CI-11, CI-9 |
 | model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.79 to 3.47 %** | every | model | CI-9 |
 | logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-9 |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-9 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 11.118 ns | tt, 1.0 V | schematic | CI-9 |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 9.327 ns | tt, 1.0 V | column 15 extracted, the rest schematic | CI-11 |
 | standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-9 |
 
-The head of the write is now chained (review D2): the rail is within 1.32 mV of VSS when FOOT
-falls at every corner (it was 8 to 36 mV), and the array's V_low is within 5.4 mV of the
-replica's at every corner but ff_hot, where the array gets 10.6 mV more assist than certified
-(row vlow_match, pending); the plates lead the wordline by 0.96 to 3.19 ns, 0.40 ns at fs_hot
-(row plate_lead, pending).  Drift's two thinnest directions hold BLM mean over sigma 6.86 and
-7.04 on 200 fs dies; the RTN guardband holds except where the supply has fallen 90 mV or more and
-the die warmed 70 C since calibration, where the datasheet (section 8) requires a
-recalibration.  The read access at ss_cold is met with 0.27 ns to spare and the power at tt with
-0.14 uW (0.2 %): both margins are thin (the margin issue that follows buys 20 %).
+Rows marked CI-9 were not yet judged by CI-11 when this was written; its verdict on every row
+stands in the closing note of the issue.
+
+The control's trunks to the sixteen columns (SAE, WEN, PCHB) now carry their wire
+(`cells/trunkload.spice`), and the read path no longer waits on the kit's high-threshold flops:
+RUN_RD and the address are hand flops, and the precharge turns off from RUN_RD (review D4;
+design notes of the control, failure 24).  The whole macro reads at ss_cold in 7.445 ns after
+its own calibration, converged (row read_access_macro; run /tmp/s16/r_F), and the column bench in 7.614 ns; the
+power at tt keeps 0.34 uW (0.6 %).  The head of the write is chained (review D2); on the final control with the trunks' wire
+(blm bench, nominal dies, `signoff sim signoff/erdon.toml blm --corner ff_hot,fs_hot --samples
+0`, run /tmp/s16/blm_F, 2026-12-27) the rail is within 1.3 mV of VSS when FOOT falls, the array
+gets 10.98 mV more assist than the replica certifies at ff_hot (row vlow_match, pending; -10.6
+mV in CI-9) and the plates lead the wordline by 0.37 ns at fs_hot (row plate_lead, pending;
+0.40 ns in CI-9, the trunks' wire took 0.03 ns of it: 0.372 ns on the landed control with the
+wire, run /tmp/s16/blm_O).  Drift's two thinnest directions hold
+BLM mean over sigma 6.86 and 7.04 on 200 fs dies at the replica bench's codes; the macro's own
+calibration locks a code lower at 1.32 V, 0 C, and the datasheet (sections 5 and 8) requires a
+recalibration where the supply has fallen more than 40 mV and the die warmed since.
 
 In this kit the process corner `sf` has the fast nfet and the slow pfet (measured; design notes),
 so `sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs,
 1.14 V.
 
-Bench CPU time: in CI-9, which shared the machine with development runs (drift and
-RTN inputs, niced), the blm bench took 5,910 CPU-s for 655 dies, seven timing runs and the
-nominal dies (4,800 s in CI-8), and the whole run 388 CPU-min (user and system) in 74.7 min.
+Bench CPU time: the whole macro at tt took 61 to 65 CPU-min a run beside five other runs
+(/tmp/s16/mac_base, mac_C; 32 min alone in CI-8's time), macro_read 13 to 15 CPU-min at ss_cold
+(780 to 900 s, runs /tmp/s16/base, C, r_F), the column bench about 23 CPU-min a corner in CI-11.
 
 ## Set-up and use
 
@@ -104,7 +115,8 @@ SKY130 kit under `$PDK_ROOT` and the `signoff` tool on PATH); each installs what
     make test      # unit tests, FSM bench, netlist checks, the whole sign-off, the pending list
 
 Other targets: `make blm` (BLM Monte Carlo, 200 dies at sf_cold, and its statistics), `make cal`
-(calibration on transistors: code, cycles, TAP error), `make fsm` (the FSM's RTL bench),
+(calibration on transistors: code, cycles, TAP error), `make inputs` (the sampled inputs' setup
+and hold against the CLK pin at five corners, `benches/inputs.sp`, outside CI), `make fsm` (the FSM's RTL bench),
 `make cal-netlist` (resynthesise the FSM and regenerate `cells/erdon_cal.spice`), `make layout`
 (draw every leaf and column_core into `build/layout/`), `make leaves` (the leaves alone through
 `layout/leaves.toml`: DRC, LVS and a bench each on the extracted leaf), `make pex` (draw, then

@@ -35,11 +35,11 @@ The macro's pins are these (the order of `cells/erdon.spice`).
 
 | pin | direction | function |
 |---|---|---|
-| CLK | in | clock; a cycle starts at CLK rising; 20 MHz, high 40 to 60 % of the cycle |
-| EN | in | access enable, sampled at CLK rising |
-| WE | in | 1 writes D into the addressed word, 0 reads it to Q; sampled at CLK rising |
-| A0..A3 | in | word address, sampled at CLK rising |
-| D0..D15 | in | write data, sampled at CLK rising when WE is 1 |
+| CLK | in | clock; a cycle starts at CLK rising; 20 MHz, high 40 to 60 % of the cycle; driven by a kit clkbuf_16 or stronger (a rise of about 0.55 ns at the pin at ss_cold): the read access of section 4 holds under that drive |
+| EN | in | access enable, sampled at CLK rising (setup and hold: section 4) |
+| WE | in | 1 writes D into the addressed word, 0 reads it to Q; sampled at CLK rising (section 4) |
+| A0..A3 | in | word address, sampled at CLK rising (section 4) |
+| D0..D15 | in | write data, sampled at CLK rising when WE is 1, through WE's clock gate (section 4) |
 | Q0..Q15 | out | read data; valid the read access after CLK rising, held until the next read |
 | RST_N | in | low: the calibration restarts; data is kept; acts at a cycle boundary |
 | CAL_DONE | out | high once the code is locked; accesses are ignored while it is low |
@@ -93,18 +93,51 @@ one read after calibration at tt.
 ![One write and one read at tt](img/cycle_timing.png)
 
 The following table gives the read access (CLK pin to Q, the far column, every Q loaded by a
-flip-flop's D and 20 fF) through the extracted critical column.
+flip-flop's D and 20 fF) with CLK driven by a kit clkbuf_16 (a rise of about 0.55 ns, 10 to
+90 %, at the pin at ss_cold), the control's trunks loaded with their wire, and the kit's
+standard cells simulated as the kit's netlists (column 15 extracted, the rest schematic).
+With a weaker drive the access grows: with a clkbuf_4 on CLK the whole macro reads in
+{{CK4}} at ss_cold ({{CK4RISE}} rise at the pin; `macro_read` with that buffer, run
+/tmp/s16/ck4_F, 2026-12-27).
 
 | corner | read access | run |
 |---|---|---|
-| tt | 4.545 ns | CI-9 |
-| ss_cold (limit 10 ns) | 9.727 ns | CI-9 |
-| sf_cold | 8.822 ns | CI-9 |
-| fs_hot | 3.100 ns | CI-9 |
-| fs, 1.14 V, 70 C | 4.999 ns | CI-9 |
-| ff_hot | 2.438 ns | CI-9 |
-| ss_cold, CLK high 40 % and 60 % | 9.725, 9.704 ns | CI-9 |
-| whole macro, schematic, tt (1.2 V; 1.0 V) | 4.552 ns; 11.118 ns | CI-9 |
+| tt | 4.004 ns | CI-11 |
+| ss_cold (limit 10 ns) | 7.614 ns | CI-11 |
+| sf_cold | 6.972 ns | CI-11 |
+| fs_hot | 2.708 ns | CI-11 |
+| fs, 1.14 V, 70 C | 4.999 ns | CI-9 (before the read path of 2026-12-27) |
+| ff_hot | 2.219 ns | CI-11 |
+| ss_cold, CLK high 40 % and 60 % | 9.725, 9.704 ns | CI-9 (before the read path of 2026-12-27) |
+| whole macro, ss_cold, after its own calibration, converged (row read_access_macro) | 7.445 ns | /tmp/s16/r_F |
+| whole macro, tt (1.2 V; 1.0 V) | 4.036 ns; 9.327 ns | CI-11 |
+
+The column bench's figures follow its 0.25 ns step ceiling (at ngspice's default truncation
+tolerance); the whole-macro row runs at a truncation tolerance of 1, where halving the ceiling
+moved the access by 12 ps (design notes of the control, failure 24).
+
+The following table gives the setup and hold of the sampled inputs against the CLK pin's rise,
+at the corner where each is worst, with the pins driven as in the benches (CLK by a clkbuf_16,
+the rest by buf_2; `make inputs`, runs /tmp/s16/inp4, 2026-12-27; steps of 0.05 ns, 0.1 ns for
+EN, each direction of the move on its own). A negative setup means the input may still move
+that long after the pin; D is sampled through WE's clock gate, so its hold is the gate's delay
+and the flop's hold.
+
+| input | setup, worst | hold, worst |
+|---|---|---|
+| A0..A3 | 0.74 ns (ss_cold) | -0.01 ns (tt) |
+| D0..D15 | -0.04 ns (sf_cold) | **1.52 ns** (ss_cold) |
+| WE | 2.02 ns (sf_cold) | -0.05 ns (tt) |
+| EN | 2.05 ns (tt); **more than 4.6 ns** at ss_cold and sf_cold | -0.26 ns (tt) |
+
+These are the tt, ss_cold and sf_cold runs; the ff_hot and fs_hot runs had not finished when
+this was written. At ss_cold and sf_cold the deck printed no figures, since EN's sweep did not
+reach its setup there; those figures were read from the runs' own measures by the deck's rule. EN's setup is that of a falling EN into RUN, through the kit's and2 and or4
+(high-threshold PMOS): at ss_cold and sf_cold a fall 4.6 ns before the pin, the earliest the
+sweep reached, still started an access, so EN must settle more than 4.6 ns before CLK there.
+WE's is a falling WE into its register. D must be held 1.52 ns after the CLK pin at ss_cold:
+a D driven from a flop on the same clock with less clock-to-Q than that, or with its clock
+leading the pin, can write the next cycle's word.
 
 ![Read access against supply](img/read_access.png)
 
@@ -119,17 +152,20 @@ steps used: 6 cycles when code 0 passes, 27 at most (limit 40). CODE_MAIN, the a
 loads only at lock while idle; calibration never touches the array, so a recalibration keeps
 the data.
 
-The following table gives the calibration at each corner (the column bench's calibration on
-transistors, CI-9; the cal bench's TAP error, worst 4.07 mV at fs_hot, CI-9).
+The following table gives the calibration at each corner (the cal bench's calibration on
+transistors, with its TAP error, worst 4.07 mV at fs_hot, CI-11). At fs_hot the column bench's
+own calibration, at its 0.25 ns step ceiling and ngspice's default truncation tolerance, locks
+code 4 in 12 cycles: the step's code (design notes of the write path, failure 5), where the cal
+bench, converged, locks 5.
 
 | corner | code | cycles | CAL_FLAG | run |
 |---|---|---|---|---|
-| tt | 1 | 6 | 0 | CI-9 |
-| ss_cold | 1 | 6 | 0 | CI-9 |
-| sf_cold | 1 | 6 | 0 | CI-9 |
-| fs_hot (1.32 V) | 4 | 12 | 0 | CI-9 |
+| tt | 1 | 6 | 0 | CI-11 |
+| ss_cold | 1 | 6 | 0 | CI-11 |
+| sf_cold | 1 | 6 | 0 | CI-11 |
+| fs_hot (1.32 V) | 5 | 14 | 0 | CI-11 |
 | fs, 1.14 V, 70 C | 5 | 14 | 0 | CI-9 |
-| ff_hot | 1 | 6 | 0 | CI-9 |
+| ff_hot | 1 | 6 | 0 | CI-11 |
 
 CAL_FLAG high means the write-worst die needed the top code and no guard step is left: the part
 still writes at the calibration's own corner, but without the margin of one code. No corner of
@@ -143,7 +179,7 @@ own mean (`make drift`, 2026-12-26, on the final control; design notes of the co
 
 | calibrated at | written at | fs codes locked | worse write: BLM mean over sigma (limit 6), mean | dies |
 |---|---|---|---|---|
-| 1.32 V, 0 C | 1.14 V, 70 C | 3 (2 and 4 on 8 of 200) | **7.04**, 101.4 mV (write 1) | 200 |
+| 1.32 V, 0 C | 1.14 V, 70 C | 3 (2 and 4 on 8 of 200) on the replica bench; the macro's own calibration locks 2 on the nominal die | **7.04**, 101.4 mV (write 1), at the replica bench's codes | 200 |
 | 1.14 V, 0 C | 1.14 V, 70 C | 3 or 4 | **6.86**, 114.7 mV (write 1) | 200 |
 | 1.32 V, 70 C | 1.14 V, 0 C | 5 or 6 | 14.70, 199.1 mV (write 0) | 50 |
 | 1.32 V, 0 C | 1.14 V, 0 C | 3 (one die 4) | 12.75, 160.4 mV (write 1) | 50 |
@@ -151,10 +187,17 @@ own mean (`make drift`, 2026-12-26, on the final control; design notes of the co
 | 1.23 V, 0 C | 1.14 V, 70 C | 3 or 4 | 7.09, 102.8 mV (write 1) | 100 |
 | 1.18 V, 0 C | 1.14 V, 70 C | 3 or 4 | 6.49, 108.1 mV (write 1) | 100 |
 
-Every direction keeps BLM mean over sigma above 6 on its own (the ss dies keep 12.5 or more in
-every direction). A part calibrated at the range's ends (1.32 V, 0 C) and written at the other
-(1.14 V, 70 C) keeps the least mean (the fs replica locks its fewest codes at the high supply
-when cold), a part calibrated cold and written hot at 1.14 V nearly the least mean over sigma.
+The codes of the table come from the blm bench's replica calibration on the control's recorded
+lines. At 1.32 V, 0 C the macro's own calibration on transistors (control, FSM gates and
+replica; `signoff sim signoff/erdon.toml cal --corner fs_hot --at vdd=1.32 --at temp=0`,
+2026-12-27) locks code 2 in 8 cycles on the nominal fs die, where that bench locks 3. A die locked one code
+lower has about 28 mV less assist (review D5); by the first row's own mean and sigma (101.4 and
+14.4 mV) it keeps about 5.1 at 1.14 V, 70 C on write 1: failing (an estimate from the table,
+not a run over such dies). So the direction from 1.32 V, 0 C to 1.14 V, 70 C does not hold on
+its own: it needs section 8's recalibration, which already covers a supply fall of more than
+40 mV with warming. Every other direction keeps BLM mean over sigma above 6 (the ss dies keep
+12.5 or more in every direction). A part calibrated cold and written hot at 1.14 V keeps
+nearly the least mean over sigma.
 Random telegraph noise takes more than this table shows where the supply has fallen and the
 die warmed since calibration: section 8 gives the recalibration that requires.
 
@@ -233,12 +276,13 @@ The following table gives the margin left on the binding rows that are closest t
 
 | row | limit | result | margin | run |
 |---|---|---|---|---|
-| read_access, ss_cold | at most 10 ns | 9.727 ns | 0.27 ns (2.7 %) | CI-9 |
-| power, tt | at most 60 uW | 59.86 uW | 0.14 uW (0.2 %) | CI-9 |
+| read_access, ss_cold | at most 10 ns | 7.614 ns | 2.39 ns (24 %) | CI-11 |
+| read_access_macro, ss_cold (project: the whole macro, converged) | at most 10 ns | 7.445 ns | 2.56 ns (26 %) | /tmp/s16/r_F |
+| power, tt | at most 60 uW | 59.66 uW | 0.34 uW (0.6 %) | CI-11 |
 | nbl_rail, ff_hot | at least -250 mV | -233.7 mV | 16.3 mV | CI-9 |
 | blm_mu_sigma, worst die (fs, 1.14 V, 0 C) | at least 6 | 11.9 (mean 170.9 mV) | 5.9 | CI-9 |
 | rsnm_mu_sigma, worst (sf_cold, 1.14 V) | at least 6 | 41.4 (mean 253.1 mV) | 35.4 | CI-9 |
-| sense room, sf_cold (project, outside CI) | at least 6 sigma | 10.6 sigma (mean 114.9 mV) | 4.6 sigma | /tmp/s9/sense/sf (the read path is unchanged since) |
+| sense room, sf_cold (project, outside CI) | at least 6 sigma | 10.6 sigma (mean 114.9 mV) | 4.6 sigma | /tmp/s9/sense/sf (not rerun on the read path of 2026-12-27; SAE follows the wordline by 1.34 ns at ss_cold before and after it, runs /tmp/s16/base and r_F) |
 | BLM after drift, the thinnest direction: calibrated at 1.14 V, 0 C, written at 1.14 V, 70 C, fs, write 1 (project, outside CI) | at least 6 | 6.86 (mean 114.7 mV, 200 dies) | 0.86 | `make drift`'s cold_hot, 2026-12-26 |
 | cal_cycles | at most 40 | 14 (fs, 1.14 V, 70 C) | 26 cycles | CI-9 |
 
@@ -255,7 +299,7 @@ state that eases their write when the code is chosen, and every active trap of t
 in the state that hardens it. It was found by a Monte Carlo over 10^7 dies (`make rtn`, seed
 16, 2026-12-26) on each device's threshold sensitivities measured on transistors, through the
 calibration's code quantisation and the BLM measured on the final control (the blm bench's dies
-of section 5 and at fs, 1.14 V, 0 C); its linear model was checked in SPICE on the lowest die of
+of section 5 and at fs, 1.14 V, 0 C, their codes at 0 C from the same replica bench); its linear model was checked in SPICE on the lowest die of
 each of the first cut's two cases, within 2.2 % (design notes of the RTN guardband, section 6;
 those spot checks were not rerun on the final control's dies).
 
@@ -308,7 +352,7 @@ The following rows are not met or not built; each stands in `signoff/pending` wi
 | rail_rise7 (project, review F2, D1) | at most 25 % | 76.7 % ss_cold, 73.6 % sf_cold (CI-9) | at a fixed code the rise over depth is the flipping row's charge and the pull-ups' current over the bank's coupling; one attempt (the chained head) |
 | vlow_match (project, review D1) | within 10 mV | -10.6 mV ff_hot; -1.8 to +5.4 mV elsewhere (CI-9) | at ff_hot the array gets more assist than the replica certifies: the trial from TAP flips later and its rail rises longer; one attempt (the chained head) |
 | plate_lead (project, review D2) | at least 0.5 ns | 0.40 ns fs_hot; 0.96 to 3.19 ns elsewhere (CI-9) | on the fs die at 1.32 V the wordline's PMOS-driven rise is fast and the plates' NMOS-driven fall slow; one attempt (the chained head) |
-| power_budget (project, review R7) | at most 30 uW | 59.86 uW (CI-9) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
+| power_budget (project, review R7) | at most 30 uW | 59.66 uW (CI-11) | the columns and the decoder alone draw 32.8 uW at 20 MHz |
 | RTN guardband (specification's later work) | P(macro fails) within that of BLM mean over sigma 6 | 1.9e-6 (fs, 1.23 V, 0 C to 1.14 V, 70 C), 8.4e-4 (from 1.32 V) against 5.05e-7 | section 8: the system recalibrates instead |
 | CI time (issue) | 45 min on 8 cores; 240 CPU-min | 76.5 min, 400.5 CPU-min (CI-10) | the transients' steps at their 0.25 ns ceiling, which every figure follows |
 | word-line-method monitor | | not built | later work of the specification |

@@ -268,6 +268,8 @@ peak resident memory.
 | blm: a corner's timing run (control, decoder, replica, row 15) | ss_cold | 145 s | 2.1 GB | /tmp/s10/pd |
 | blm: one die (replica 5 s a code, row 3 s, flip 0.3 s) | ss_cold | 11 s | 0.32 GB | /tmp/s10/pd |
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
+| macro_read (whole macro, 24 cycles, trtol 1) | ss_cold | 780-900 s beside five other runs | 3.8 GB (4.3 GB as a plain ngspice run) | /tmp/s16/base, C, r_F |
+| inputs (the control alone, 4.2 us) | tt, ss_cold, sf_cold | about 25 CPU-min beside CI | 1.1 GB | /tmp/s16/inp4 |
 
 Since failure 19's copies and the pattern four cycles earlier (2026-12-25, evening) the column
 bench takes 710 to 830 CPU-s a run at 2.1 GB (runs /tmp/s14/hB/n3_col_*, n4_col_ss: ss_cold 947
@@ -597,4 +599,76 @@ safe side (the array writes with more assist than was certified), but `vlow_matc
 sides, and it stays pending at ff_hot (write-path notes, section 6).  The lead is at least
 0.61 ns: the wordline follows WLEN through ctl_wlen's last stage, the decoder's two WLEN buffers,
 its NAND3 and its driver, the plates follow BOOST through the bank's NAND and two inverters.
+
+## 10. The read path (review D4)
+
+24. **The read access rested on the kit's flops, and the trunks to the columns had no wire.**
+    Review D4: the control's trunks across the sixteen columns (SAE, WEN, PCHB) carried no wire
+    in any netlist.  With their wire (`cells/trunkload.spice`: 28.6, 23.1 and 8.1 fF, each
+    leaf's drawn width at 0.13 fF/um), the whole macro at ss_cold read in 9.63 ns on the landed
+    control (`signoff sim signoff/erdon.toml macro_read --corner ss_cold`, runs /tmp/s16/base
+    and /tmp/s16/r2_O, 2026-12-27): met with 0.37 ns, against the 10.14 ns of the issue's own
+    whole-macro run, a gap not found here (device bypass off, 9.587 ns; a 0.2 ns CLK source
+    edge, 9.606 ns).  A copy of the deck with the control's nodes saved gave, from the CLK pin's
+    50 %: RUN_RD 2.13 ns and RUN 2.42 ns (kit dfrtp), the address 1.6 to 2.3 ns (kit dfxtp),
+    PCHB 4.01 ns (a21oi_4 and inv_16), WLEN 4.72, WL 6.18, the wordline's copy 6.21, SAE 7.52
+    and Q 9.62 ns: 4 ns went by before the wordline enable rose.  Cause: every edge up to PCHB
+    went through the kit's high-threshold PMOS at 1.14 V, 0 C.  Fix: RUN_RD and the four address
+    registers are `ctl_dffr`, a master-slave flop on transmission gates in regular-threshold
+    devices, and PCHB is `ctl_pchb`, a hand AOI with a term on RUN_RD and a 6 um driver; RUN,
+    the write's flop, stays the kit's dfrtp_2, so the chain and the head of the write keep their
+    timing against the data registers.  CODE_MAIN's three enable flops, clocked in every cycle,
+    became plain flops on a clock gated by their load (0.6 uW at tt), which, with the smaller
+    PCHB driver, pays for the trunks' wire.
+
+The following table gives the attempts on the whole macro at ss_cold (macro_read with the
+control's nodes saved, trunk loads in every run; times from the CLK pin's 50 %; CPU 780 to
+900 s a run).
+
+| attempt | RUN_RD | RUN | address | PCHB | WLEN | SAE | read access | run |
+|---|---|---|---|---|---|---|---|---|
+| the landed control | 2.13 | 2.42 | 1.6-2.3 | 4.01 | 4.72 | 7.52 | 9.620 ns | /tmp/s16/base |
+| B: PCHB in a hand AOI and a 12 um driver | 2.13 | 2.37 | 1.6-2.3 | 3.37 | 3.95 | 6.73 | 8.844 ns | /tmp/s16/B |
+| AB: B, RUN and RUN_RD in ctl_dffr | 0.78 | 0.92 | 1.6-2.3 | 1.76 | 2.33 | 5.12 | 7.212 ns | /tmp/s16/AB |
+| C: RUN_RD and the address in ctl_dffr, PCHB from RUN_RD, 10 um driver | 0.94 | 2.35 | 0.93-0.95 | 1.78 | 2.35 | 5.15 | 7.252 ns | /tmp/s16/C |
+| final: C with a 6 um driver, CODE_MAIN gated | 0.94 | 2.34 | 0.94 | 1.89 | 2.55 | 5.35 | 7.445 ns | /tmp/s16/r_F |
+
+AB moves RUN, and with it the whole write, 1.5 ns earlier against the data registers, which
+stay kit flops on the gated clock, and its address settled at 2.3 ns, with WLEN at 2.33 ns: a
+race at the decoder.  C leaves RUN alone and gives the address its own fast flops.  The deck
+reads after writes (rows 15 and 14 in turn); reads after reads alone gave the same figures
+within 12 ps (runs /tmp/s16/C and r2_C).  With trtol 1 the figure is converged: halving the
+step ceiling to 0.125 ns moved C's from 7.263 to 7.251 ns (run /tmp/s16/h_C), 12 ps against
+2.7 ns of margin; at the default trtol the column bench's moved 0.19 ns (section 5).
+
+Power, on the macro bench at tt (`signoff sim signoff/erdon.toml macro --corner tt --at
+vdd=1.2`, alternating write and read): the landed control with the trunks' wire 60.876 uW
+(run /tmp/s16/mac_base), C 60.247 uW (/tmp/s16/mac_C), the final control 59.664 uW
+(CI-11; its own run /tmp/s16/mac_F was stopped to make room for CI).  A control-only deck (the control, the decoder and the model bench's array
+loads with the trunks, eight cycles of write and read at tt; dev deck /tmp/s16/pw) split the
+steps: 61.91 (landed), 61.20 (C), 60.60 (C with CODE_MAIN gated), 59.64 uW (and the 6 um PCHB
+driver); the macro bench took back 0.58 of that deck's 1.56 uW, so the power at tt keeps 0.34 uW
+(0.6 %) of margin, against 0.14 uW before the trunks' wire.  The 10 um driver's extra 1 uW was mostly crowbar while pn rose slowly through the
+AOI's series PMOS.
+
+## 11. Setup and hold of the sampled inputs
+
+`make inputs` runs `benches/inputs.sp`: the control alone, locked, its pins driven as in the
+pattern benches, and each sampled input moving once a cycle at a swept time around the CLK
+pin's rise, alternately rising and falling (A and D with WE high, then WE, then EN with WE
+low).  A register's setup in one direction is its latest move still sampled new, its hold its
+earliest move sampled old; the datasheet (section 4) gives the worst of each input's registers.
+Runs /tmp/s16/inp4 (2026-12-27): at tt the deck printed setup 0.26, -0.30, 0.49 and 2.05 ns and
+hold -0.01, 0.52, -0.05 and -0.26 ns for A, D, WE and EN.
+
+25. **The first sweeps read a false window.**  The deck first took the latest new and earliest
+    old move over all of an input's registers and both directions together, and found moves
+    sampled new after moves sampled old at every slow corner (runs /tmp/s16/inp, inp2).  Cause:
+    a rising and a falling move have different windows (a falling D or WE passes the kit flop's
+    high-threshold PMOS), and the best register hid the worst.  Fix: each register and each
+    direction is judged on its own, the input's figure is the worst of them.  Then at ss_cold
+    and sf_cold a falling EN into RUN (the kit's and2, or4 and dfrtp) still started an access
+    when it fell 4.6 ns before the pin, the sweep's earliest, and a falling WE needed 1.4 and
+    2.0 ns: the deck refuses to print where a sweep does not reach both sides, and the sweep's
+    range was widened once (run /tmp/s16/inp3 to inp4); for EN it is still too short there.
 

@@ -152,8 +152,6 @@ metal2 track a net), since replaced by the compact leaves of the layout notes
   The blm bench's V_low is above ground at the locked code 1 (+48 mV tt, +39 mV sf_cold): the
   rise outweighs one code step.  The strong pull-up that places V_flip (bitcell notes) is what
   feeds the rail while the cell flips.
-- **Read access at ss_cold** (limit 10 ns): 12.9 ns in a one-column development deck; the control's
-  gate path from CLK to PCHB (6.2 ns at ss_cold) is the largest part.
 - **fs_hot locks the top code** (code 7, no flag: it passed at 6).  In this kit fs is the
   slow-nfet, fast-pfet die, the hardest to write; with the rail rise above, the replica needs
   most of the bank there.
