@@ -125,14 +125,14 @@ and the flop's hold.
 
 | input | setup, worst | hold, worst |
 |---|---|---|
-| A0..A3 | 0.74 ns (ss_cold) | -0.01 ns (tt) |
+| A0..A3 | 0.74 ns (ss_cold) | 0.00 ns (fs_hot) |
 | D0..D15 | -0.04 ns (sf_cold) | **1.52 ns** (ss_cold) |
-| WE | 2.02 ns (sf_cold) | -0.05 ns (tt) |
-| EN | 2.05 ns (tt); **more than 4.6 ns** at ss_cold and sf_cold | -0.26 ns (tt) |
+| WE | 2.02 ns (sf_cold) | -0.03 ns (ff_hot) |
+| EN | **more than 4.6 ns** (ss_cold, sf_cold); 2.05 ns at tt | -0.04 ns (ff_hot) |
 
-These are the tt, ss_cold and sf_cold runs; the ff_hot and fs_hot runs had not finished when
-this was written. At ss_cold and sf_cold the deck printed no figures, since EN's sweep did not
-reach its setup there; those figures were read from the runs' own measures by the deck's rule. EN's setup is that of a falling EN into RUN, through the kit's and2 and or4
+The runs are at tt, ss_cold, sf_cold, fs_hot and ff_hot. At ss_cold and sf_cold the deck printed
+no figures, since EN's sweep did not reach its setup there; those figures were read from the
+runs' own measures by the deck's rule. EN's setup is that of a falling EN into RUN, through the kit's and2 and or4
 (high-threshold PMOS): at ss_cold and sf_cold a fall 4.6 ns before the pin, the earliest the
 sweep reached, still started an access, so EN must settle more than 4.6 ns before CLK there.
 WE's is a falling WE into its register. D must be held 1.52 ns after the CLK pin at ss_cold:

@@ -269,7 +269,7 @@ peak resident memory.
 | blm: one die (replica 5 s a code, row 3 s, flip 0.3 s) | ss_cold | 11 s | 0.32 GB | /tmp/s10/pd |
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
 | macro_read (whole macro, 24 cycles, trtol 1) | ss_cold | 780-900 s beside five other runs | 3.8 GB (4.3 GB as a plain ngspice run) | /tmp/s16/base, C, r_F |
-| inputs (the control alone, 4.2 us) | tt, ss_cold, sf_cold | about 25 CPU-min beside CI | 1.1 GB | /tmp/s16/inp4 |
+| inputs (the control alone, 4.2 us) | five corners | about 25 CPU-min a corner beside CI | 1.1 GB | /tmp/s16/inp4 |
 
 Since failure 19's copies and the pattern four cycles earlier (2026-12-25, evening) the column
 bench takes 710 to 830 CPU-s a run at 2.1 GB (runs /tmp/s14/hB/n3_col_*, n4_col_ss: ss_cold 947
