@@ -48,7 +48,7 @@ PCHB driver's comment gives the measured 0.18 ns" (the control's trunks loaded w
 the read path's hand flops and precharge driver, CODE_MAIN's gated clock, the whole-macro
 read-access row), beside development runs (the setup-and-hold runs and a read-access run with a
 clkbuf_4).  The figures below marked CI-11 are read from its finished benches' run folders
-(column at every corner, macro at tt and 1.0 V, cal); its verdict on every row stands in the
+(column at every corner, macro at tt and 1.0 V, macro_read, cal); its verdict on every row stands in the
 closing note of the issue, since it had not ended when this was written.  The /tmp runs are
 single benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with their commands in
 the design notes and the review table.  Earlier: CI-10 and CI-9 (2026-12-26, 76.5 and 74.7
@@ -63,7 +63,7 @@ The following table gives the binding rows of the specification.
 | power, alternating write and read | at most 60 uW | **59.66 uW** | tt | column 15 extracted, the rest schematic | CI-11 |
 | pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-11 |
 | read_access | at most 10 ns | **7.614 ns** | ss_cold | column 15 extracted | CI-11 |
-| read_access_macro (project): the whole macro, converged | at most 10 ns | **7.445 ns** | ss_cold | column 15 extracted, the rest schematic | /tmp/s16/r_F |
+| read_access_macro (project): the whole macro, converged | at most 10 ns | **7.445 ns** | ss_cold | column 15 extracted, the rest schematic | CI-11 |
 | blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **18.4** (236.5 mV); **25.3** (337.5 mV) | ss_cold; sf_cold | schematic | CI-9 |
 | blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **11.9** (170.9 mV) | fs, 1.14 V, 0 C | schematic | CI-9 |
 | rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-9 |

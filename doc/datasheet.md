@@ -35,7 +35,7 @@ The macro's pins are these (the order of `cells/erdon.spice`).
 
 | pin | direction | function |
 |---|---|---|
-| CLK | in | clock; a cycle starts at CLK rising; 20 MHz, high 40 to 60 % of the cycle; driven by a kit clkbuf_16 or stronger (a rise of about 0.55 ns at the pin at ss_cold): the read access of section 4 holds under that drive |
+| CLK | in | clock; a cycle starts at CLK rising; 20 MHz, high 40 to 60 % of the cycle; driven by a kit clkbuf_16 (a rise of about 0.55 ns at the pin at ss_cold) for the figures of section 4; with a clkbuf_4 (1.9 ns) the access at ss_cold is 7.92 ns |
 | EN | in | access enable, sampled at CLK rising (setup and hold: section 4) |
 | WE | in | 1 writes D into the addressed word, 0 reads it to Q; sampled at CLK rising (section 4) |
 | A0..A3 | in | word address, sampled at CLK rising (section 4) |
@@ -96,9 +96,10 @@ The following table gives the read access (CLK pin to Q, the far column, every Q
 flip-flop's D and 20 fF) with CLK driven by a kit clkbuf_16 (a rise of about 0.55 ns, 10 to
 90 %, at the pin at ss_cold), the control's trunks loaded with their wire, and the kit's
 standard cells simulated as the kit's netlists (column 15 extracted, the rest schematic).
-With a weaker drive the access grows: with a clkbuf_4 on CLK the whole macro reads in
-{{CK4}} at ss_cold ({{CK4RISE}} rise at the pin; `macro_read` with that buffer, run
-/tmp/s16/ck4_F, 2026-12-27).
+With a weaker drive the access grows: with a clkbuf_4 on CLK (a 1.9 ns rise, 10 to 90 %, at the
+pin with the macro's and the Q flops' load) the whole macro reads in 7.92 ns at ss_cold against
+7.445 ns with the clkbuf_16, still within 10 ns (`macro_read` with that buffer, run
+/tmp/s16/ck4_F, 2026-12-27); a slower edge than that was not run.
 
 | corner | read access | run |
 |---|---|---|
@@ -109,7 +110,7 @@ With a weaker drive the access grows: with a clkbuf_4 on CLK the whole macro rea
 | fs, 1.14 V, 70 C | 4.999 ns | CI-9 (before the read path of 2026-12-27) |
 | ff_hot | 2.219 ns | CI-11 |
 | ss_cold, CLK high 40 % and 60 % | 9.725, 9.704 ns | CI-9 (before the read path of 2026-12-27) |
-| whole macro, ss_cold, after its own calibration, converged (row read_access_macro) | 7.445 ns | /tmp/s16/r_F |
+| whole macro, ss_cold, after its own calibration, converged (row read_access_macro) | 7.445 ns | CI-11 |
 | whole macro, tt (1.2 V; 1.0 V) | 4.036 ns; 9.327 ns | CI-11 |
 
 The column bench's figures follow its 0.25 ns step ceiling (at ngspice's default truncation
