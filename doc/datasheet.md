@@ -15,7 +15,9 @@ of eight cells from a tap 100 mV above ground, and locks the first passing code 
 step. Write margin is stated as bit-line margin (BLM): the flip bitline voltage less the assisted
 bitline low level.
 
-The figures below name the run that made them. CI-9 is the whole sign-off (`.ci/run`, `signoff
+The figures below name the run that made them. CI-11 is the whole sign-off (`.ci/run`) on a clean
+clone, started 01:58 UTC on 2026-12-27 on the read path of the control notes' failure 24; the
+figures marked CI-11 come from its finished benches (README, Results). CI-9 is the whole sign-off (`.ci/run`, `signoff
 run` over every configuration) on a clean clone with an empty HOME, 08:34 to 09:49 UTC on
 2026-12-26, on the commit "RTN: inputs regenerated on the chained head ..." (the chained head of
 the write, its rows, the blm bench's independent flip cell); CI-10 the same on the final
@@ -23,8 +25,8 @@ commit, which differs from CI-9's in the pending list and the documents alone. C
 morning), CI-6 and CI-5 (2026-12-25) are earlier runs on the landed control; the /tmp runs are
 single benches (`signoff sim signoff/erdon.toml BENCH --corner C`) named in the design notes. The
 plots are drawn by `scripts/plots.py` (`make plots`), each naming its run folder in its footer:
-the cycle timing and the read access from CI-9's column runs (the chained head; `python3
-scripts/plots.py --only cycle_timing,read_access RUN`, 2026-12-26), the assist depth per code
+the cycle timing and the read access from CI-11's column runs (`python3 scripts/plots.py --only
+cycle_timing,read_access RUN`, 2026-12-27), the assist depth per code
 from `make plots`' own nbl_codes runs of 2026-12-26 (build/plots/nbl_codes, the ideal windows of
 the nbl bench, which the control does not enter), the BLM normal-probability plot from CI-6's blm
 runs (the landed control; not redrawn).
