@@ -282,8 +282,9 @@ XGND DONE VSS VSS VDD VDD ndone sky130_fd_sc_hd__inv_1
 XRRP rclk REQP ndone VSS VSS VDD VDD rp_r sky130_fd_sc_hd__dfrtp_1
 XRR0 rclk REQT0 ndone VSS VSS VDD VDD r0_r sky130_fd_sc_hd__dfrtp_1
 XRR1 rclk REQT1 ndone VSS VSS VDD VDD r1_r sky130_fd_sc_hd__dfrtp_1
-* the address registers: the read's wordline now opens 2.4 ns after CLK at ss_cold, and the
-* kit's dfxtp settled the address 2.3 ns after it, so they are the read path's flops, never cleared
+* the address registers: the read's wordline enable now rises 2.55 ns after the CLK pin at
+* ss_cold, and the kit's dfxtp settled the address 1.6 to 2.3 ns after it, so they are the read
+* path's flops, never cleared
 XRA0 CLK A0 VDD AR0 VDD VSS ctl_dffr wq=1.0
 XRA1 CLK A1 VDD AR1 VDD VSS ctl_dffr wq=1.0
 XRA2 CLK A2 VDD AR2 VDD VSS ctl_dffr wq=1.0
@@ -333,8 +334,8 @@ XGOP en_d REQP REQT0 REQT1 VSS VSS VDD VDD op_d sky130_fd_sc_hd__or4_1
 XGRO we_r en_r VSS VSS VDD VDD rdop sky130_fd_sc_hd__and2b_1
 XGCL rdop n8 n12 VSS VSS VDD VDD clrb sky130_fd_sc_hd__a21oi_1
 XRUN CLK op_d clrb VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_2
-* RUN_RD: RUN of a read alone.  The read's precharge-off, wordline and SAE start from it, so they wait for no
-* decode of the operation after the clock (a write after a read opened the new row's wordline
+* RUN_RD: RUN of a read alone.  The read's precharge-off, wordline and SAE start from it, so
+* they wait for no decode of the operation after the clock (a write after a read opened the new row's wordline
 * for 0.5 ns while the registered read type fell, and a read after a write came 0.7 ns late)
 XGRDD WE EN done_r VSS VSS VDD VDD rd_d sky130_fd_sc_hd__and3b_1
 XRUNR CLK rd_d clrb run_rd VDD VSS ctl_dffr wq=2.0

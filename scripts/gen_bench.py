@@ -594,12 +594,11 @@ IN_RUNS = [("ad", 10e-9, [round(-3.0 + 0.05 * i, 2) for i in range(111)]),
 
 def inputs_deck(path):
     """benches/inputs.sp: the setup and hold of EN, WE, A0..A3 and D0..D15 at the CLK pin."""
-    edges, runs, t = [], {}, T0
+    runs, t = {}, T0
     for name, per, deltas in IN_RUNS:
         t += 25e-9                         # the levels of the run settle before its first edge
         runs[name] = []
         for d in deltas:
-            edges.append(t)
             runs[name].append((t, per, d))
             t += per
     t_end = t + 10e-9
@@ -868,10 +867,10 @@ def main():
         "* Prints errors, access_ns and the calibration's figures as the macro bench does.",
     ] + [h for h in header if h.startswith(".include")]
     P = [[(r + b) % 2 for b in range(16)] for r in range(16)]
-    read_ops = [(1, 1, 15, P[15], None), (1, 1, 14, P[14], None)]
     rd = lambda r: (1, 0, r, [0] * 16, P[r])
     wr = lambda r: (1, 1, r, P[r], None)
-    read_ops += [rd(15), wr(14), rd(14), wr(14), rd(15), wr(15), rd(14), wr(15), rd(15), rd(14)]
+    read_ops = [wr(15), wr(14), rd(15), wr(14), rd(14), wr(14), rd(15), wr(15), rd(14), wr(15),
+                rd(15), rd(14)]
     write_deck(os.path.join(a.out, "macro_read.sp"), "macro_read: ERDON read access, rows 15 and 14",
                read_header, dut, q, [], [], k_start=READ_START, ops=read_ops,
                power_span=(0, len(read_ops)), options=SIM_OPTIONS + ["option trtol=1"])
