@@ -76,7 +76,7 @@ blm: deps
 # generators, the replica cell against the bitcell.
 unit: deps blm-test rtn-test fsm netlists
 
-GENERATED_DECKS := macro macro_read column nbl nbl_codes leak reset inputs
+GENERATED_DECKS := macro macro_read column duty nbl nbl_codes leak reset inputs
 
 netlists: $(LOGIC_DIR)/erdon_cal.v
 	@mkdir -p build/gen

@@ -376,8 +376,8 @@ that follows; until it lands its result reads "next issue".
 6. Review of the sign-off's cost cuts (G1 to G4)
 ------------------------------------------------
 
-The table below gives the cost-cut review's findings.  G3 and G4 belong to the margin issue that
-follows; until it lands their result reads "margin issue".
+The table below gives the cost-cut review's findings.  G3 belongs to the margin issue that
+follows; until it lands its result reads "margin issue".
 
 .. list-table::
    :header-rows: 1
@@ -425,9 +425,12 @@ follows; until it lands their result reads "margin issue".
      - CI's CPU time above the two-core budget
      - 320.6 CPU-min in CI-8 against 240
      - project
-     - margin issue (the duty rows on the shortest deck)
-     - CI's CPU time, each bench's
-     - margin issue; CI-9's CPU time is in the README (the pending row ``ci_time``)
+     - the duty rows on the bench ``duty`` (the column's device through macro_read's twelve
+       accesses, 1,225 ns against the column bench's 4,225 ns); the flip-point rows at ss_cold and
+       sf_cold read the flip cell of the BLM rows' 200 dies instead of 400 runs of their own
+     - ``signoff sim signoff/erdon.toml duty --corner ss_cold -j 2`` (2026-12-27, run /tmp/s17/duty)
+     - 0 errors, access 7.617 ns at 40 % and 60 %; 443 CPU-s a run against about 1,760 for a column
+       run beside the same five runs; CI's time is in the README (the pending row ``ci_time``)
 
 7. Review of the plan's later modes (L1 to L5)
 ----------------------------------------------

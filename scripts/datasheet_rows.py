@@ -23,6 +23,7 @@ VIEWS = {
     "macro": EXTRACTED,
     "macro_read": EXTRACTED,
     "column": EXTRACTED,
+    "duty": EXTRACTED,
     "reset": EXTRACTED,
     "nbl": EXTRACTED,
     "blm": "schematic (replica, row 15 of the array, the flip cell)",

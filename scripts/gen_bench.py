@@ -31,7 +31,8 @@ SETUP = 20e-9      # inputs change this long before the edge
 # in cycle 1) plus 3; each deck checks CAL_DONE a cycle before its start and fails loudly if it
 # is low.  A further code costs the calibration 3 cycles (27 at most, design notes).
 MACRO_START = 16   # tt locks in 6 cycles, tt at 1.0 V in 9 (code 2): 4 to spare at 1.0 V
-READ_START = 12    # the read access deck runs at ss_cold alone, which locks in 6 cycles
+READ_START = 12    # the read access and duty decks run at ss_cold alone, which locks in 6
+                   # cycles (7 counted at 60 % duty, where CAL_DONE follows CLK's later fall)
 COL_START = 20     # fs_hot at 1.14 V locks in 14 cycles, every other corner in 6 (CI-6): a
                    # code to spare at fs_hot, 11 cycles elsewhere
 # Transient settings of the macro-sized decks: gear integration with KLU, reltol 1e-3 and a
@@ -981,6 +982,19 @@ def main():
                extra_lines=["* the high bitline of column 15: the larger of BL15 and BLB15 (a probe, no load)",
                             "BHB hbl15 0 V = max(v(xdut.bl15), v(xdut.blb15))"],
                write_meas=rail, write_init=col_rail0, waves=waves, q_out=col_qout)
+    # duty: the column's device through macro_read's short sequence (review G4)
+    duty_header = [
+        "* duty: the column bench's device (critical column 15 drawn, every other column a live",
+        "* write path of row 15) through macro_read's sequence: calibration from RST_N release,",
+        "* then rows 15 and 14 written with the two phases of the checkerboard and read in turn,",
+        "* so every checked Q toggles in every read and each kind of cycle follows each other kind.",
+        "* The clock's high phase is the parameter duty (review R9 runs 0.4 and 0.6).",
+        "* Solver settings as the column bench.  Prints errors, access_ns, power_uw and the",
+        "* calibration's figures as the column bench does.",
+    ] + [h for h in header if h.startswith(".include")]
+    write_deck(os.path.join(a.out, "duty.sp"), "duty: ERDON column at 40 and 60 % clock duty",
+               duty_header, col_dut, col_q, [], [], k_start=READ_START, ops=read_ops,
+               power_span=(0, len(read_ops)), q_out=col_qout)
     nbl_deck(os.path.join(a.out, "nbl.sp"))
     nbl_codes_deck(os.path.join(a.out, "nbl_codes.sp"))
     leak_deck(os.path.join(a.out, "leak.sp"))
