@@ -88,10 +88,12 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 	$(PYTHON) scripts/check_nets.py
 
 # Every configuration in signoff/ (the locked limits are included, not run); the drawn column
-# is built first.  At most six jobs: a column run holds 2.7 GB and a macro or reset run 3.7 GB,
-# and eight together outgrew the machine's 23 GB (control notes, failure 13); no more jobs than
-# cores, so a run's time limit counts a core's time on a two-core machine too.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# is built first.  At most seven jobs: a column run holds 2.1 GB and a macro-size run (macro,
+# macro_read, reset) 3.7 to 4.3 GB; the two macro runs start first beside five column runs,
+# 16.2 GB for six of them, and the other two macro-size runs start after every locked row's
+# runs (control notes, failures 13 and 26); no more jobs than cores, so a run's time limit
+# counts a core's time on a two-core machine too.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 signoff: layout
 	@status=0; for c in signoff/column.toml $(CFG); do \
 	    $(SIGNOFF) run $$c -j $(JOBS) || status=1; done; exit $$status
