@@ -42,41 +42,35 @@ the specification and of the project with its limit, worst result, corner, view 
 review table (`doc/design_review.rst`) gives each review finding's test and result; unmet rows
 stand in `signoff/pending` with their best figures.
 
-Runs: **CI-11** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with an empty HOME
-and the shared folder beside it, started at 01:58 UTC on 2026-12-27 on commit "control: the
-PCHB driver's comment gives the measured 0.18 ns" (the control's trunks loaded with their wire,
-the read path's hand flops and precharge driver, CODE_MAIN's gated clock, the whole-macro
-read-access row), beside development runs (the setup-and-hold runs and a read-access run with a
-clkbuf_4).  The figures below marked CI-11 are read from its finished benches' run folders
-(column at every corner, macro at tt and 1.0 V, macro_read, cal); its verdict on every row stands in the
-closing note of the issue, since it had not ended when this was written.  The /tmp runs are
-single benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with their commands in
-the design notes and the review table.  Earlier: CI-10 and CI-9 (2026-12-26, 76.5 and 74.7
-min, 400.5 and 388 CPU-min, the chained head of the write), CI-8 (63.4 min, 320.6 CPU-min),
-CI-6 (2026-12-25, 85.1 min, 462 CPU-min), CI-5, CI-4, CI-3, CI-1 and CI-2.
+Runs: **CI-12** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with an empty HOME
+and the shared folder beside it, started at 08:00 UTC on 2026-12-27 on commit "Makefile: the
+sign-off on at most seven jobs" (the duty rows on their own short bench, the flip-point rows at
+ss_cold and sf_cold from the BLM dies), alone on the machine: exit 0, SIGNOFF OPEN, only the
+pending list's rows failing, 8,354 s and 806.5 CPU-min (user and system time of `.ci/run`).  The /tmp runs are single benches, `signoff sim signoff/erdon.toml BENCH
+--corner C`, named with their commands in the design notes and the review table.  Earlier:
+CI-11 (2026-12-27, not seen to end), CI-10 and CI-9 (2026-12-26, 76.5 and 74.7 min, 400.5 and
+388 CPU-min, the chained head of the write), CI-8 (63.4 min, 320.6 CPU-min), CI-6 (2026-12-25,
+85.1 min, 462 CPU-min), CI-5, CI-4, CI-3, CI-1 and CI-2.
 
 The following table gives the binding rows of the specification.
 
 | row | limit | result | corner(s) | view | run |
 |---|---|---|---|---|---|
-| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.036 ns, code 1, 6 cycles) | tt | column 15 extracted, the rest schematic | CI-11 |
-| power, alternating write and read | at most 60 uW | **59.66 uW** | tt | column 15 extracted, the rest schematic | CI-11 |
-| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-11 |
-| read_access | at most 10 ns | **7.614 ns** | ss_cold | column 15 extracted | CI-11 |
-| read_access_macro (project): the whole macro, converged | at most 10 ns | **7.445 ns** | ss_cold | column 15 extracted, the rest schematic | CI-11 |
-| blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **18.4** (236.5 mV); **25.3** (337.5 mV) | ss_cold; sf_cold | schematic | CI-9 |
-| blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **11.9** (170.9 mV) | fs, 1.14 V, 0 C | schematic | CI-9 |
-| rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-9 |
-| nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-9 |
-| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot; the cal bench, CI-11), **14** (fs, 1.14 V, 70 C, CI-9) | every | transistors | CI-11, CI-9 |
-| model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.79 to 3.47 %** | every | model | CI-9 |
-| logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-9 |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-9 |
-| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 9.327 ns | tt, 1.0 V | column 15 extracted, the rest schematic | CI-11 |
-| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-9 |
-
-Rows marked CI-9 were not yet judged by CI-11 when this was written; its verdict on every row
-stands in the closing note of the issue.
+| pattern_macro: 256 bits, 20 MHz, after calibration | 0 errors | **0 errors** (access 4.036 ns, code 1, 6 cycles) | tt | column 15 extracted, the rest schematic | CI-12 |
+| power, alternating write and read | at most 60 uW | **59.66 uW** | tt | column 15 extracted, the rest schematic | CI-12 |
+| pattern_column: critical column and row | 0 errors | **0 errors** at all five corners | every | column 15 extracted | CI-12 |
+| read_access | at most 10 ns | **7.614 ns** | ss_cold | column 15 extracted | CI-12 |
+| read_access_macro (project): the whole macro, converged | at most 10 ns | **7.445 ns** | ss_cold | column 15 extracted, the rest schematic | CI-12 |
+| blm_mu_sigma, blm_mean (write 0, 200 dies, the control's own lines) | at least 6, above 0 | **18.3** (236.4 mV); **25.3** (337.2 mV) | ss_cold; sf_cold | schematic | CI-12 |
+| blm_mu_sigma_fs, blm_mean_fs (200 dies) | at least 6, above 0 | **11.8** (170.8 mV) | fs, 1.14 V, 0 C | schematic | CI-12 |
+| rsnm_mu_sigma, rsnm_mean (200 dies) | at least 6, above 0 | worst **41.4** (253.1 mV) | sf_cold, 1.14 V | schematic | CI-12 |
+| nbl_rail, nbl_disturb | at least -250 mV; 0 cells | **-233.7 mV**; **0** | ff_hot | transistors | CI-12 |
+| cal_cycles | at most 40 | 6, 6, 6, **14**, 6 (tt, ss_cold, sf_cold, fs_hot, ff_hot; the cal bench), **14** (fs, 1.14 V, 70 C) | every | transistors | CI-12 |
+| model_code, model_access | 0 codes; at most 15 % | **0** at every corner; **0.86 to 3.45 %** | every | model | CI-12 |
+| logic_bench, logic_reset | 0 cases; 0 outputs | **0**; **0** | - | RTL, gates | CI-12 |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0; at least 0 ns | **0**; **1.923 ns**; **0.155 ns** | flow's slow, fast | routed FSM | CI-12 |
+| pattern_1v0 (stretch) | 0 errors at 1.0 V | **0 errors**, access 9.327 ns | tt, 1.0 V | column 15 extracted, the rest schematic | CI-12 |
+| standby_leakage (stretch) | at most 0.5 uA | 1.57 uA: **missed** (a stretch row gates nothing) | ff_hot | schematic | CI-12 |
 
 The control's trunks to the sixteen columns (SAE, WEN, PCHB) now carry their wire
 (`cells/trunkload.spice`), and the read path no longer waits on the kit's high-threshold flops:
@@ -98,9 +92,13 @@ In this kit the process corner `sf` has the fast nfet and the slow pfet (measure
 so `sf_cold` is the easiest die to write and `fs` the hardest: the project adds rows at fs,
 1.14 V.
 
-Bench CPU time: the whole macro at tt took 61 to 65 CPU-min a run beside five other runs
-(/tmp/s16/mac_base, mac_C; 32 min alone in CI-8's time), macro_read 13 to 15 CPU-min at ss_cold
-(780 to 900 s, runs /tmp/s16/base, C, r_F), the column bench about 23 CPU-min a corner in CI-11.
+Bench CPU time on 2026-12-27, a day when the same decks ran at about half CI-10's speed (design
+notes of the control, failure 26): a column run 1,764 CPU-s beside five other runs (runs
+/tmp/s17/r_*), a duty run 443 CPU-s (run /tmp/s17/duty), the whole macro at tt about 55 CPU-min
+a run, macro_read 13 to 15 CPU-min at ss_cold (runs /tmp/s16/base, C, r_F, the day before), a
+blm die 19.9 CPU-s (median of CI-12's 655; 13,781 CPU-s in all, and 1,485 s for the seven
+timing runs).  CI-12's spec stage took 7,558 s on seven jobs and the whole run 8,354 s: CI's time is not met
+(pending row ci_time).
 
 ## Set-up and use
 

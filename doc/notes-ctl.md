@@ -270,6 +270,8 @@ peak resident memory.
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
 | macro_read (whole macro, 24 cycles, trtol 1) | ss_cold | 780-900 s beside five other runs | 3.8 GB (4.3 GB as a plain ngspice run) | /tmp/s16/base, C, r_F |
 | inputs (the control alone, 4.2 us) | five corners | about 25 CPU-min a corner beside CI | 1.1 GB | /tmp/s16/inp4 |
+| column, on 2026-12-27 (failure 26: the machine at about half speed) | tt, on the landed commit and on CI-11's | 1,764 s beside five other runs | 2.1 GB | /tmp/s17/r_* |
+| duty (the column's device, twelve accesses), the same day | ss_cold, 40 % and 60 % | 443 s a run beside five other runs | 2.1 GB | /tmp/s17/duty |
 
 Since failure 19's copies and the pattern four cycles earlier (2026-12-25, evening) the column
 bench takes 710 to 830 CPU-s a run at 2.1 GB (runs /tmp/s14/hB/n3_col_*, n4_col_ss: ss_cold 947
@@ -672,3 +674,26 @@ hold -0.01, 0.52, -0.05 and -0.26 ns for A, D, WE and EN.
     2.0 ns: the deck refuses to print where a sweep does not reach both sides, and the sweep's
     range was widened once (run /tmp/s16/inp3 to inp4); for EN it is still too short there.
 
+
+## 12. CI's time
+
+26. **CI-11's commit did not finish within CI's 7,200 s**, where the commit landed before it had
+    passed in 4,979 s.  Runs on this machine on 2026-12-27 (`signoff sim signoff/erdon.toml
+    column --corner tt --at duty=0.5 --at vdd=1.2 -j 1`, six such runs at once, /tmp/s17): the
+    column at tt took 1,764 CPU-s on the landed commit and the same on CI-11's, against 710 to
+    830 s at the same six jobs in section 5's runs of 2026-12-25; one die's replica deck took
+    11.1 s alone.  In CI-12 (below) the blm bench's 655 dies took 13,781 CPU-s (median 19.9 s a
+    die) and its seven timing runs 1,485 s, against 5,910 s for dies and timing together in
+    CI-9.  So the same decks ran at about half the speed of the day CI-10 landed, and CI-11 had
+    added a whole-macro transient (macro_read) without losing one.  Fix, within what every row
+    still runs: the duty rows on the duty bench (the column's device through macro_read's twelve
+    accesses, 1,225 ns against 4,225 ns; 443 CPU-s a run against 1,764 for a column run at the
+    same load, run /tmp/s17/duty: 0 errors, access 7.617 ns at 40 % and 60 %); the flip-point rows
+    at ss_cold and sf_cold from the flip cell of the BLM rows' 200 dies, each on its own draw
+    (failure 23), instead of 400 flip runs of their own; the column at fs, 1.14 V among the first
+    of the project's rows; seven sign-off jobs (CI-12's peak 18.3 GB, from `free`, a sample a
+    minute).  Result: CI-12 took 8,354 s and 806.5 CPU-min on this machine (spec stage 7,558 s, faults
+    713 s; exit 0, SIGNOFF OPEN), still above CI's limit.  What is left: about 1,000 CPU-min of runs at this day's speed; the blm dies are a
+    quarter of it, and 2,100 of a replica deck's 2,447 timepoints follow the replayed lines'
+    breakpoints (failure 18); while a corner's timing run goes, the dies dispatched behind it
+    wait on its lock (CI-12: two to three of seven jobs running for about 4 minutes, twice).
