@@ -90,8 +90,8 @@ netlists: $(LOGIC_DIR)/erdon_cal.v
 # Every configuration in signoff/ (the locked limits are included, not run); the drawn column
 # is built first.  At most seven jobs: a column run holds 2.1 GB and a macro-size run (macro,
 # macro_read, reset) 3.7 to 4.3 GB; the two macro runs start first beside five column runs,
-# 16.2 GB for six of them, and the other two macro-size runs start after every locked row's
-# runs (control notes, failures 13 and 26); no more jobs than cores, so a run's time limit
+# 18.3 GB in CI-12, and the other two macro-size runs start after every locked row's runs
+# (control notes, failures 13 and 26); no more jobs than cores, so a run's time limit
 # counts a core's time on a two-core machine too.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 signoff: layout
