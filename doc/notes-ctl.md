@@ -270,7 +270,7 @@ peak resident memory.
 | blm, die_control = 1: the die's own sequence deck | tt, fs 1.14 V 0 C | about 150 s | 2.2 GB | /tmp/s10/C1, C2 |
 | macro_read (whole macro, 24 cycles, trtol 1) | ss_cold | 780-900 s beside five other runs | 3.8 GB (4.3 GB as a plain ngspice run) | /tmp/s16/base, C, r_F |
 | inputs (the control alone, 4.2 us) | five corners | about 25 CPU-min a corner beside CI | 1.1 GB | /tmp/s16/inp4 |
-| column, on 2026-12-27 (failure 26: the machine at about half speed) | tt, on the landed commit and on CI-11's | 1,764 s beside five other runs | 2.1 GB | /tmp/s17/r_* |
+| column, on 2026-12-27 (failure 26: the machine at about half speed) | tt, on the landed commit | 1,764 s beside five other runs | 2.1 GB | /tmp/s17/r_* |
 | duty (the column's device, twelve accesses), the same day | ss_cold, 40 % and 60 % | 443 s a run beside five other runs | 2.1 GB | /tmp/s17/duty |
 
 Since failure 19's copies and the pattern four cycles earlier (2026-12-25, evening) the column
@@ -680,7 +680,7 @@ hold -0.01, 0.52, -0.05 and -0.26 ns for A, D, WE and EN.
 26. **CI-11's commit did not finish within CI's 7,200 s**, where the commit landed before it had
     passed in 4,979 s.  Runs on this machine on 2026-12-27 (`signoff sim signoff/erdon.toml
     column --corner tt --at duty=0.5 --at vdd=1.2 -j 1`, six such runs at once, /tmp/s17): the
-    column at tt took 1,764 CPU-s on the landed commit and the same on CI-11's, against 710 to
+    column at tt took 1,764 CPU-s on the landed commit, and CI-11's ended beside it, against 710 to
     830 s at the same six jobs in section 5's runs of 2026-12-25; one die's replica deck took
     11.1 s alone.  In CI-12 (below) the blm bench's 655 dies took 13,781 CPU-s (median 19.9 s a
     die) and its seven timing runs 1,485 s, against 5,910 s for dies and timing together in
