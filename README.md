@@ -46,8 +46,9 @@ Runs: **CI-12** is the whole of `.ci/run` (`bash .ci/run`) on a clean clone with
 and the shared folder beside it, started at 08:00 UTC on 2026-12-27 on commit "Makefile: the
 sign-off on at most seven jobs" (the duty rows on their own short bench, the flip-point rows at
 ss_cold and sf_cold from the BLM dies), alone on the machine: exit 0, SIGNOFF OPEN, only the
-pending list's rows failing, 8,354 s and 806.5 CPU-min (user and system time of `.ci/run`).  The /tmp runs are single benches, `signoff sim signoff/erdon.toml BENCH
---corner C`, named with their commands in the design notes and the review table.  Earlier:
+pending list's rows failing, 8,354 s and 806.5 CPU-min (user and system time of `.ci/run`).
+The /tmp runs are single benches, `signoff sim signoff/erdon.toml BENCH --corner C`, named with
+their commands in the design notes and the review table.  Earlier:
 CI-11 (2026-12-27, not seen to end), CI-10 and CI-9 (2026-12-26, 76.5 and 74.7 min, 400.5 and
 388 CPU-min, the chained head of the write), CI-8 (63.4 min, 320.6 CPU-min), CI-6 (2026-12-25,
 85.1 min, 462 CPU-min), CI-5, CI-4, CI-3, CI-1 and CI-2.
@@ -94,11 +95,11 @@ so `sf_cold` is the easiest die to write and `fs` the hardest: the project adds 
 
 Bench CPU time on 2026-12-27, a day when the same decks ran at about half CI-10's speed (design
 notes of the control, failure 26): a column run 1,764 CPU-s beside five other runs (runs
-/tmp/s17/r_*), a duty run 443 CPU-s (run /tmp/s17/duty), the whole macro at tt about 55 CPU-min
-a run, macro_read 13 to 15 CPU-min at ss_cold (runs /tmp/s16/base, C, r_F, the day before), a
-blm die 19.9 CPU-s (median of CI-12's 655; 13,781 CPU-s in all, and 1,485 s for the seven
-timing runs).  CI-12's spec stage took 7,558 s on seven jobs and the whole run 8,354 s: CI's time is not met
-(pending row ci_time).
+/tmp/s17/r_*), a duty run 443 CPU-s (run /tmp/s17/duty), the whole macro at tt and at 1.0 V
+about 55 CPU-min a run (CI-12, from `ps`), macro_read 13 to 15 CPU-min at ss_cold (runs
+/tmp/s16/base, C, r_F, earlier the same day), a blm die 19.9 CPU-s (median of CI-12's 655;
+13,781 CPU-s in all, and 1,485 s for the seven timing runs).  CI-12's spec stage took 7,558 s on
+seven jobs and the whole run 8,354 s: CI's time is not met (pending row ci_time).
 
 ## Set-up and use
 

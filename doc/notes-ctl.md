@@ -692,8 +692,8 @@ hold -0.01, 0.52, -0.05 and -0.26 ns for A, D, WE and EN.
     at ss_cold and sf_cold from the flip cell of the BLM rows' 200 dies, each on its own draw
     (failure 23), instead of 400 flip runs of their own; the column at fs, 1.14 V among the first
     of the project's rows; seven sign-off jobs (CI-12's peak 18.3 GB, from `free`, a sample a
-    minute).  Result: CI-12 took 8,354 s and 806.5 CPU-min on this machine (spec stage 7,558 s, faults
-    713 s; exit 0, SIGNOFF OPEN), still above CI's limit.  What is left: about 1,000 CPU-min of runs at this day's speed; the blm dies are a
-    quarter of it, and 2,100 of a replica deck's 2,447 timepoints follow the replayed lines'
-    breakpoints (failure 18); while a corner's timing run goes, the dies dispatched behind it
-    wait on its lock (CI-12: two to three of seven jobs running for about 4 minutes, twice).
+    minute).  Result: CI-12 took 8,354 s and 806.5 CPU-min on this machine (spec stage 7,558 s,
+    faults 713 s; exit 0, SIGNOFF OPEN), still above CI's limit.  What is left: the blm bench is
+    about a third of those CPU-min (its dies and timing runs, 15,266 s), and 2,100 of a replica
+    deck's 2,447 timepoints follow the replayed lines' breakpoints (failure 18); while a
+    corner's timing run goes, the dies dispatched behind it wait on its lock (CI-12: two to three of seven jobs running for about 4 minutes, twice).
